@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of ``lna_feedback`` was reviewed before any design work, by working concrete cases through it at
+the worst corner and recomputing its budgets. Every fault that could be shown with a failing case was fixed
+in the plan. The table below keeps each fault with its severity, the fix, and the test or run that covers
+it. The findings and the numbers behind them are given in full in *Design review of the Pauro plan*,
+sections R1 to R12.
+
+A cover marked pending does not exist yet. Its key is the row that stands in ``signoff/pending`` until it
+does, so CI prints it on every run. Keys of the form ``lna_feedback:spec:ROW`` are rows that ``signoff``
+judges, and keys starting with ``pauro:`` are tests of our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise figure counted the source at the circuit temperature, not at 290 K. A matched 50 ohm
+       series resistor read 3.01 dB at 125 C instead of 3.75 dB, and the hot corner of the plan was
+       0.8 dB worse than budgeted.
+     - high
+     - Every NF refers to a 290 K source. The noise testbench has a noiseless source and termination
+       (``noisy=0``) and prints 10 log10(1 + inoise^2 / (4 k 290 Rs)). The library and the sizing use the
+       same definition.
+     - ``tests/noise_method.test``: a matched 3 dB pad in place of the DUT must read 3.7409, 3.0000 and
+       2.5531 dB at 125, 16.85 and -40 C within 0.02 dB. It runs on the case deck until the noise
+       testbench is netlisted. The library against ``.noise`` at 125 and 16.85 C is pending
+       (``pauro:twoport:nf_noise_crosscheck``).
+   * - R2
+     - With Q1 as one Nx=8 device, no point of a wide sweep met NF, S11, S21 and the supply current
+       together at the slow corner and 125 C. Q1's base resistance alone used up the noise allowance.
+     - high
+     - Q1 is three Nx=10 devices (30 emitters). The NF row stays binding.
+     - pending (``lna_feedback:spec:nf_band``, at slow and slow_devices_fast_passives, 125 C), and the
+       attempts table of the sizing report (``pauro:sizing:attempts``)
+   * - R3
+     - A PTAT bias raises the current by 1.71 times from -40 to 125 C, more than the branch budgets
+       allowed, and the reference core had no line. The sketch drew 5.14 mA at fast, 125 C with an rppd
+       reference.
+     - high
+     - Each branch is budgeted at its own worst point (fast, 125 C, rppd bcs), with a line for the
+       reference and a margin, which holds the 27 C total near 3.4 mA. The follower gets a flatter
+       temperature coefficient. The real sg13_lv bias replaces the ideal sources.
+     - pending (``lna_feedback:spec:supply_current`` at fast, 125 C, and
+       ``lna_feedback:spec:supply_current_mismatch``)
+   * - R4
+     - On a 10 ns VCC ramp, Q1's collector follows VCC while its base is still charging through RB, and
+       VCE reaches 1.50 V for up to 87 ns. Releasing PD repeats it at up to 1.55 V.
+     - high
+     - The RF core supply is soft-started from an internal enable that follows PD and the references, and
+       rises only after Q1's base has settled (about 100 ns).
+     - pending (``lna_feedback:spec:vce_max``: 10 ns and 10 us ramps and a PD release, every corner and
+       temperature, extracted)
+   * - R5
+     - The gain budget left out slow transistors with fast passives, where RL and RF are both low. S21 fell
+       to 11.45 dB there at 125 C.
+     - medium
+     - The bias current is set by the same rppd as RL, so IC times RL does not follow the sheet
+       resistance. RF is chosen with S21 at res bcs and S11 at res wcs both in view.
+     - pending (``lna_feedback:spec:s21_center`` at slow_devices_fast_passives and slow, 125 C)
+   * - R6
+     - A source given ``temp=16.85`` to hold it at 290 K makes the noise of 317 K in ngspice 45, because
+       TNOM is added to it.
+     - medium
+     - No instance temperature on the source. The testbench uses ``noisy=0`` and the formula of R1.
+     - ``tests/noise_method.test`` (the pad of R1). Agreement with ``sp``'s nf within 0.01 dB at 16.85 C
+       is pending (``pauro:noise:sp_agreement``).
+   * - R7
+     - The output termination's own noise was counted. A matched 3 dB pad with a noisy 50 ohm load read
+       7.08 dB at 125 C instead of 3.74 dB.
+     - medium
+     - The termination is noiseless (``noisy=0``), as a noise-figure meter removes its own noise.
+     - ``tests/noise_method.test`` (the pad of R1)
+   * - R8
+     - Q1's base current through RB lowers its VBE, so the Q3 to Q1 ratio moves with beta, from 0.70 at
+       wcs 125 C to 1.01 at bcs -40 C.
+     - medium
+     - A resistor of N times RB in Q3's base balances the base-current drops, which holds the ratio
+       between 0.98 and 1.06.
+     - pending (``lna_feedback:spec:mirror_ratio``: IC1/(N Iref) from the supply bench, within 10 % at
+       every corner and temperature)
+   * - R9
+     - PD swings to 1.5 V, so an sg13_lv gate on PD or an off sg13_lv supply switch sees 1.5 V, while the
+       thin oxide is characterised at 1.2 V (*SG13G2 Process Specification*). ``signoff`` does not check
+       voltages across devices.
+     - medium
+     - The PD switches and the core supply switch are sg13_hv devices or stacked sg13_lv pairs. The current
+       mirror stays sg13_lv. Our own row on the largest voltage across any sg13_lv device (1.32 V) is
+       binding.
+     - pending (``lna_feedback:spec:lv_vmax`` from the supply and startup benches, enabled, in power-down
+       and during both ramps)
+   * - R10
+     - Cutting Q1 to one emitter lowers the supply current, so that fault can never fail the current row.
+     - low
+     - The fault entries name ``spec:nf_band`` for the emitter count and ``spec:s21_center`` for the
+       halved feedback resistor.
+     - pending (``lna_feedback:faults``)
+   * - R11
+     - In power-down an off series switch alone lets leakage hold the core rail at 1.49 V, so Q1 sits at
+       VCE = 1.49 V for as long as PD is asserted.
+     - high
+     - In power-down the header is off and an sg13_hv_nmos pulls the core rail to GND.
+     - pending (``lna_feedback:spec:vce_max`` over the power-down interval, and a fault that removes the
+       pull-down and must fail it, under ``lna_feedback:faults``)
+   * - R12
+     - ngspice's ``dec`` grid stops short of its end, so a 0.1 to 50 GHz sweep at 40 points a decade ends
+       at 47.3 GHz and the top of the range was never evaluated.
+     - low
+     - The stability bench adds a point at exactly 50 GHz and takes the least value over both sweeps.
+     - pending (``pauro:stability:sweep_ends``: a test holds the bench's first and last frequency to
+       0.1 and 50 GHz)
+
+Later work that changes the architecture gets the same review, and each fault found adds a row with the
+next number.

@@ -1,0 +1,1 @@
+package ifneeded pauro::spiceout 0.1 [list source [file join $dir spiceout.tcl]]
