@@ -1,0 +1,123 @@
+* lna_feedback: shunt-feedback npn13G2 LNA for 2.4 GHz, SG13G2
+
+.subckt lna_feedback RFIN RFOUT PD VCC GND
+
+* core header and power-down pull-down
+XMH vcore hg VCC VCC sg13_hv_pmos w=2000u l=0.45u ng=100 m=1
+XMCD vcore PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XCDEC_1 vcore GND cap_cmim w=35.355u l=35.355u m=1
+XCDEC_2 vcore GND cap_cmim w=35.355u l=35.355u m=1
+
+* gain stage, Q1 as three Nx=10 devices
+XQ1a c1 b1 GND GND npn13G2 Nx=10
+XQ1b c1 b1 GND GND npn13G2 Nx=10
+XQ1c c1 b1 GND GND npn13G2 Nx=10
+XRL vcore c1 GND rppd w=4u l=2.41u m=1 b=0
+XCIN_1 b1 RFIN cap_cmim w=66.08u l=66.08u m=1
+XCIN_2 b1 RFIN cap_cmim w=66.08u l=66.08u m=1
+
+* emitter follower and shunt feedback
+XQ2 vc2 c1 e2 GND npn13G2 Nx=8
+XRC2 vcore vc2 GND rppd w=4u l=1.565u m=1 b=0
+XRF e2 fb GND rppd w=2u l=3.25u m=1 b=0
+XCF b1 fb cap_cmim w=51.64u l=51.64u m=1
+XRSER e2 o2 GND rppd w=20u l=0.59u m=1 b=0
+XCOUT RFOUT o2 cap_cmim w=63.245u l=63.245u m=1
+
+* follower sink, sg13_lv mirror 20:1 with a dummy at each end
+XMFD1 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_1 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_2 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_3 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_4 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_5 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_6 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_7 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_8 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_9 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_10 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF0 gf gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_11 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_12 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_13 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_14 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_15 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_16 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_17 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_18 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_19 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMF1_20 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMFD2 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+
+* sink reference, PTAT share from the bias core and a resistor share
+XMPF gf nb vbias vbias sg13_hv_pmos w=73.438u l=1u ng=1 m=1
+XRFR_1 vbias rfr_1 GND rppd w=0.5u l=20.16u m=1 b=0
+XRFR_2 rfr_1 rfr_2 GND rppd w=0.5u l=20.16u m=1 b=0
+XRFR_3 rfr_2 rfr_3 GND rppd w=0.5u l=20.16u m=1 b=0
+XRFR_4 rfr_3 gf GND rppd w=0.5u l=20.16u m=1 b=0
+
+* Q1 bias: Q3 with RB to Q1 and 30 RB in its own base
+XQ3 b3 b3x GND GND npn13G2 Nx=1
+XRB b3 b1 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_1 b3 rb3_1 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_2 rb3_1 rb3_2 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_3 rb3_2 rb3_3 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_4 rb3_3 rb3_4 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_5 rb3_4 rb3_5 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_6 rb3_5 rb3_6 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_7 rb3_6 rb3_7 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_8 rb3_7 rb3_8 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_9 rb3_8 rb3_9 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_10 rb3_9 rb3_10 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_11 rb3_10 rb3_11 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_12 rb3_11 rb3_12 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_13 rb3_12 rb3_13 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_14 rb3_13 rb3_14 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_15 rb3_14 rb3_15 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_16 rb3_15 rb3_16 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_17 rb3_16 rb3_17 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_18 rb3_17 rb3_18 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_19 rb3_18 rb3_19 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_20 rb3_19 rb3_20 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_21 rb3_20 rb3_21 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_22 rb3_21 rb3_22 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_23 rb3_22 rb3_23 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_24 rb3_23 rb3_24 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_25 rb3_24 rb3_25 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_26 rb3_25 rb3_26 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_27 rb3_26 rb3_27 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_28 rb3_27 rb3_28 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_29 rb3_28 rb3_29 GND rppd w=1u l=9.845u m=1 b=0
+XRB3_30 rb3_29 b3x GND rppd w=1u l=9.845u m=1 b=0
+
+* bias rail, switched by PD
+XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=1 m=1
+XMBD vbias PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* PTAT core, delta VBE across XRP, rppd like RL
+XQA na na GND GND npn13G2 Nx=1
+XQB nb na eb GND npn13G2 Nx=8
+XRP eb GND GND rppd w=1u l=15.015u m=1 b=0
+XMPA na nb vbias vbias sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMPB nb nb vbias vbias sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMPC b3 nb vbias vbias sg13_hv_pmos w=200u l=1u ng=5 m=1
+
+* start-up, pulls nb low until QA conducts
+XMSU nb ks GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMK ks na GND GND sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XMKP ks GND vbias vbias sg13_hv_pmos w=0.5u l=5u ng=1 m=1
+
+* header control, soft start released by the sensed Q1 base
+XMHU hg vbias VCC VCC sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XMHL hg GND VCC VCC sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XCSS VCC hg cap_cmim w=25.82u l=25.82u m=1
+XRSN b1 bs GND rppd w=0.5u l=19.19u m=1 b=0
+XQS cs bs es GND npn13G2 Nx=1
+XRSE es GND GND rppd w=0.5u l=9.46u m=1 b=0
+XMSD cs cs vbias vbias sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMSO en cs vbias vbias sg13_hv_pmos w=2u l=1u ng=1 m=1
+XREN en GND GND rhigh w=0.5u l=111.62u m=1 b=0
+XMS1 hs en GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XRSS hg hs GND rhigh w=0.5u l=148.825u m=1 b=0
+
+.ends lna_feedback
