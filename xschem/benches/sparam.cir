@@ -1,0 +1,16 @@
+* two-port S-parameters over the band, 50 ohm ports
+VCC VCC 0 {vdd}
+VPD PD 0 0
+V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+* 0.5 MHz steps, so index 80 is 2.44 GHz
+sp lin 168 2.4e9 2.4835e9
+let s11_max_db = vecmax(db(s_1_1))
+let s21_db = db(s_2_1)[80]
+let s21_min_db = vecmin(db(s_2_1))
+let s12_max_db = vecmax(db(s_1_2))
+let s22_max_db = vecmax(db(s_2_2))
+print s11_max_db s21_db s21_min_db s12_max_db s22_max_db
+.endc

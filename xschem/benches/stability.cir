@@ -1,0 +1,42 @@
+* Edwards-Sinsky mu and mu' from 0.1 to 50 GHz, 50 ohm ports
+VCC VCC 0 {vdd}
+VPD PD 0 0
+V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+* A decade sweep misses its stop frequency, so a second sweep ends exactly on
+* 50 GHz and both are searched.
+sp dec 50 0.1e9 50e9
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+let mu_prime = (1 - mag(s_2_2)^2) / (mag(s_1_1 - delta * conj(s_2_2)) + mag(s_1_2 * s_2_1))
+let f_first_ghz = real(frequency[0]) / 1e9
+let mu_sweep = vecmin(mu)
+let mu_prime_sweep = vecmin(mu_prime)
+let mu_sweep_ghz = vecmax(real(frequency) * (mu eq mu_sweep)) / 1e9
+let mu_prime_sweep_ghz = vecmax(real(frequency) * (mu_prime eq mu_prime_sweep)) / 1e9
+set f_first_ghz = "$&f_first_ghz"
+set mu_sweep = "$&mu_sweep"
+set mu_prime_sweep = "$&mu_prime_sweep"
+set mu_sweep_ghz = "$&mu_sweep_ghz"
+set mu_prime_sweep_ghz = "$&mu_prime_sweep_ghz"
+
+sp lin 1 50e9 50e9
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+let mu_prime = (1 - mag(s_2_2)^2) / (mag(s_1_1 - delta * conj(s_2_2)) + mag(s_1_2 * s_2_1))
+let f_last_ghz = vecmax(real(frequency)) / 1e9
+let mu_end = vecmin(mu)
+let mu_prime_end = vecmin(mu_prime)
+
+* the lesser of the sweep and the 50 GHz point, with its frequency
+let end_wins = mu_end lt $mu_sweep
+let mu_min = end_wins * mu_end + (1 - end_wins) * $mu_sweep
+let mu_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * $mu_sweep_ghz
+let end_wins = mu_prime_end lt $mu_prime_sweep
+let mu_prime_min = end_wins * mu_prime_end + (1 - end_wins) * $mu_prime_sweep
+let mu_prime_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * $mu_prime_sweep_ghz
+let f_first_ghz = $f_first_ghz
+print mu_min mu_min_ghz mu_prime_min mu_prime_min_ghz f_first_ghz f_last_ghz
+.endc
