@@ -3,6 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
+spice_primitive=true
 template="name=x1"
 }
 V {}
@@ -17,9 +18,9 @@ L 4 80 -20 100 -20 {}
 L 4 -100 20 -80 20 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=RFIN dir=in sim_pinnumber=1}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=RFIN dir=inout sim_pinnumber=1}
 B 5 97.5 -22.5 102.5 -17.5 {name=RFOUT dir=out sim_pinnumber=2}
-B 5 -102.5 17.5 -97.5 22.5 {name=PD dir=in sim_pinnumber=3}
+B 5 -102.5 17.5 -97.5 22.5 {name=PD dir=inout sim_pinnumber=3}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VCC dir=inout sim_pinnumber=4}
 B 5 -2.5 77.5 2.5 82.5 {name=GND dir=inout sim_pinnumber=5}
 T {@symname} -52.5 -6.25 0 0 0.3 0.3 {}
