@@ -49,6 +49,7 @@ if {![file isfile $rcfile]} {
 # schematics
 set status [catch {exec [info nameofexecutable] [file join $root xschem generate.tcl] 2>@1} message]
 if {$status} {
+    regsub {\n?child process exited abnormally$} $message {} message
     fail "generate.tcl failed:\n$message"
 }
 
@@ -70,11 +71,8 @@ proc run_xschem {schematic name options} {
     set output [file join $::scratch $name.spice]
     set command [list xschem -n -s -q -x -r --rcfile $::rcfile \
         --tcl $options -o $::scratch -N $name.spice $schematic]
-    set status [catch {exec {*}$command >& $log} message]
+    set status [catch {exec {*}$command >& $log} message options]
     set where [relative $schematic]
-    if {$status} {
-        fail "$where: xschem failed ($message), log in [relative $log]"
-    }
     set problems {}
     foreach line [read_lines $log] {
         if {[regexp -nocase {error|not found|unable to|can ?not|missing} $line]} {
@@ -82,6 +80,16 @@ proc run_xschem {schematic name options} {
         } elseif {[regexp -nocase {warning} $line]} {
             puts stderr "netlist.tcl: $where: $line"
         }
+    }
+    if {[llength $problems] > 12} {
+        set problems [lreplace $problems 12 end "  and [expr {[llength $problems] - 12}] more lines"]
+    }
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set message "exit status [lindex $code 2]"
+        }
+        fail "$where: xschem failed ($message), log in [relative $log]\n[join $problems \n]"
     }
     if {[llength $problems]} {
         fail "$where: xschem reports\n[join $problems \n]"
