@@ -8,9 +8,10 @@ Rsource RFIN 0 50
 Rload RFOUT 0 50
 
 .control
-* Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop, and
-* settles from the event time: the end of the ramp, the PD release or the end
-* of the dip.
+* Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
+* largest step given, and settles from the event time: the end of the ramp,
+* the PD release or the end of the dip. The 10 ms ramp needs steps of 0.5 us
+* or less, or the timestep collapses where the bias core starts.
 set names  = ( ramp10n ramp10u ramp10m pdramp10n pdramp10u pd10n pd100n pd1u dip10n dip100n dip1u )
 set vstart = ( 0       0       0       0         0         1     1      1    1      1       1     )
 set tramp  = ( 10n     10u     10m     10n       10u       1n    1n     1n   1n     1n      1n    )
@@ -20,6 +21,7 @@ set wpd    = ( 1n      1n      1n      5u        15u       10n   100n   1u   1n 
 set tdip   = ( 1       1       1       1         1         1     1      1    1u     1u      1u    )
 set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    )
 set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
+set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
 set event  = ( 10n     10u     10m     5.002u    15.002u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
 
 * enabled operating point
@@ -46,9 +48,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
     reset
-    let tmax = $stop[$i] / 2000
-    set tmax = "$&tmax"
-    tran 1n $stop[$i] 0 $tmax
+    tran 1n $stop[$i] 0 $step[$i]
 
     * every npn13G2 collector to emitter
     let vce = vecmax(v(xdut.c1))
