@@ -2,7 +2,7 @@
 # Run one bench at one corner and temperature on a netlist, for design work.
 #   sh design/sim.sh BENCH CORNER TEMP [NETLIST]
 # CORNER is typical, slow, fast, slow_devices_fast_passives or fast_devices_slow_passives.
-# The deck is build/benches/BENCH.spice when netlisted, else xschem/benches/BENCH.cir.
+# The bench is xschem/benches/BENCH.cir, or with NETLISTED=1 the netlisted build/benches/BENCH.spice.
 set -eu
 export PDK=ihp-sg13g2
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -38,7 +38,7 @@ echo "set num_threads=1" >> "$run/.spiceinit"
     echo ".lib $models/cornerCAP.lib $cap"
     echo ".include $netlist"
     echo "xdut RFIN RFOUT PD VCC GND lna_feedback"
-    if [ -f "$root/build/benches/$bench.spice" ]; then
+    if [ -n "${NETLISTED:-}" ]; then
         grep -v -i '^xdut ' "$root/build/benches/$bench.spice" | sed 1d
     else
         cat "$root/xschem/benches/$bench.cir"
