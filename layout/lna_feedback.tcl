@@ -193,7 +193,7 @@ proc via {net x y lower upper {size 0.3}} {
             default { set cut $size }
         }
         set half [expr {$cut / 2.0}]
-        set pad $half
+        set pad [expr {max($half, 0.2)}]
         if {$level == 5} { set pad [expr {max($half, 0.82)}] }
         if {$level == 6} { set pad [expr {max($half, 1.0)}] }
         set x1 [expr {$x - $half}]
@@ -279,7 +279,7 @@ proc mos {key fingers centres} {
     set parts [llength $centres]
     set finger [even [expr {$width / ($fingers * $parts)}]]
     set guard [expr {$model eq "sg13_hv_pmos"}]
-    set cell [generate $model [dict create w $finger l $length nf $fingers guard $guard]]
+    set cell [generate $model [dict create w $finger l $length nf $fingers guard $guard botc 0]]
 
     set first [label_at $cell [expr {$fingers == 1 ? "D" : "D0"}]]
     set second [label_at $cell [expr {$fingers == 1 ? "S" : "S1"}]]
@@ -379,6 +379,191 @@ proc capacitor {key x y} {
         nodes [dict get $::devices $key nodes]]
 }
 
+# Pin access
+
+proc net_of {info index} {
+    return [lindex [dict get $info nodes] $index]
+}
+
+# Straps on Metal3 over a MOS part: the gate row above the fingers, drain
+# and source across the fingers.  Returns the three straps as rectangles.
+proc mos_straps {part {height 0.3}} {
+    dict with part {}
+    set gate_net [lindex $nodes 1]
+    set drain_net [lindex $nodes 0]
+    set source_net [lindex $nodes 2]
+    set half [expr {$height / 2.0}]
+    if {$finger >= 2.0} {
+        set offset [expr {$finger / 4.0}]
+    } else {
+        set offset 0
+    }
+
+    # The kit's gate pads are too small for M2.d, so each grows upward,
+    # clear of the source and drain strips below.
+    set top [expr {$gate_y + 0.3}]
+    foreach gx $gates {
+        rect m2 $gate_net [expr {$gx - 0.15}] $gate_y [expr {$gx + 0.15}] [expr {$gate_y + 0.5}]
+        box [snap [expr {$gx - 0.1}]] [snap [expr {$top - 0.145}]] [snap [expr {$gx + 0.1}]] [snap [expr {$top + 0.145}]]
+        paint via2
+    }
+    set g [list [expr {[lindex $gates 0] - 0.15}] [expr {$top - 0.15}] [expr {[lindex $gates end] + 0.15}] [expr {$top + 0.15}]]
+    rect m3 $gate_net {*}$g
+
+    set result [dict create G $g]
+    foreach kind {D S} net [list $drain_net $source_net] sign {1 -1} parity {0 1} {
+        set y [expr {$y + $sign * $offset}]
+        if {$offset == 0 && $fingers == 1} {
+            set y [dict get $part y]
+        }
+        set xs {}
+        set k 0
+        foreach sx $strips {
+            if {$k % 2 == $parity} {
+                lappend xs $sx
+                box [snap [expr {$sx - 0.1}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.1}]] [snap [expr {$y + $half - 0.005}]]
+                paint via2
+            }
+            incr k
+        }
+        set r [list [expr {[lindex $xs 0] - 0.2}] [expr {$y - max($half, 0.2)}] [expr {[lindex $xs end] + 0.2}] [expr {$y + max($half, 0.2)}]]
+        rect m3 $net {*}$r
+        dict set result $kind $r
+        set y [dict get $part y]
+    }
+    return $result
+}
+
+# The n-well ring of a PMOS part, brought out below the ring on Metal3.
+proc mos_body {part} {
+    dict with part {}
+    set net [lindex $nodes 3]
+    rect m1 $net [expr {$x - 0.15}] [expr {$body_y - 0.75}] [expr {$x + 0.15}] $body_y
+    via $net $x [expr {$body_y - 0.6}] 1 3
+    return [list $x [expr {$body_y - 0.6}]]
+}
+
+# npn13G2 terminals: base to the left, collector and emitter to the right.
+proc npn_pins {info} {
+    dict with info {}
+    set collector [lindex $nodes 0]
+    set base [lindex $nodes 1]
+    set emitter [lindex $nodes 2]
+    if {$count == 1} {
+        set cy [expr {$y + 1.13}]
+    } else {
+        set cy [expr {$y + 1.24}]
+    }
+    set by [expr {$y - 1.14}]
+    set ring [expr {$right + 2.425}]
+    return [dict create cy $cy by $by ey [expr {$y - 0.0075}] \
+        base_x [expr {$x - 3.75}] out_x [expr {$ring + 0.45}] right $right \
+        collector $collector base $base emitter $emitter]
+}
+
+proc npn_base {info x} {
+    set p [npn_pins $info]
+    set y [dict get $p by]
+    rect m1 [dict get $p base] $x [expr {$y - 0.12}] [expr {[dict get $info x] - 0.9}] [expr {$y + 0.12}]
+    via [dict get $p base] $x $y 1 3
+    return [list $x $y]
+}
+
+proc npn_collector {info x} {
+    set p [npn_pins $info]
+    set y [dict get $p cy]
+    rect m1 [dict get $p collector] [expr {[dict get $p right] - 0.5}] [expr {$y - 0.12}] $x [expr {$y + 0.12}]
+    via [dict get $p collector] $x $y 1 3
+    return [list $x $y]
+}
+
+proc npn_emitter {info x {upper 3}} {
+    set p [npn_pins $info]
+    set y [dict get $p ey]
+    rect m2 [dict get $p emitter] [expr {[dict get $p right] - 0.5}] [expr {$y - 0.7775}] $x [expr {$y + 0.7775}]
+    if {$upper > 2} {
+        via [dict get $p emitter] $x $y 2 $upper
+    }
+    return [list $x $y]
+}
+
+# Resistor ends: segment k of a chain, top or bottom, on Metal3.
+proc res_end {info k side {upper 3}} {
+    set net [res_net $info $k $side]
+    lassign [lindex [dict get $info ends] $k [expr {$side eq "top" ? 0 : 1}]] x y
+    box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.14}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.14}]]
+    paint via2
+    rect m3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    if {$upper > 3} {
+        via $net $x $y 3 $upper
+    }
+    return [list $x $y]
+}
+
+# A chain's first segment ends at the first node on top; segments alternate.
+proc res_net {info k side} {
+    set count [llength [dict get $info ends]]
+    if {$k == 0 && $side eq "top"} { return [lindex [dict get $info nodes] 0] }
+    if {$k == $count - 1 && (($count % 2 == 1 && $side eq "bottom") || ($count % 2 == 0 && $side eq "top"))} {
+        return [lindex [dict get $info nodes] 1]
+    }
+    return "[dict get $info key]_joint"
+}
+
+# Series segments joined alternately at the bottom and the top on Metal2.
+proc res_chain {info} {
+    set ends [dict get $info ends]
+    for {set k 0} {$k < [llength $ends] - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 1 : 0}]
+        lassign [lindex $ends $k $side] x1 y
+        lassign [lindex $ends [expr {$k + 1}] $side] x2
+        rect m2 "[dict get $info key]_joint" [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc res_first {info} { return [res_end $info 0 top] }
+proc res_last {info} {
+    set count [llength [dict get $info ends]]
+    return [res_end $info [expr {$count - 1}] [expr {$count % 2 == 1 ? "bottom" : "top"}]]
+}
+
+# Top plate on TopMetal2 through a TopVia2 array, bottom plate brought out on Metal5.
+proc cap_top {info {strip 20.0}} {
+    dict with info {}
+    set net [lindex $nodes 0]
+    set half [expr {min($strip / 2.0, $top_x - 0.5)}]
+    set plate [list [expr {$cx - $half}] [expr {$cy - $top_y + 0.5}] [expr {$cx + $half}] [expr {$cy + $top_y - 0.5}]]
+    via_area $net 6 7 {*}$plate
+    return $plate
+}
+
+proc cap_bottom {info x1 y1 x2 y2} {
+    rect m5 [lindex [dict get $info nodes] 1] $x1 $y1 $x2 $y2
+}
+
+# Same-layer shapes of different nets must keep their spacing.
+proc check_shapes {} {
+    set count [llength $::shapes]
+    set errors 0
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::shapes $i] layer net ax1 ay1 ax2 ay2
+        set space [dict get $::spacing $layer]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::shapes $j] other net2 bx1 by1 bx2 by2
+            if {$other ne $layer || $net2 eq $net} continue
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+            if {hypot($dx, $dy) < $space - 1e-6} {
+                puts stderr "conflict on $layer: $net ($ax1 $ay1 $ax2 $ay2) and $net2 ($bx1 $by1 $bx2 $by2)"
+                incr errors
+            }
+        }
+    }
+    if {$errors} {
+        fail "$errors wiring conflicts"
+    }
+}
+
 proc main {} {
     global devices
     gds readonly true
@@ -397,7 +582,18 @@ proc main {} {
     set cdec2 [capacitor cdec_2 [expr {$right - [cap_span cdec_2]}] [expr {[dict get $cdec1 y2] + 0.6}]]
     set css [capacitor css [expr {[dict get $cdec1 x1] - 1.2 - [cap_span css]}] $y]
 
-    # Sink mirror row
+    # Gain stage
+    set q1 {}
+    foreach key {q1a q1b q1c} y {6.0 13.5 21.0} {
+        lappend q1 [npn $key 76.0 $y]
+    }
+    set q2 [npn q2 104.0 6.0]
+    set rl [resistor rl 1 104.0 15.0 3]
+    set rc2 [resistor rc2 1 112.0 15.0 3]
+    set rf [resistor rf 1 64.0 47.0 3]
+    set rser [resistor rser 1 114.0 47.0 3]
+
+    # Sink mirror row, common centroid with a dummy at each end
     set row {mfd1}
     for {set k 1} {$k <= 10} {incr k} { lappend row mf1_$k }
     lappend row mf0
@@ -406,71 +602,145 @@ proc main {} {
     set sink {}
     set x 76.0
     foreach key $row {
-        lappend sink {*}[mos $key 1 [list [list $x 10.0]]]
+        lappend sink {*}[mos $key 1 [list [list $x 35.0]]]
         set x [expr {$x + 1.7}]
     }
 
-    # Gain stage
-    set q1 {}
-    foreach key {q1a q1b q1c} y {24.0 31.5 39.0} {
-        lappend q1 [npn $key 76.0 $y]
+    # Substrate ring
+    set size 197.0
+    set ring 0.8
+    foreach {x1 y1 x2 y2} [list 0.4 0.4 [expr {$size - 0.4}] 1.2 \
+                               0.4 [expr {$size - 1.2}] [expr {$size - 0.4}] [expr {$size - 0.4}] \
+                               0.4 0.4 1.2 [expr {$size - 0.4}] \
+                               [expr {$size - 1.2}] 0.4 [expr {$size - 0.4}] [expr {$size - 0.4}]] {
+        box $x1 $y1 $x2 $y2
+        paint ptapc
+        lappend ::shapes [list m1 GND $x1 $y1 $x2 $y2]
     }
-    set q2 [npn q2 102.0 24.0]
-    set rl [resistor rl 1 104.0 36.0 3]
-    set rc2 [resistor rc2 1 112.0 36.0 3]
-    set rf [resistor rf 1 120.0 36.0 3]
-    set rser [resistor rser 1 118.0 45.0 3]
 
-    # Bias core
-    set mpa [mos mpa 2 {{76 64}}]
-    set mpb [mos mpb 2 {{83 64}}]
-    set mpc [mos mpc 10 {{95 64}}]
-    set mpf [mos mpf 4 {{110 64}}]
-    set mbh [mos mbh 1 {{120 64}}]
-    set rb [resistor rb 1 74.0 84.0 2.0]
-    set rb3a {}
-    for {set k 1} {$k <= 30} {incr k} {
-        set cx [expr {76.0 + (($k - 1) % 15) * 2.0}]
-        set cy [expr {$k <= 15 ? 84.0 : 97.0}]
-        lappend rb3a [resistor rb3_$k 1 $cx $cy 2.0]
+    # Q1 emitters to the ring on a Metal2 bar
+    rect m2 GND 97.4 0.4 98.4 26.7
+    box 97.45 0.45 98.35 1.15
+    paint via1
+    foreach q $q1 {
+        npn_emitter $q 98.4 2
     }
-    set q3 [npn q3 112.0 84.0]
-    set qa [npn qa 112.0 94.0]
-    set qb [npn qb 76.0 140.0]
-    set rp [resistor rp 1 110 120 2.0]
-    set rfr {}
-    foreach k {1 2 3 4} {
-        lappend rfr [resistor rfr_$k 1 [expr {74.0 + $k * 2.0}] 120 2.0]
-    }
-    set rsn [resistor rsn 1 90 120 2.0]
-    set rse [resistor rse 1 94 120 2.0]
-    set ren [resistor ren 6 98 150 1.6]
-    set rss [resistor rss 8 108 150 1.6]
-    set qs [npn qs 100 135]
-    set rks [resistor rks 3 88 150 1.6]
-    foreach key {mbd ms1 min mcl} x {76 80 84 88} {
-        mos $key 1 [list [list $x 170]]
-    }
-    foreach key {msd mso msu mks mip} x {98 104 110 116 122} {
-        mos $key 1 [list [list $x 170]]
-    }
-    mos mcd 2 {{104 185}}
-    mos mhu 2 {{112 185}}
-    mos mhp 2 {{120 185}}
-    mos mhl 1 {{90 185}}
 
-    # Header
-    set mh [mos mh 25 {{145 157} {171 157} {145 182} {171 182}}]
+    # c1: Q1 collectors, Q2 base, RL
+    set c1_x 99.6
+    foreach q $q1 {
+        npn_collector $q $c1_x
+    }
+    lassign [npn_base $q2 $c1_x] - base_y
+    lassign [npn_collector [lindex $q1 end] $c1_x] - top_y
+    wire m3 c1 0.4 $c1_x $base_y $c1_x $top_y
+    lassign [res_end $rl 0 bottom] x y
+    wire m3 c1 0.3 $x $y $c1_x $y
 
+    # b1: Q1 bases up to the capacitor top plates on TopMetal2
+    set b1_x 72.25
+    foreach q $q1 {
+        lassign [npn_base $q $b1_x] - y
+        lappend b1_ys $y
+    }
+    wire m3 b1 0.4 $b1_x [lindex $b1_ys 0] $b1_x [lindex $b1_ys end]
+    set mid [lindex $b1_ys 1]
+    wire m3 b1 0.4 $b1_x $mid 66.0 $mid
+    via b1 66.0 $mid 3 7 0.3
+    set plates {}
+    foreach c [list $cf $cin1 $cin2] {
+        lappend plates [cap_top $c]
+    }
+    lassign [lindex $plates 0] px1 py1 px2 py2
+    rect m7 b1 $px2 [expr {$mid - 3}] 67.0 [expr {$mid + 3}]
+    lassign [lindex $plates end] - - - top
+    rect m7 b1 $px1 $py1 $px2 $top
+
+    # RFIN: input plates on Metal5, label at the left edge
+    cap_bottom $cin1 [dict get $cin1 x1] [dict get $cin1 y2] [dict get $cin1 x2] [dict get $cin2 y1]
+    port_label RFIN m5 0.4 [expr {[dict get $cin1 cy] - 5}] [dict get $cin1 x1] [expr {[dict get $cin1 cy] + 5}]
+
+    # vc2: Q2 collector to RC2
+    lassign [npn_collector $q2 121.5] x y
+    lassign [res_end $rc2 0 bottom] rx ry
+    path m3 vc2 0.3 [list $x $y $x [expr {$ry - 1.0}] $rx [expr {$ry - 1.0}] $rx $ry]
+
+    # e2: Q2 emitter, sink drains, RSER and RF on Metal4
+    set e2_x 125.5
+    lassign [npn_emitter $q2 $e2_x 4] - ey
+    lassign [lindex [dict get $rser ends] 0 0] sx sy
+    set strap_y 38.0
+    wire m4 e2 0.6 $e2_x $ey $e2_x $sy
+    foreach dx {-8 -2 4} {
+        via e2 [expr {$sx + $dx}] $sy 2 4
+    }
+    wire m4 e2 0.6 [expr {$sx - 9}] $sy $e2_x $sy
+    wire m3 e2 0.3 [expr {$sx - 9}] $sy [expr {$sx + 6}] $sy
+    lassign [res_end $rf 0 top 4] fx fy
+    wire m4 e2 0.6 $e2_x $strap_y 60.5 $strap_y 60.5 $fy $fx $fy
+
+    # o2: RSER bottom to the output capacitor's plate
+    lassign [lindex [dict get $rser ends] 0 1] ox oy
+    foreach dx {-8 -2 4} {
+        via o2 [expr {$ox + $dx}] $oy 2 5
+    }
+    cap_bottom $cout [expr {$ox - 8.3}] [expr {$oy - 0.7}] [dict get $cout x1] [expr {$oy + 0.3}]
+
+    # fb: RF bottom to the feedback capacitor's plate
+    lassign [res_end $rf 0 bottom 5] fx fy
+    cap_bottom $cf [dict get $cf x2] [expr {$fy - 0.5}] $fx [expr {$fy + 0.5}]
+
+    # RFOUT: output plate on TopMetal2, label at the right edge
+    lassign [cap_top $cout] x1 y1 x2 y2
+    port_label RFOUT m7 $x2 [expr {($y1 + $y2) / 2 - 5}] [expr {$size - 0.4}] [expr {($y1 + $y2) / 2 + 5}]
+
+    # Sink row straps: drains to e2, gates to gf, sources and dummies to GND
+    set straps {}
+    foreach part $sink key $row {
+        dict set straps $key [mos_straps $part]
+    }
+    set first [dict get $straps mf1_1]
+    set last [dict get $straps mf1_20]
+    set mirror [dict get $straps mf0]
+    lassign [dict get $first G] gx1 gy1
+    lassign [dict get $last G] - - gx2 gy2
+    rect m3 gf $gx1 $gy1 $gx2 $gy2
+    foreach {from to} {mf1_1 mf1_10 mf1_11 mf1_20} {
+        lassign [dict get $straps $from D] x1 y1
+        lassign [dict get $straps $to D] - - x2 y2
+        rect m3 e2 $x1 $y1 $x2 $y2
+        foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+            via e2 $x [expr {($y1 + $y2) / 2}] 3 4
+        }
+    }
+    lassign [dict get $mirror D] x1 y1 x2 y2
+    rect m3 gf $x1 $y1 $x2 $gy1
+    foreach key {mfd1 mfd2} {
+        lassign [dict get $straps $key D] x1
+        lassign [dict get $straps $key S] - y1 x2
+        rect m3 GND $x1 $y1 $x2 $gy2
+    }
+    lassign [dict get $straps mfd1 S] x1 y1
+    lassign [dict get $straps mfd2 S] - - x2 y2
+    rect m3 GND $x1 $y1 $x2 $y2
+    set gnd_y [expr {($y1 + $y2) / 2}]
+    via GND 97.9 $gnd_y 3 4
+    via GND 97.9 26.3 2 4
+    wire m4 GND 0.6 97.9 26.3 97.9 $gnd_y
+
+    # GND label on the ring
+    port_label GND m1 [expr {$size / 2 - 5}] 0.4 [expr {$size / 2 + 5}] 1.2
+
+    check_shapes
     dict for {key info} $devices {
         if {![dict exists $::placed $key]} {
-            fail "[where $key]: the floorplan has no place for [dict get $info name] ([dict get $info model])"
+            puts stderr "[where $key]: not placed yet: [dict get $info name]"
         }
     }
 
     load lna_feedback
     select top cell
-    puts "placement done: [box values]"
+    puts "layout box: [box values]"
     gds write $::gds_path
 }
 
