@@ -279,7 +279,7 @@ proc mos {key fingers centres} {
     set parts [llength $centres]
     set finger [even [expr {$width / ($fingers * $parts)}]]
     set guard [expr {$model eq "sg13_hv_pmos"}]
-    set cell [generate $model [dict create w $finger l $length nf $fingers guard $guard botc 0]]
+    set cell [generate $model [dict create w $finger l $length nf $fingers guard $guard]]
 
     set first [label_at $cell [expr {$fingers == 1 ? "D" : "D0"}]]
     set second [label_at $cell [expr {$fingers == 1 ? "S" : "S1"}]]
@@ -352,6 +352,11 @@ proc resistor {key segments x y pitch {rotate 0}} {
     for {set k 0} {$k < $segments} {incr k} {
         set cx [expr {$x + $k * $pitch}]
         place_cell $cell $cx $y
+        foreach sign {1 -1} {
+            set ey [expr {$y + $sign * [lindex $top 1]}]
+            box [snap [expr {$cx - 0.2}]] [snap [expr {$ey - 0.2}]] [snap [expr {$cx + 0.2}]] [snap [expr {$ey + 0.2}]]
+            paint m2
+        }
         lappend ends [list [list $cx [expr {$y + [lindex $top 1]}]] [list $cx [expr {$y - [lindex $top 1]}]]]
     }
     return [dict create key $key ends $ends width $width length $length \
@@ -402,12 +407,14 @@ proc mos_straps {part {height 0.3}} {
     # The kit's gate pads are too small for M2.d, so each grows upward,
     # clear of the source and drain strips below.
     set top [expr {$gate_y + 0.3}]
+    set bottom [expr {2 * $y - $gate_y}]
     foreach gx $gates {
         rect m2 $gate_net [expr {$gx - 0.15}] $gate_y [expr {$gx + 0.15}] [expr {$gate_y + 0.5}]
+        rect m2 $gate_net [expr {$gx - 0.15}] [expr {$bottom - 0.5}] [expr {$gx + 0.15}] $bottom
         box [snap [expr {$gx - 0.1}]] [snap [expr {$top - 0.145}]] [snap [expr {$gx + 0.1}]] [snap [expr {$top + 0.145}]]
         paint via2
     }
-    set g [list [expr {[lindex $gates 0] - 0.15}] [expr {$top - 0.15}] [expr {[lindex $gates end] + 0.15}] [expr {$top + 0.15}]]
+    set g [list [expr {[lindex $gates 0] - 0.2}] [expr {$top - 0.2}] [expr {[lindex $gates end] + 0.2}] [expr {$top + 0.2}]]
     rect m3 $gate_net {*}$g
 
     set result [dict create G $g]
@@ -421,6 +428,10 @@ proc mos_straps {part {height 0.3}} {
         foreach sx $strips {
             if {$k % 2 == $parity} {
                 lappend xs $sx
+                if {$offset == 0} {
+                    set outward [expr {$kind eq "D" ? -1 : 1}]
+                    rect m2 $net [expr {$sx - 0.1 * $outward}] [expr {$y - 0.25}] [expr {$sx + 0.25 * $outward}] [expr {$y + 0.25}]
+                }
                 box [snap [expr {$sx - 0.1}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.1}]] [snap [expr {$y + $half - 0.005}]]
                 paint via2
             }
@@ -730,6 +741,72 @@ proc main {} {
 
     # GND label on the ring
     port_label GND m1 [expr {$size / 2 - 5}] 0.4 [expr {$size / 2 + 5}] 1.2
+
+    # Bias core: mirror PMOS row
+    set pmos_row [dict create]
+    foreach {key fingers x} {mpa 2 75.7 mpb 2 84.0 mpc 10 98.0 mpf 4 113.0 mbh 1 122.5} {
+        dict set pmos_row $key [lindex [mos $key $fingers [list [list $x 64.0]]] 0]
+    }
+    dict for {key part} $pmos_row {
+        dict set pmos_pins $key [mos_straps $part]
+        dict set pmos_pins $key B [mos_body $part]
+    }
+
+    # Q1 and Q3 base chain, RB first
+    set chain {}
+    for {set k 1} {$k <= 30} {incr k} {
+        set cx [expr {76.0 + (($k - 1) % 15) * 2.0}]
+        set cy [expr {$k <= 15 ? 82.0 : 96.0}]
+        lappend chain [resistor rb3_$k 1 $cx $cy 2.0]
+    }
+    set rb [resistor rb 1 74.0 82.0 2.0]
+    set q3 [npn q3 112.0 82.0]
+    set qa [npn qa 112.0 93.0]
+    set qb [npn qb 109.0 132.0]
+    set qs [npn qs 80.0 132.0]
+
+    # Bias resistors
+    set rfr {}
+    foreach k {1 2 3 4} {
+        lappend rfr [resistor rfr_$k 1 [expr {73.0 + $k * 2.0}] 113.0 2.0]
+    }
+    set rp [resistor rp 1 85.0 113.0 2.0]
+    set rsn [resistor rsn 1 88.0 113.0 2.0]
+    set rse [resistor rse 1 91.0 113.0 2.0]
+    set rks [resistor rks 3 95.0 113.0 2.0]
+    set ren [resistor ren 6 103.0 113.0 2.0]
+    set rss [resistor rss 1 117.0 113.0 2.0]
+    foreach r [list $rks $ren] {
+        res_chain $r
+    }
+
+    # Small NMOS, in reach of a substrate tie
+    foreach {key fingers x} {mbd 1 74.0 ms1 1 77.0 min 1 80.0 mcl 1 84.0 mcd 2 89.0} {
+        dict set nmos $key [lindex [mos $key $fingers [list [list $x 145.0]]] 0]
+        dict set nmos_pins $key [mos_straps [dict get $nmos $key]]
+    }
+    box 71.8 150.6 95.2 151.8
+    paint ptap
+    box 72.0 150.8 95.0 151.6
+    paint ptapc
+
+    # Small PMOS and header control
+    foreach {key fingers x y} {msd 1 75.0 160.0 mso 1 81.0 160.0 msu 1 87.0 160.0 mks 1 93.0 160.0
+                               mip 1 99.0 160.0 mhp 2 106.0 160.0 mhu 2 115.0 160.0} {
+        dict set pmos_small $key [lindex [mos $key $fingers [list [list $x $y]]] 0]
+    }
+    dict set pmos_small mhl [lindex [mos mhl 1 {{98.0 185.0}}] 0]
+    dict for {key part} $pmos_small {
+        dict set small_pins $key [mos_straps $part]
+        dict set small_pins $key B [mos_body $part]
+    }
+
+    # Header
+    set mh [mos mh 25 {{144 157} {170 157} {144 183} {170 183}}]
+    foreach part $mh {
+        lappend mh_pins [mos_straps $part 1.0]
+        mos_body $part
+    }
 
     check_shapes
     dict for {key info} $devices {
