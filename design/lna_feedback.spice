@@ -6,7 +6,7 @@
 XMIP pdb PD VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMIN pdb PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMHP hg pdb VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
-XMH vcore hg VCC VCC sg13_hv_pmos w=2000u l=0.45u ng=100 m=1
+XMH vcore hg VCC VCC sg13_hv_pmos w=2000u l=0.45u ng=200 m=1
 XMCD vcore PD GND GND sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XCDEC_1 vcore GND cap_cmim w=35.355u l=35.355u m=1
 XCDEC_2 vcore GND cap_cmim w=35.355u l=35.355u m=1
@@ -28,32 +28,32 @@ XRSER e2 o2 GND rppd w=20u l=0.59u m=1 b=0
 XCOUT RFOUT o2 cap_cmim w=63.245u l=63.245u m=1
 
 * follower sink, sg13_lv mirror 20:1 with a dummy at each end
-XMFD1 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_1 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_2 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_3 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_4 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_5 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_6 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_7 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_8 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_9 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_10 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF0 gf gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_11 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_12 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_13 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_14 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_15 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_16 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_17 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_18 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_19 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMF1_20 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
-XMFD2 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMFD1 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_1 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_2 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_3 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_4 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_5 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_6 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_7 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_8 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_9 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_10 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF0 gf gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_11 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_12 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_13 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_14 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_15 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_16 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_17 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_18 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_19 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMF1_20 e2 gf GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+XMFD2 GND GND GND GND sg13_lv_nmos w=12u l=0.5u ng=2 m=1
 
 * sink reference, PTAT share from the bias core and a resistor share
-XMPF gf nb vbias vbias sg13_hv_pmos w=73.438u l=1u ng=1 m=1
+XMPF gf nb vbias vbias sg13_hv_pmos w=73.44u l=1u ng=8 m=1
 XRFR_1 vbias rfr_1 GND rppd w=0.5u l=20.16u m=1 b=0
 XRFR_2 rfr_1 rfr_2 GND rppd w=0.5u l=20.16u m=1 b=0
 XRFR_3 rfr_2 rfr_3 GND rppd w=0.5u l=20.16u m=1 b=0
@@ -94,26 +94,28 @@ XRB3_29 rb3_28 rb3_29 GND rppd w=1u l=9.845u m=1 b=0
 XRB3_30 rb3_29 b3x GND rppd w=1u l=9.845u m=1 b=0
 
 * bias rail, switched by PD
-XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=1 m=1
+XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XMBD vbias PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * PTAT core, delta VBE across XRP, rppd like RL
 XQA na na GND GND npn13G2 Nx=1
 XQB nb na eb GND npn13G2 Nx=8
 XRP eb GND GND rppd w=1u l=15.015u m=1 b=0
-XMPA na nb vbias vbias sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMPB nb nb vbias vbias sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMPC b3 nb vbias vbias sg13_hv_pmos w=200u l=1u ng=5 m=1
+XMPA na nb vbias vbias sg13_hv_pmos w=40u l=1u ng=4 m=1
+XMPB nb nb vbias vbias sg13_hv_pmos w=40u l=1u ng=4 m=1
+XMPC b3 nb vbias vbias sg13_hv_pmos w=200u l=1u ng=20 m=1
 
 * start-up, pulls nb down while the core mirror carries no current
-XMSU GND ks nb vbias sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XMKS ks nb vbias vbias sg13_hv_pmos w=10u l=1u ng=1 m=1
+XMSU nb ksb GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMKI ksb ks vbias vbias sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMKJ ksb ks GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMKS ks nb vbias vbias sg13_hv_pmos w=20u l=1u ng=2 m=1
 XRKS ks GND GND rhigh w=0.5u l=55.8u m=1 b=0
 
 * header control, soft start released by the sensed Q1 base
 XMHU hg en VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XMCL GND GND hg GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XMHL hg GND VCC VCC sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMHL hg GND VCC VCC sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 XCSS VCC hg cap_cmim w=25.82u l=25.82u m=1
 XRSN b1 bs GND rppd w=0.5u l=19.19u m=1 b=0
 XQS cs bs es GND npn13G2 Nx=1
@@ -122,6 +124,9 @@ XMSD cs cs vbias vbias sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMSO en cs vbias vbias sg13_hv_pmos w=2u l=1u ng=1 m=1
 XREN en GND GND rhigh w=0.5u l=111.62u m=1 b=0
 XMS1 hs en GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMEP enb en VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XMEN enb en GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMCE vcore enb GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XRSS hg hs GND rhigh w=0.5u l=5.58u m=1 b=0
 
 .ends lna_feedback
