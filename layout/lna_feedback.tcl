@@ -430,7 +430,7 @@ proc mos_straps {part {height 0.3}} {
                 lappend xs $sx
                 if {$offset == 0} {
                     set outward [expr {$kind eq "D" ? -1 : 1}]
-                    rect m2 $net [expr {$sx - 0.1 * $outward}] [expr {$y - 0.25}] [expr {$sx + 0.25 * $outward}] [expr {$y + 0.25}]
+                    rect m2 $net [expr {$sx - 0.1 * $outward}] [expr {$y - 0.22}] [expr {$sx + 0.25 * $outward}] [expr {$y + 0.22}]
                 }
                 box [snap [expr {$sx - 0.1}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.1}]] [snap [expr {$y + $half - 0.005}]]
                 paint via2
@@ -807,6 +807,71 @@ proc main {} {
         lappend mh_pins [mos_straps $part 1.0]
         mos_body $part
     }
+
+    # Header parts: body to source, then rows joined on Metal4
+    foreach part $mh pins $mh_pins {
+        lassign [mos_body $part] bx by
+        lassign [dict get $pins S] - sy1 - sy2
+        wire m3 VCC 0.4 $bx $by $bx [expr {($sy1 + $sy2) / 2}]
+    }
+    set vcc_x 131.0
+    set hg_x 129.5
+    set vcore_x 184.0
+    foreach row {{0 1} {2 3}} {
+        lassign $row left right
+        set a [lindex $mh_pins $left]
+        set b [lindex $mh_pins $right]
+        lassign [dict get $a S] x1 y1
+        lassign [dict get $b S] - - - y2
+        rect m3 VCC [expr {$vcc_x - 0.3}] $y1 [lindex [dict get $b S] 2] $y2
+        via VCC $vcc_x [expr {($y1 + $y2) / 2}] 3 4
+        lappend vcc_ys [expr {($y1 + $y2) / 2}]
+        lassign [dict get $a D] x1 y1
+        lassign [dict get $b D] - - - y2
+        rect m3 vcore $x1 $y1 [expr {$vcore_x + 0.3}] $y2
+        via vcore $vcore_x [expr {($y1 + $y2) / 2}] 3 4
+        lappend vcore_ys [expr {($y1 + $y2) / 2}]
+        lassign [dict get $a G] x1 y1
+        lassign [dict get $b G] - - x2 y2
+        rect m3 hg [expr {$hg_x - 0.3}] $y1 $x2 $y2
+        via hg $hg_x [expr {($y1 + $y2) / 2}] 3 4
+        lappend hg_ys [expr {($y1 + $y2) / 2}]
+    }
+
+    # VCC down to the soft-start capacitor's top plate
+    set css_top [cap_top $css]
+    set stack_y [expr {[dict get $css y2] + 2.5}]
+    wire m4 VCC 0.6 $vcc_x $stack_y $vcc_x [lindex $vcc_ys end]
+    via VCC $vcc_x $stack_y 4 7
+    rect m7 VCC [expr {$vcc_x - 1.0}] [expr {[lindex $css_top 3] - 4}] [lindex $css_top 2] [expr {$stack_y + 1.0}]
+    port_label VCC m4 [expr {$vcc_x - 0.3}] [expr {[lindex $vcc_ys 0] + 2}] [expr {$vcc_x + 0.3}] [expr {[lindex $vcc_ys 0] + 6}]
+
+    # hg: header gates and the soft-start capacitor's bottom plate
+    set hg_low [expr {[dict get $css cy]}]
+    wire m4 hg 0.6 $hg_x $hg_low $hg_x [lindex $hg_ys end]
+    via hg $hg_x $hg_low 4 5
+    cap_bottom $css [expr {$hg_x - 0.3}] [expr {$hg_low - 0.5}] [dict get $css x1] [expr {$hg_low + 0.5}]
+
+    # vcore: header drains to the decoupling capacitors' top plates
+    set stack_y [expr {[dict get $cdec2 y2] + 3.0}]
+    wire m4 vcore 0.6 $vcore_x $stack_y $vcore_x [lindex $vcore_ys end]
+    via vcore $vcore_x $stack_y 4 7
+    set top1 [cap_top $cdec1]
+    set top2 [cap_top $cdec2]
+    rect m7 vcore [lindex $top1 0] [lindex $top1 1] [lindex $top2 2] [expr {$stack_y + 1.0}]
+    rect m7 vcore [lindex $top1 0] [lindex $top1 1] [expr {$vcore_x + 1.0}] [expr {$stack_y + 1.0}]
+
+    # Decoupling bottom plates to the ring
+    cap_bottom $cdec1 [dict get $cdec1 x1] [dict get $cdec1 y2] [dict get $cdec1 x2] [dict get $cdec2 y1]
+    set edge [expr {$size - 0.8}]
+    foreach y [list [dict get $cdec1 cy] [dict get $cdec2 cy]] {
+        cap_bottom $cdec1 [dict get $cdec1 x2] [expr {$y - 1}] [expr {$edge + 0.2}] [expr {$y + 1}]
+        via GND $edge $y 1 5
+    }
+
+    # PD label on the bias switch's gate
+    set pd_gate [dict get $pmos_pins mbh G]
+    port_label PD m3 {*}$pd_gate
 
     check_shapes
     dict for {key info} $devices {
