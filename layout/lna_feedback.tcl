@@ -873,12 +873,12 @@ proc main {} {
     set pd_gate [dict get $pmos_pins mbh G]
     port_label PD m3 {*}$pd_gate
 
-    check_shapes
     dict for {key info} $devices {
         if {![dict exists $::placed $key]} {
-            puts stderr "[where $key]: not placed yet: [dict get $info name]"
+            fail "[where $key]: the floorplan has no place for [dict get $info name] ([dict get $info model])"
         }
     }
+    check_shapes
 
     load lna_feedback
     select top cell
