@@ -62,36 +62,36 @@ XRFR_4 rfr_3 gf GND rppd w=0.5u l=20.16u m=1 b=0
 * Q1 bias: Q3 with RB to Q1 and 30 RB in its own base
 XQ3 b3 b3x GND GND npn13G2 Nx=1
 XRB b3 b1 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_1 b3 rb3_1 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_2 rb3_1 rb3_2 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_3 rb3_2 rb3_3 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_4 rb3_3 rb3_4 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_5 rb3_4 rb3_5 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_6 rb3_5 rb3_6 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_7 rb3_6 rb3_7 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_8 rb3_7 rb3_8 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_9 rb3_8 rb3_9 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_10 rb3_9 rb3_10 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_11 rb3_10 rb3_11 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_12 rb3_11 rb3_12 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_13 rb3_12 rb3_13 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_14 rb3_13 rb3_14 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_15 rb3_14 rb3_15 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_16 rb3_15 rb3_16 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_17 rb3_16 rb3_17 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_18 rb3_17 rb3_18 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_19 rb3_18 rb3_19 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_20 rb3_19 rb3_20 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_21 rb3_20 rb3_21 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_22 rb3_21 rb3_22 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_23 rb3_22 rb3_23 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_24 rb3_23 rb3_24 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_25 rb3_24 rb3_25 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_26 rb3_25 rb3_26 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_27 rb3_26 rb3_27 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_28 rb3_27 rb3_28 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_29 rb3_28 rb3_29 GND rppd w=1u l=9.845u m=1 b=0
-XRB3_30 rb3_29 b3x GND rppd w=1u l=9.845u m=1 b=0
+XRB3_1 b3 rb3_1 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_2 rb3_1 rb3_2 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_3 rb3_2 rb3_3 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_4 rb3_3 rb3_4 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_5 rb3_4 rb3_5 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_6 rb3_5 rb3_6 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_7 rb3_6 rb3_7 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_8 rb3_7 rb3_8 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_9 rb3_8 rb3_9 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_10 rb3_9 rb3_10 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_11 rb3_10 rb3_11 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_12 rb3_11 rb3_12 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_13 rb3_12 rb3_13 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_14 rb3_13 rb3_14 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_15 rb3_14 rb3_15 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_16 rb3_15 rb3_16 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_17 rb3_16 rb3_17 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_18 rb3_17 rb3_18 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_19 rb3_18 rb3_19 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_20 rb3_19 rb3_20 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_21 rb3_20 rb3_21 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_22 rb3_21 rb3_22 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_23 rb3_22 rb3_23 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_24 rb3_23 rb3_24 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_25 rb3_24 rb3_25 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_26 rb3_25 rb3_26 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_27 rb3_26 rb3_27 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_28 rb3_27 rb3_28 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_29 rb3_28 rb3_29 GND rppd w=1u l=11.14u m=1 b=0
+XRB3_30 rb3_29 b3x GND rppd w=1u l=11.14u m=1 b=0
 
 * bias rail, switched by PD
 XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1

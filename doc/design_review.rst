@@ -55,8 +55,8 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - high
      - The RF core supply is soft-started from an internal enable that follows PD and the references, and
        rises only after Q1's base has settled (about 100 ns).
-     - pending (``lna_feedback:spec:vce_max``: 10 ns and 10 us ramps and a PD release, every corner and
-       temperature, extracted)
+     - ``lna_feedback:spec:vce_max`` from the startup bench (10 ns, 10 us and 10 ms ramps, with PD held
+       and released, PD pulses and VCC dips), every corner and temperature, extracted
    * - R5
      - The gain budget left out slow transistors with fast passives, where RL and RF are both low. S21 fell
        to 11.45 dB there at 125 C.
@@ -83,8 +83,9 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - medium
      - A resistor of N times RB in Q3's base balances the base-current drops, which holds the ratio
        between 0.98 and 1.06.
-     - pending (``lna_feedback:spec:mirror_ratio``: IC1/(N Iref) from the supply bench, within 10 % at
-       every corner and temperature)
+     - ``lna_feedback:spec:mirror_ratio``: IC1/(N Iref) from the supply bench, within 10 % at every
+       corner and temperature. Iref counts the reference into Q3's collector node, base currents
+       included.
    * - R9
      - PD swings to 1.5 V, so an sg13_lv gate on PD or an off sg13_lv supply switch sees 1.5 V, while the
        thin oxide is characterised at 1.2 V (*SG13G2 Process Specification*). ``signoff`` does not check
@@ -93,28 +94,56 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - The PD switches and the core supply switch are sg13_hv devices or stacked sg13_lv pairs. The current
        mirror stays sg13_lv. Our own row on the largest voltage across any sg13_lv device (1.32 V) is
        binding.
-     - pending (``lna_feedback:spec:lv_vmax`` from the supply and startup benches, enabled, in power-down
-       and during both ramps)
+     - ``lna_feedback:spec:lv_voltage`` (supply bench, enabled and in power-down) and
+       ``lna_feedback:spec:lv_voltage_startup`` (startup bench, every ramp, PD pulse and VCC dip)
    * - R10
      - Cutting Q1 to one emitter lowers the supply current, so that fault can never fail the current row.
      - low
      - The fault entries name ``spec:nf_band`` for the emitter count and ``spec:s21_center`` for the
        halved feedback resistor.
-     - pending (``lna_feedback:faults``)
+     - ``feedback_halved`` fault in ``signoff/lna_feedback.toml`` (S21 fell to 10.3 dB at
+       slow_devices_fast_passives, 125 C, schematic). The emitter-count fault is pending
+       (``pauro:fault:emitter_count``).
    * - R11
      - In power-down an off series switch alone lets leakage hold the core rail at 1.49 V, so Q1 sits at
        VCE = 1.49 V for as long as PD is asserted.
      - high
      - In power-down the header is off and an sg13_hv_nmos pulls the core rail to GND.
-     - pending (``lna_feedback:spec:vce_max`` over the power-down interval, and a fault that removes the
-       pull-down and must fail it, under ``lna_feedback:faults``)
+     - ``lna_feedback:spec:vce_max`` over the power-down intervals of the startup bench. A fault that
+       removes the pull-down and must fail it is not built yet (``pauro:fault:core_pulldown``).
    * - R12
      - ngspice's ``dec`` grid stops short of its end, so a 0.1 to 50 GHz sweep at 40 points a decade ends
        at 47.3 GHz and the top of the range was never evaluated.
      - low
      - The stability bench adds a point at exactly 50 GHz and takes the least value over both sweeps.
-     - pending (``pauro:stability:sweep_ends``: a test holds the bench's first and last frequency to
-       0.1 and 50 GHz)
+     - ``lna_feedback:spec:stability_sweep_start`` and ``lna_feedback:spec:stability_sweep_end`` hold the
+       bench's first and last frequency to 0.1 and 50 GHz
+   * - R13
+     - The reference is a self-biased PTAT loop, which also has a zero-current state. If it stays there
+       after power-up, the enable never comes, the core rail stays at GND, and every row still passes,
+       because the RF rows come from an operating point and the transient rows see no stress. The first
+       start-up circuit, a pull-down on nb switched off by QA's base voltage, did stay there after a
+       10 ns ramp at fast, -40 C, because na held 0.6 V with no current through it.
+     - high
+     - The start-up senses the core's current, not a voltage. A small copy of the mirror (MKS) feeds a
+       resistor (RKS), and an inverter of it drives an nmos that pulls nb to GND while the copy carries
+       no current. The startup bench prints the least settled supply current after every ramp
+       (10 ns, 10 us and 10 ms), PD release and VCC dip, over the operating-point current.
+     - ``lna_feedback:spec:settled_current`` (at least 0.95, every corner and temperature)
+   * - R14
+     - A short PD pulse or VCC dip can restart the core while Q1's base is still discharged. With the
+       first soft start, a 100 ns PD pulse left Q1 at VCE = 1.49 V at typical, 27 C, because the header
+       stayed on for 30 ns after PD while Q1's bias had already collapsed. A 100 ns VCC dip dragged the
+       header's gate below GND through its own gate capacitance, so the header was fully on when VCC
+       came back.
+     - high
+     - PD drives a strong pull-up on the header's gate through an inverter, so the header is off within
+       a few ns, and a wide nmos discharges the core rail. The header is released only by the enable,
+       which follows Q1's sensed base voltage (QS), so each PD release and VCC dip starts from a settled
+       base. The enable also holds a pull-up on the header's gate and a pull-down on the core rail, and
+       an nmos clamps the gate at about -0.5 V during a dip.
+     - ``lna_feedback:spec:vce_max`` from PD pulses of 10 ns, 100 ns and 1 us and VCC dips of the same
+       lengths in the startup bench
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.

@@ -24,10 +24,59 @@ specification that are not met yet are listed in `signoff/pending`, which CI pri
 
 ## Getting started
 
-`.ci/run` sets up a fresh machine (the apt and pip packages that are missing) and then runs the whole
-check. After that, two commands do the work:
+Two commands set up a fresh machine (the apt packages that are missing) and run the work:
 
 ```
-make signoff    # builds every netlist and layout from source, then runs signoff run signoff/lna_feedback.toml
-make test       # the tcltest suites
+bash scripts/setup.sh && make signoff    # netlists and layout from source, then signoff run signoff/lna_feedback.toml
+bash scripts/setup.sh && make test       # the tcltest suites (after make netlist, which make signoff runs)
 ```
+
+`.ci/run` does both on every landing, with an empty HOME, and prints `signoff/pending` at the end.
+
+## lna_feedback
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | in | RF input, 50 ohm, AC-coupled |
+| RFOUT | out | RF output, 50 ohm, AC-coupled |
+| PD | in | power-down, active high, 0 or VCC |
+| VCC | supply | 1.5 V |
+| GND | supply | ground and substrate |
+
+Q1 (three npn13G2 with Nx=10) is a common-emitter stage with the load RL. Q2 is an emitter follower
+whose output feeds the input back through RF and CF, which sets both the gain and the 50 ohm input.
+The follower is sunk by an sg13_lv_nmos mirror of 20 to 1 with a dummy at each end. Q1 is biased from Q3
+through RB, with 30 RB in Q3's own base so that base currents do not shift the ratio. Q3's reference
+comes from a self-biased delta-VBE core across an rppd resistor like RL, so the collector current
+tracks RL and rises with temperature.
+
+The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
+released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
+a resistor, which gives a soft start of a few hundred ns. PD turns the bias and the header off and
+pulls the core rail to GND, so no npn13G2 sees more than 1.4 V across it in power-down or on the way
+in and out of it. Every switch that sees the full supply is an sg13_hv device.
+
+`design/lna_feedback.spice` is the circuit as drawn by hand. `xschem/generate.tcl` types out the
+schematic `xschem/lna_feedback.sch` from it, and `make netlist` writes the netlists that the layout
+and `signoff` read. The testbench bodies are `xschem/benches/*.cir`. For design work,
+`sh design/sim.sh BENCH CORNER TEMP` runs one bench on the schematic netlist and
+`sh design/corners.sh BENCH` runs all five corners at -40, 27 and 125 C.
+
+The layout is built by `layout/build.sh` from the kit's Magic technology (see `layout/README.md`).
+
+## Sign-off
+
+`signoff/lna_feedback.toml` includes the project's copy of the locked limits
+(`signoff/lna_feedback.limits.toml`, copied from the lock by `rsync`) and adds the benches, the cell,
+our own binding rows and the planted faults. Our own rows are:
+
+| Row | Figure | Limit |
+|---|---|---|
+| power_down_current | supply.idd_pd_ua | at most 1 uA |
+| settling_time | startup.settle_us | at most 1 us to 1 % of the operating-point current |
+| settled_current | startup.settled_ratio_min | at least 0.95 of the operating-point current |
+| lv_voltage, lv_voltage_startup | supply.lv_vmax, startup.lv_vmax | at most 1.32 V across any sg13_lv device |
+| mirror_ratio | supply.mirror_ratio | IC1 / (30 Iref) from 0.9 to 1.1 |
+| stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
+
+Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
