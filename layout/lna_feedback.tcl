@@ -169,6 +169,9 @@ proc rect {layer net x1 y1 x2 y2} {
     box {*}$box
     paint $layer
     lappend ::shapes [list $layer $net {*}$box]
+    if {$layer in {m4 m5}} {
+        occupy $layer $net {*}$box
+    }
 }
 
 proc wire {layer net width args} {
@@ -235,6 +238,253 @@ proc port_label {net layer x1 y1 x2 y2} {
     port make
 }
 
+# Routing grid
+
+# Metal4 prefers vertical and Metal5 horizontal runs on one 0.7 um grid, with
+# 0.4 um wires, so neighbouring tracks of different nets keep 0.3 um apart.
+set size 199.5
+set grid 0.7
+set track 0.4
+array set owner {}
+array set bucket {}
+array set access {}
+set pins {}
+
+proc node_x {i} { return [expr {$i * $::grid}] }
+
+# Every grid node near a shape belongs to its net; a node near two nets to none.
+proc occupy {layer net x1 y1 x2 y2} {
+    set level [string index $layer 1]
+    set reach [expr {$::track / 2.0 + [dict get $::spacing $layer] - 0.001}]
+    for {set i [expr {int(ceil(($x1 - $reach) / $::grid))}]} {$i * $::grid <= $x2 + $reach} {incr i} {
+        for {set j [expr {int(ceil(($y1 - $reach) / $::grid))}]} {$j * $::grid <= $y2 + $reach} {incr j} {
+            set key $level,$i,$j
+            if {![info exists ::owner($key)]} {
+                set ::owner($key) $net
+            } elseif {$::owner($key) ne $net} {
+                set ::owner($key) *
+            }
+        }
+    }
+    if {$layer eq "m4"} {
+        for {set bx [expr {int(floor($x1 / 4.0))}]} {$bx <= int(floor($x2 / 4.0))} {incr bx} {
+            for {set by [expr {int(floor($y1 / 4.0))}]} {$by <= int(floor($y2 / 4.0))} {incr by} {
+                lappend ::bucket($bx,$by) [list $net $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+}
+
+proc m4_clear {net x1 y1 x2 y2} {
+    set space [dict get $::spacing m4]
+    for {set bx [expr {int(floor(($x1 - $space) / 4.0))}]} {$bx <= int(floor(($x2 + $space) / 4.0))} {incr bx} {
+        for {set by [expr {int(floor(($y1 - $space) / 4.0))}]} {$by <= int(floor(($y2 + $space) / 4.0))} {incr by} {
+            if {![info exists ::bucket($bx,$by)]} continue
+            foreach shape $::bucket($bx,$by) {
+                lassign $shape other bx1 by1 bx2 by2
+                if {$other eq $net} continue
+                set dx [expr {max($bx1 - $x2, $x1 - $bx2, 0)}]
+                set dy [expr {max($by1 - $y2, $y1 - $by2, 0)}]
+                if {hypot($dx, $dy) < $space - 1e-6} { return 0 }
+            }
+        }
+    }
+    return 1
+}
+
+# A terminal to route: a rectangle of its net's metal on Metal3 or Metal4.
+proc pin {net layer x1 y1 x2 y2} {
+    lappend ::pins [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc pin_rect {net layer rect} {
+    pin $net $layer {*}$rect
+}
+
+proc pin_point {net layer x y} {
+    pin $net $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc clamp {value low high} {
+    if {$low > $high} { return [expr {($low + $high) / 2.0}] }
+    return [expr {min(max($value, $low), $high)}]
+}
+
+# Each pin gets the nearest free grid node, joined to it by a short Metal4 jog
+# (and a Via3 from Metal3), before any net is routed, so no route covers a pin.
+proc pin_access {pin} {
+    lassign $pin net layer x1 y1 x2 y2
+    set reach 0.7
+    set best {}
+    for {set i [expr {int(ceil(($x1 - $reach) / $::grid))}]} {$i * $::grid <= $x2 + $reach} {incr i} {
+        for {set j [expr {int(ceil(($y1 - $reach) / $::grid))}]} {$j * $::grid <= $y2 + $reach} {incr j} {
+            set key 4,$i,$j
+            if {[info exists ::owner($key)] && $::owner($key) ne $net} continue
+            if {[info exists ::access($key)] && $::access($key) ne $net} continue
+            set nx [node_x $i]
+            set ny [node_x $j]
+            set px [clamp $nx [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]]
+            set py [clamp $ny [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]]
+            set jx1 [expr {min($px, $nx) - 0.2}]
+            set jy1 [expr {min($py, $ny) - 0.2}]
+            set jx2 [expr {max($px, $nx) + 0.2}]
+            set jy2 [expr {max($py, $ny) + 0.2}]
+            if {![m4_clear $net $jx1 $jy1 $jx2 $jy2]} continue
+            set cost [expr {abs($px - $nx) + abs($py - $ny) + 0.01 * hypot($nx - ($x1 + $x2) / 2.0, $ny - ($y1 + $y2) / 2.0)}]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $i $j $px $py $jx1 $jy1 $jx2 $jy2]
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "no free grid node near the $net pin at ($x1 $y1 $x2 $y2)"
+    }
+    lassign $best - i j px py jx1 jy1 jx2 jy2
+    if {$layer eq "m3"} {
+        via $net $px $py 3 4
+    }
+    rect m4 $net $jx1 $jy1 $jx2 $jy2
+    set ::access(4,$i,$j) $net
+    return [list $i $j]
+}
+
+proc passable {net key} {
+    if {[info exists ::access($key)]} {
+        return [expr {$::access($key) eq $net}]
+    }
+    return [expr {![info exists ::owner($key)] || $::owner($key) eq $net}]
+}
+
+# Connect the nodes of one net: grow a tree from the first, each time by the
+# cheapest path to a node not yet reached. A step against a layer's direction
+# costs 2 and a via 3.
+proc route_net {net nodes} {
+    set i1 [lindex $nodes 0 0]; set i2 $i1
+    set j1 [lindex $nodes 0 1]; set j2 $j1
+    foreach n $nodes {
+        lassign $n i j
+        set i1 [expr {min($i1, $i)}]; set i2 [expr {max($i2, $i)}]
+        set j1 [expr {min($j1, $j)}]; set j2 [expr {max($j2, $j)}]
+    }
+    set margin 30
+    set i1 [expr {max($i1 - $margin, 1)}]
+    set j1 [expr {max($j1 - $margin, 1)}]
+    set limit [expr {int(($::size - 0.5) / $::grid)}]
+    set i2 [expr {min($i2 + $margin, $limit)}]
+    set j2 [expr {min($j2 + $margin, $limit)}]
+
+    set tree [list 4,[lindex $nodes 0 0],[lindex $nodes 0 1]]
+    set targets [dict create]
+    foreach n [lrange $nodes 1 end] {
+        dict set targets 4,[lindex $n 0],[lindex $n 1] 1
+    }
+    while {[dict size $targets]} {
+        array unset ::cost
+        array unset ::back
+        set queue [dict create 0 $tree]
+        foreach key $tree { set ::cost($key) 0 }
+        set found ""
+        set level 0
+        while {$found eq "" && [dict size $queue]} {
+            if {![dict exists $queue $level]} { incr level; continue }
+            set batch [dict get $queue $level]
+            dict unset queue $level
+            foreach key $batch {
+                if {$::cost($key) < $level} continue
+                if {[dict exists $targets $key]} { set found $key; break }
+                lassign [split $key ,] l i j
+                set up [expr {$l == 4 ? 1 : 2}]
+                set across [expr {$l == 4 ? 2 : 1}]
+                set steps [list $l,$i,[expr {$j + 1}] $up $l,$i,[expr {$j - 1}] $up \
+                    $l,[expr {$i + 1}],$j $across $l,[expr {$i - 1}],$j $across [expr {9 - $l}],$i,$j 3]
+                foreach {next step} $steps {
+                    lassign [split $next ,] - ni nj
+                    if {$ni < $i1 || $ni > $i2 || $nj < $j1 || $nj > $j2} continue
+                    if {![passable $net $next]} continue
+                    set total [expr {$level + $step}]
+                    if {[info exists ::cost($next)] && $::cost($next) <= $total} continue
+                    set ::cost($next) $total
+                    set ::back($next) $key
+                    dict lappend queue $total $next
+                }
+            }
+            incr level
+        }
+        if {$found eq ""} {
+            lassign [split [lindex [dict keys $targets] 0] ,] - i j
+            fail "no route for $net to ([node_x $i] [node_x $j])"
+        }
+        set path [list $found]
+        while {[info exists ::back([lindex $path end])]} {
+            lappend path $::back([lindex $path end])
+        }
+        draw_path $net $path
+        lappend tree {*}$path
+        dict unset targets $found
+    }
+}
+
+proc draw_path {net path} {
+    set run [list [lindex $path 0]]
+    foreach key [lrange $path 1 end] {
+        lassign [split [lindex $run end] ,] l i j
+        lassign [split $key ,] nl ni nj
+        if {$nl != $l} {
+            draw_run $net $run
+            via $net [node_x $i] [node_x $j] 4 5
+            set run [list $key]
+        } else {
+            lappend run $key
+        }
+    }
+    draw_run $net $run
+}
+
+# One wire per straight stretch of a run on one layer.
+proc draw_run {net run} {
+    if {[llength $run] < 2} return
+    set points {}
+    set heading ""
+    set last ""
+    foreach key $run {
+        lassign [split $key ,] l i j
+        if {$last ne ""} {
+            lassign $last - pi pj
+            set step [expr {$i != $pi ? "x" : "y"}]
+            if {$heading ne "" && $step ne $heading} {
+                lappend points $pi $pj
+            }
+            set heading $step
+        } else {
+            lappend points $i $j
+        }
+        set last [list $l $i $j]
+    }
+    lappend points [lindex $last 1] [lindex $last 2]
+    wire m$l $net $::track {*}[lmap value $points {node_x $value}]
+}
+
+proc route_all {} {
+    set access [dict create]
+    foreach pin $::pins {
+        dict lappend access [lindex $pin 0] [pin_access $pin]
+    }
+    set order {}
+    dict for {net nodes} $access {
+        set is [lmap n $nodes {lindex $n 0}]
+        set js [lmap n $nodes {lindex $n 1}]
+        set span [expr {[tcl::mathfunc::max {*}$is] - [tcl::mathfunc::min {*}$is] + [tcl::mathfunc::max {*}$js] - [tcl::mathfunc::min {*}$js]}]
+        lappend order [list $span $net]
+    }
+    foreach entry [lsort -integer -decreasing -index 0 $order] {
+        set net [lindex $entry 1]
+        set nodes [lsort -unique [dict get $access $net]]
+        if {[llength $nodes] > 1} {
+            route_net $net $nodes
+        }
+    }
+}
+
 # Device cells
 
 proc generate {type params} {
@@ -269,18 +519,37 @@ proc place_cell {cell x y} {
 }
 
 set mos_models {sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos}
+set mos_cells [dict create]
 
-# A MOS device drawn as one or more parts of some fingers each, centred at
-# the given points; the finger width divides the netlist's total width.
-proc mos {key fingers centres} {
+# A MOS device drawn as one or more equal parts, centred at the given points.
+# The netlist's ng is shared among the parts and sets the finger width.
+proc mos_cell {key parts} {
     set model [expect_model $key $::mos_models]
-    set width [microns [param $key w]]
+    set count [expr {int([param $key ng 1])}]
+    if {$count % $parts} {
+        fail "[where $key]: $key has ng=$count, which does not split into $parts parts"
+    }
+    set fingers [expr {$count / $parts}]
+    set finger [even [expr {[microns [param $key w]] / $count}]]
+    if {$finger > 10.0 + 1e-9} {
+        fail "[where $key]: $key has fingers of ${finger}u, over the kit's 10u"
+    }
     set length [microns [param $key l]]
-    set parts [llength $centres]
-    set finger [even [expr {$width / ($fingers * $parts)}]]
     set guard [expr {$model eq "sg13_hv_pmos"}]
-    set cell [generate $model [dict create w $finger l $length nf $fingers guard $guard]]
+    if {![dict exists $::mos_cells $key]} {
+        dict set ::mos_cells $key [generate $model [dict create w $finger l $length nf $fingers guard $guard]]
+    }
+    return [list [dict get $::mos_cells $key] $fingers $finger $guard]
+}
 
+proc mos_width {key {parts 1}} {
+    lassign [cell_box [lindex [mos_cell $key $parts] 0]] x1 - x2
+    load lna_feedback
+    return [expr {$x2 - $x1}]
+}
+
+proc mos {key centres} {
+    lassign [mos_cell $key [llength $centres]] cell fingers finger guard
     set first [label_at $cell [expr {$fingers == 1 ? "D" : "D0"}]]
     set second [label_at $cell [expr {$fingers == 1 ? "S" : "S1"}]]
     set gate [label_at $cell [expr {$fingers == 1 ? "G" : "G0"}]]
@@ -339,7 +608,7 @@ proc npn {key x y} {
 }
 
 # A resistor drawn as equal segments in a row, centred at x y with the given pitch.
-proc resistor {key segments x y pitch {rotate 0}} {
+proc resistor {key segments x y pitch {flip 0}} {
     set model [expect_model $key {rppd rhigh}]
     if {[param $key b 0] != 0} {
         fail "[where $key]: $key has b=[param $key b], the layout draws straight bars"
@@ -359,8 +628,11 @@ proc resistor {key segments x y pitch {rotate 0}} {
         }
         lappend ends [list [list $cx [expr {$y + [lindex $top 1]}]] [list $cx [expr {$y - [lindex $top 1]}]]]
     }
-    return [dict create key $key ends $ends width $width length $length \
-        nodes [dict get $::devices $key nodes]]
+    set nodes [dict get $::devices $key nodes]
+    if {$flip} {
+        set nodes [list [lindex $nodes 1] [lindex $nodes 0] {*}[lrange $nodes 2 end]]
+    }
+    return [dict create key $key ends $ends width $width length $length nodes $nodes]
 }
 
 proc cap_span {key} {
@@ -379,6 +651,8 @@ proc capacitor {key x y} {
     set cx [expr {$x + $size_x / 2.0}]
     set cy [expr {$y + $size_y / 2.0}]
     place_cell $cell $cx $cy
+    occupy m5 [lindex [dict get $::devices $key nodes] 1] $x $y [expr {$x + $size_x}] [expr {$y + $size_y}]
+    occupy m4 * $x $y [expr {$x + $size_x}] [expr {$y + $size_y}]
     return [dict create key $key x1 $x y1 $y x2 [expr {$x + $size_x}] y2 [expr {$y + $size_y}] \
         cx $cx cy $cy top_x [expr {$width / 2.0 - 0.2}] top_y [expr {$length / 2.0 - 0.2}] \
         nodes [dict get $::devices $key nodes]]
@@ -538,6 +812,60 @@ proc res_last {info} {
     return [res_end $info [expr {$count - 1}] [expr {$count % 2 == 1 ? "bottom" : "top"}]]
 }
 
+# Both outer ends of a resistor as pins.
+proc res_pins {info} {
+    res_chain $info
+    foreach end [list [res_first $info] [res_last $info]] index {0 1} {
+        pin_point [lindex [dict get $info nodes] $index] m3 {*}$end
+    }
+}
+
+# Single-segment resistors in a row, joined end to end on Metal2. The one at
+# chain index k is drawn flipped when k is odd, so that the shared ends
+# alternate bottom and top.
+proc res_series {infos start} {
+    for {set k 0} {$k < [llength $infos] - 1} {incr k} {
+        set side [expr {($start + $k) % 2 == 0 ? 1 : 0}]
+        set info [lindex $infos $k]
+        set net [lindex [dict get $::devices [dict get $info key] nodes] 1]
+        lassign [lindex [dict get $info ends] 0 $side] x1 y
+        lassign [lindex [dict get [lindex $infos [expr {$k + 1}]] ends] 0 $side] x2
+        rect m2 $net [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc res_pin {info side} {
+    pin_point [res_net $info 0 $side] m3 {*}[res_end $info 0 $side]
+}
+
+# MOS terminals as pins: the three straps and, in a well, the body.
+proc mos_pins {part} {
+    set straps [mos_straps $part]
+    set nodes [dict get $part nodes]
+    foreach kind {D G S} index {0 1 2} {
+        pin_rect [lindex $nodes $index] m3 [dict get $straps $kind]
+    }
+    if {[dict get $part guard]} {
+        pin_point [lindex $nodes 3] m3 {*}[mos_body $part]
+    }
+    return $straps
+}
+
+# npn13G2 terminals as pins: base at the left, emitter and collector at the right.
+proc npn_terminals {info} {
+    set p [npn_pins $info]
+    set base_x [dict get $p base_x]
+    set emitter_x [expr {ceil([dict get $p out_x] / $::grid) * $::grid}]
+    pin_point [dict get $p base] m3 {*}[npn_base $info $base_x]
+    pin_point [dict get $p emitter] m3 {*}[npn_emitter $info $emitter_x]
+    pin_point [dict get $p collector] m3 {*}[npn_collector $info [expr {$emitter_x + 2 * $::grid}]]
+}
+
+# Snap a centre to the routing grid.
+proc on_grid {value} {
+    return [expr {round($value / $::grid) * $::grid}]
+}
+
 # Top plate on TopMetal2 through a TopVia2 array, bottom plate brought out on Metal5.
 proc cap_top {info {strip 20.0}} {
     dict with info {}
@@ -583,7 +911,7 @@ proc main {} {
 
     # Capacitors
     set margin 2.5
-    set right 194.5
+    set right [expr {$::size - 2.5}]
     set cf [capacitor cf $margin $margin]
     set cin1 [capacitor cin_1 $margin [expr {[dict get $cf y2] + 1.2}]]
     set cin2 [capacitor cin_2 $margin [expr {[dict get $cin1 y2] + 0.6}]]
@@ -611,14 +939,14 @@ proc main {} {
     for {set k 11} {$k <= 20} {incr k} { lappend row mf1_$k }
     lappend row mfd2
     set sink {}
-    set x 76.0
+    set x 72.5
     foreach key $row {
-        lappend sink {*}[mos $key 1 [list [list $x 35.0]]]
-        set x [expr {$x + 1.7}]
+        lappend sink {*}[mos $key [list [list $x 35.0]]]
+        set x [expr {$x + 2.4}]
     }
 
     # Substrate ring
-    set size 197.0
+    set size $::size
     set ring 0.8
     foreach {x1 y1 x2 y2} [list 0.4 0.4 [expr {$size - 0.4}] 1.2 \
                                0.4 [expr {$size - 1.2}] [expr {$size - 0.4}] [expr {$size - 0.4}] \
@@ -680,7 +1008,7 @@ proc main {} {
     set e2_x 125.5
     lassign [npn_emitter $q2 $e2_x 4] - ey
     lassign [lindex [dict get $rser ends] 0 0] sx sy
-    set strap_y 38.0
+    set strap_y [expr {35.0 + [dict get [lindex $sink 1] finger] / 4.0}]
     wire m4 e2 0.6 $e2_x $ey $e2_x $sy
     foreach dx {-8 -2 4} {
         via e2 [expr {$sx + $dx}] $sy 2 4
@@ -742,70 +1070,82 @@ proc main {} {
     # GND label on the ring
     port_label GND m1 [expr {$size / 2 - 5}] 0.4 [expr {$size / 2 + 5}] 1.2
 
-    # Bias core: mirror PMOS row
-    set pmos_row [dict create]
-    foreach {key fingers x} {mpa 2 75.7 mpb 2 84.0 mpc 10 98.0 mpf 4 113.0 mbh 1 122.5} {
-        dict set pmos_row $key [lindex [mos $key $fingers [list [list $x 64.0]]] 0]
+    # Bias core, start-up and header control, in rows from the sink upward
+    set rows {
+        61.5 72.0 {mpa mpb mpc}
+        76.0 72.0 {mpf msd mso mki mks}
+        92.0 73.5 {mbd ms1 min mcd msu mkj mcl men mce}
+        105.0 135.5 {mbh mhp mhu mip mep}
+        116.0 136.5 {mhl}
     }
-    dict for {key part} $pmos_row {
-        dict set pmos_pins $key [mos_straps $part]
-        dict set pmos_pins $key B [mos_body $part]
+    foreach {y x keys} $rows {
+        foreach key $keys {
+            set width [mos_width $key]
+            set centre [on_grid [expr {$x + $width / 2.0}]]
+            dict set small_straps $key [mos_pins [lindex [mos $key [list [list $centre $y]]] 0]]
+            set x [expr {$centre + $width / 2.0 + 1.0}]
+        }
+        if {$y == 92.0} { set nmos_right $x }
     }
 
-    # Q1 and Q3 base chain, RB first
-    set chain {}
+    # Substrate tie above the NMOS row
+    set tie_y 99.2
+    box 72.6 [expr {$tie_y - 0.6}] [snap $nmos_right] [expr {$tie_y + 0.6}]
+    paint ptap
+    box 72.8 [expr {$tie_y - 0.4}] [snap [expr {$nmos_right - 0.2}]] [expr {$tie_y + 0.4}]
+    paint ptapc
+    lappend ::shapes [list m1 GND 72.8 [expr {$tie_y - 0.4}] [snap [expr {$nmos_right - 0.2}]] [expr {$tie_y + 0.4}]]
+    via GND 74.2 $tie_y 1 3
+    pin_point GND m3 74.2 $tie_y
+
+    # Q1 and Q3 base chain: RB, then RB3 in two rows that fold back
+    set pitch [expr {3 * $::grid}]
+    set rb [resistor rb 1 73.5 109.0 $pitch]
+    res_pin $rb top
+    res_pin $rb bottom
+    set lower {}
+    set upper {}
     for {set k 1} {$k <= 30} {incr k} {
-        set cx [expr {76.0 + (($k - 1) % 15) * 2.0}]
-        set cy [expr {$k <= 15 ? 82.0 : 96.0}]
-        lappend chain [resistor rb3_$k 1 $cx $cy 2.0]
+        set flip [expr {($k - 1) % 2}]
+        if {$k <= 15} {
+            lappend lower [resistor rb3_$k 1 [expr {73.5 + $k * $pitch}] 109.0 $pitch $flip]
+        } else {
+            lappend upper [resistor rb3_$k 1 [expr {73.5 + (31 - $k) * $pitch}] 122.0 $pitch $flip]
+        }
     }
-    set rb [resistor rb 1 74.0 82.0 2.0]
-    set q3 [npn q3 112.0 82.0]
-    set qa [npn qa 112.0 93.0]
-    set qb [npn qb 109.0 132.0]
-    set qs [npn qs 80.0 132.0]
+    res_series $lower 0
+    res_series $upper 15
+    res_pin [lindex $lower 0] top
+    res_pin [lindex $lower end] bottom
+    res_pin [lindex $upper 0] bottom
+    res_pin [lindex $upper end] top
 
-    # Bias resistors
+    # Bipolar devices beside the chain
+    foreach {key base_x y} {q3 110.6 109.0 qa 110.6 122.0 qb 76.3 135.0 qs 103.6 135.0} {
+        npn_terminals [npn $key [expr {$base_x + 3.75}] $y]
+    }
+
+    # Bias, start-up and enable resistors
+    set x 73.5
     set rfr {}
     foreach k {1 2 3 4} {
-        lappend rfr [resistor rfr_$k 1 [expr {73.0 + $k * 2.0}] 113.0 2.0]
+        lappend rfr [resistor rfr_$k 1 $x 156.0 $pitch [expr {($k - 1) % 2}]]
+        set x [expr {$x + $pitch}]
     }
-    set rp [resistor rp 1 85.0 113.0 2.0]
-    set rsn [resistor rsn 1 88.0 113.0 2.0]
-    set rse [resistor rse 1 91.0 113.0 2.0]
-    set rks [resistor rks 3 95.0 113.0 2.0]
-    set ren [resistor ren 6 103.0 113.0 2.0]
-    set rss [resistor rss 1 117.0 113.0 2.0]
-    foreach r [list $rks $ren] {
-        res_chain $r
-    }
-
-    # Small NMOS, in reach of a substrate tie
-    foreach {key fingers x} {mbd 1 74.0 ms1 1 77.0 min 1 80.0 mcl 1 84.0 mcd 2 89.0} {
-        dict set nmos $key [lindex [mos $key $fingers [list [list $x 145.0]]] 0]
-        dict set nmos_pins $key [mos_straps [dict get $nmos $key]]
-    }
-    box 71.8 150.6 95.2 151.8
-    paint ptap
-    box 72.0 150.8 95.0 151.6
-    paint ptapc
-
-    # Small PMOS and header control
-    foreach {key fingers x y} {msd 1 75.0 160.0 mso 1 81.0 160.0 msu 1 87.0 160.0 mks 1 93.0 160.0
-                               mip 1 99.0 160.0 mhp 2 106.0 160.0 mhu 2 115.0 160.0} {
-        dict set pmos_small $key [lindex [mos $key $fingers [list [list $x $y]]] 0]
-    }
-    dict set pmos_small mhl [lindex [mos mhl 1 {{98.0 185.0}}] 0]
-    dict for {key part} $pmos_small {
-        dict set small_pins $key [mos_straps $part]
-        dict set small_pins $key B [mos_body $part]
+    res_series $rfr 0
+    res_pin [lindex $rfr 0] top
+    res_pin [lindex $rfr end] top
+    set x [expr {$x + $::grid}]
+    foreach {key segments} {rp 1 rsn 1 rse 1 rks 3 ren 6 rss 1} {
+        res_pins [resistor $key $segments $x 156.0 $pitch]
+        set x [expr {$x + $segments * $pitch + $::grid}]
     }
 
-    # Header
-    set mh [mos mh 25 {{144 157} {170 157} {144 183} {170 183}}]
+    # Header, four rows of one part each
+    set mh_x 172.2
+    set mh [mos mh [list [list $mh_x 149.5] [list $mh_x 163.0] [list $mh_x 176.5] [list $mh_x 190.0]]]
     foreach part $mh {
         lappend mh_pins [mos_straps $part 1.0]
-        mos_body $part
     }
 
     # Header parts: body to source, then rows joined on Metal4
@@ -814,25 +1154,19 @@ proc main {} {
         lassign [dict get $pins S] - sy1 - sy2
         wire m3 VCC 0.4 $bx $by $bx [expr {($sy1 + $sy2) / 2}]
     }
-    set vcc_x 131.0
-    set hg_x 129.5
-    set vcore_x 184.0
-    foreach row {{0 1} {2 3}} {
-        lassign $row left right
-        set a [lindex $mh_pins $left]
-        set b [lindex $mh_pins $right]
-        lassign [dict get $a S] x1 y1
-        lassign [dict get $b S] - - - y2
-        rect m3 VCC [expr {$vcc_x - 0.3}] $y1 [lindex [dict get $b S] 2] $y2
+    set hg_x [expr {[dict get $css x1] - 0.2}]
+    set vcc_x [expr {$hg_x + 1.5}]
+    set vcore_x [expr {$size - 3.5}]
+    foreach pins $mh_pins {
+        lassign [dict get $pins S] x1 y1 x2 y2
+        rect m3 VCC [expr {$vcc_x - 0.3}] $y1 $x2 $y2
         via VCC $vcc_x [expr {($y1 + $y2) / 2}] 3 4
         lappend vcc_ys [expr {($y1 + $y2) / 2}]
-        lassign [dict get $a D] x1 y1
-        lassign [dict get $b D] - - - y2
+        lassign [dict get $pins D] x1 y1 x2 y2
         rect m3 vcore $x1 $y1 [expr {$vcore_x + 0.3}] $y2
         via vcore $vcore_x [expr {($y1 + $y2) / 2}] 3 4
         lappend vcore_ys [expr {($y1 + $y2) / 2}]
-        lassign [dict get $a G] x1 y1
-        lassign [dict get $b G] - - x2 y2
+        lassign [dict get $pins G] x1 y1 x2 y2
         rect m3 hg [expr {$hg_x - 0.3}] $y1 $x2 $y2
         via hg $hg_x [expr {($y1 + $y2) / 2}] 3 4
         lappend hg_ys [expr {($y1 + $y2) / 2}]
@@ -870,8 +1204,23 @@ proc main {} {
     }
 
     # PD label on the bias switch's gate
-    set pd_gate [dict get $pmos_pins mbh G]
-    port_label PD m3 {*}$pd_gate
+    port_label PD m3 {*}[dict get $small_straps mbh G]
+
+    # Routed nets, joined to what is already drawn
+    pin GND m4 [expr {90.3 - 0.2}] [expr {$edge - 0.2}] [expr {90.3 + 0.2}] [expr {$edge + 0.2}]
+    via GND 90.3 $edge 1 4
+    pin GND m4 [expr {118.3 - 0.2}] [expr {$edge - 0.2}] [expr {118.3 + 0.2}] [expr {$edge + 0.2}]
+    via GND 118.3 $edge 1 4
+    set low [expr {[dict get $css y2] + 5.0}]
+    pin VCC m4 [expr {$vcc_x - 0.3}] $low [expr {$vcc_x + 0.3}] [expr {$low + 2.0}]
+    pin hg m4 [expr {$hg_x - 0.3}] $low [expr {$hg_x + 0.3}] [expr {$low + 2.0}]
+    set low [expr {[dict get $cdec2 y2] + 5.0}]
+    pin vcore m4 [expr {$vcore_x - 0.3}] $low [expr {$vcore_x + 0.3}] [expr {$low + 2.0}]
+    res_pin $rl top
+    res_pin $rc2 top
+    pin_rect gf m3 [list $gx1 $gy1 $gx2 $gy2]
+    pin_rect b1 m3 [list [expr {$b1_x - 0.2}] [lindex $b1_ys 0] [expr {$b1_x + 0.2}] [lindex $b1_ys end]]
+    route_all
 
     dict for {key info} $devices {
         if {![dict exists $::placed $key]} {
