@@ -127,6 +127,6 @@ XMS1 hs en GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMEP enb en VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XMEN enb en GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMCE vcore enb GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XRSS hg hs GND rhigh w=0.5u l=5.58u m=1 b=0
+XRSS hg hs GND rhigh w=0.5u l=11.16u m=1 b=0
 
 .ends lna_feedback
