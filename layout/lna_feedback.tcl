@@ -679,13 +679,14 @@ proc mos_straps {part {height 0.3}} {
     }
 
     # The kit's gate pads are too small for M2.d, so each grows upward,
-    # clear of the source and drain strips below.
+    # clear of the source and drain strips below. Via2 areas are 0.3 um wide:
+    # Magic's cut generator drops the cut from some areas of exactly 0.2 um.
     set top [expr {$gate_y + 0.3}]
     set bottom [expr {2 * $y - $gate_y}]
     foreach gx $gates {
         rect m2 $gate_net [expr {$gx - 0.15}] $gate_y [expr {$gx + 0.15}] [expr {$gate_y + 0.5}]
         rect m2 $gate_net [expr {$gx - 0.15}] [expr {$bottom - 0.5}] [expr {$gx + 0.15}] $bottom
-        box [snap [expr {$gx - 0.1}]] [snap [expr {$top - 0.145}]] [snap [expr {$gx + 0.1}]] [snap [expr {$top + 0.145}]]
+        box [snap [expr {$gx - 0.15}]] [snap [expr {$top - 0.145}]] [snap [expr {$gx + 0.15}]] [snap [expr {$top + 0.145}]]
         paint via2
     }
     set g [list [expr {[lindex $gates 0] - 0.2}] [expr {$top - 0.2}] [expr {[lindex $gates end] + 0.2}] [expr {$top + 0.2}]]
@@ -706,7 +707,7 @@ proc mos_straps {part {height 0.3}} {
                     set outward [expr {$kind eq "D" ? -1 : 1}]
                     rect m2 $net [expr {$sx - 0.1 * $outward}] [expr {$y - 0.22}] [expr {$sx + 0.25 * $outward}] [expr {$y + 0.22}]
                 }
-                box [snap [expr {$sx - 0.1}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.1}]] [snap [expr {$y + $half - 0.005}]]
+                box [snap [expr {$sx - 0.15}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.15}]] [snap [expr {$y + $half - 0.005}]]
                 paint via2
             }
             incr k
@@ -776,7 +777,7 @@ proc npn_emitter {info x {upper 3}} {
 proc res_end {info k side {upper 3}} {
     set net [res_net $info $k $side]
     lassign [lindex [dict get $info ends] $k [expr {$side eq "top" ? 0 : 1}]] x y
-    box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.14}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.14}]]
+    box [snap [expr {$x - 0.15}]] [snap [expr {$y - 0.14}]] [snap [expr {$x + 0.15}]] [snap [expr {$y + 0.14}]]
     paint via2
     rect m3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     if {$upper > 3} {
@@ -878,6 +879,47 @@ proc cap_top {info {strip 20.0}} {
 
 proc cap_bottom {info x1 y1 x2 y2} {
     rect m5 [lindex [dict get $info nodes] 1] $x1 $y1 $x2 $y2
+}
+
+# Same-net shapes on a routing layer that nearly touch are bridged, since
+# the deck's space rule holds within a net as well.
+proc bridge_gaps {} {
+    set groups [dict create]
+    foreach shape $::shapes {
+        lassign $shape layer net
+        if {$layer in {m4 m5}} {
+            dict lappend groups "$layer $net" [lrange $shape 2 end]
+        }
+    }
+    dict for {group rects} $groups {
+        lassign $group layer net
+        set space [dict get $::spacing $layer]
+        set count [llength $rects]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $rects $j] bx1 by1 bx2 by2
+                set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+                set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+                if {hypot($dx, $dy) >= $space - 1e-6 || ($dx == 0 && $dy == 0)} continue
+                set x1 [expr {min(max($ax1, $bx1), min($ax2, $bx2))}]
+                set x2 [expr {max(max($ax1, $bx1), min($ax2, $bx2))}]
+                set y1 [expr {min(max($ay1, $by1), min($ay2, $by2))}]
+                set y2 [expr {max(max($ay1, $by1), min($ay2, $by2))}]
+                if {$x2 - $x1 < 0.2} {
+                    set mid [expr {($x1 + $x2) / 2.0}]
+                    set x1 [expr {$mid - 0.1}]
+                    set x2 [expr {$mid + 0.1}]
+                }
+                if {$y2 - $y1 < 0.2} {
+                    set mid [expr {($y1 + $y2) / 2.0}]
+                    set y1 [expr {$mid - 0.1}]
+                    set y2 [expr {$mid + 0.1}]
+                }
+                rect $layer $net $x1 $y1 $x2 $y2
+            }
+        }
+    }
 }
 
 # Same-layer shapes of different nets must keep their spacing.
@@ -1067,6 +1109,18 @@ proc main {} {
     via GND 97.9 26.3 2 4
     wire m4 GND 0.6 97.9 26.3 97.9 $gnd_y
 
+    # Substrate tie under the right half of the sink row, for LU.b
+    lassign [dict get $straps mfd2 S] - sy1 tie_x2 -
+    set tie_y 29.5
+    box 104.0 [expr {$tie_y - 0.6}] [snap $tie_x2] [expr {$tie_y + 0.6}]
+    paint ptap
+    box 104.2 [expr {$tie_y - 0.4}] [snap [expr {$tie_x2 - 0.2}]] [expr {$tie_y + 0.4}]
+    paint ptapc
+    lappend ::shapes [list m1 GND 104.2 [expr {$tie_y - 0.4}] [snap [expr {$tie_x2 - 0.2}]] [expr {$tie_y + 0.4}]]
+    set tie_x [snap [expr {$tie_x2 - 0.4}]]
+    via GND $tie_x $tie_y 1 3
+    rect m3 GND [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] $sy1
+
     # GND label on the ring
     port_label GND m1 [expr {$size / 2 - 5}] 0.4 [expr {$size / 2 + 5}] 1.2
 
@@ -1221,6 +1275,7 @@ proc main {} {
     pin_rect gf m3 [list $gx1 $gy1 $gx2 $gy2]
     pin_rect b1 m3 [list [expr {$b1_x - 0.2}] [lindex $b1_ys 0] [expr {$b1_x + 0.2}] [lindex $b1_ys end]]
     route_all
+    bridge_gaps
 
     dict for {key info} $devices {
         if {![dict exists $::placed $key]} {
