@@ -1249,6 +1249,17 @@ proc main {} {
     rect m7 vcore [lindex $top1 0] [lindex $top1 1] [lindex $top2 2] [expr {$stack_y + 1.0}]
     rect m7 vcore [lindex $top1 0] [lindex $top1 1] [expr {$vcore_x + 1.0}] [expr {$stack_y + 1.0}]
 
+    # vcore feed to RL and RC2 on TopMetal1, clear of the routing layers
+    set feed_y $stack_y
+    foreach r [list $rl $rc2] {
+        lassign [res_end $r 0 top 6] x y
+        lappend feed_xs $x
+    }
+    set feed_x1 [expr {[lindex $feed_xs 0] - 1.0}]
+    set feed_x2 [expr {[lindex $feed_xs end] + 1.0}]
+    rect m6 vcore $feed_x1 [expr {$y - 1.0}] $feed_x2 [expr {$feed_y + 1.5}]
+    rect m6 vcore $feed_x1 [expr {$feed_y - 1.5}] [expr {$vcore_x + 1.0}] [expr {$feed_y + 1.5}]
+
     # Decoupling bottom plates to the ring
     cap_bottom $cdec1 [dict get $cdec1 x1] [dict get $cdec1 y2] [dict get $cdec1 x2] [dict get $cdec2 y1]
     set edge [expr {$size - 0.8}]
@@ -1270,8 +1281,6 @@ proc main {} {
     pin hg m4 [expr {$hg_x - 0.3}] $low [expr {$hg_x + 0.3}] [expr {$low + 2.0}]
     set low [expr {[dict get $cdec2 y2] + 5.0}]
     pin vcore m4 [expr {$vcore_x - 0.3}] $low [expr {$vcore_x + 0.3}] [expr {$low + 2.0}]
-    res_pin $rl top
-    res_pin $rc2 top
     pin_rect gf m3 [list $gx1 $gy1 $gx2 $gy2]
     pin_rect b1 m3 [list [expr {$b1_x - 0.2}] [lindex $b1_ys 0] [expr {$b1_x + 0.2}] [lindex $b1_ys end]]
     route_all
