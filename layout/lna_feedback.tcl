@@ -1136,10 +1136,13 @@ proc main {} {
         foreach key $keys {
             set width [mos_width $key]
             set centre [on_grid [expr {$x + $width / 2.0}]]
-            dict set small_straps $key [mos_pins [lindex [mos $key [list [list $centre $y]]] 0]]
+            set part [lindex [mos $key [list [list $centre $y]]] 0]
+            dict set small_straps $key [mos_pins $part]
             set x [expr {$centre + $width / 2.0 + 1.0}]
         }
-        if {$y == 92.0} { set nmos_right $x }
+        if {[dict get $devices [lindex $keys 0] model] ne "sg13_hv_pmos"} {
+            set nmos_right [lindex [dict get $part box] 2]
+        }
     }
 
     # Substrate tie above the NMOS row

@@ -13,24 +13,29 @@ netlist's file and line.
 
 ## Floorplan
 
-The block is 197 x 197 um inside a ptap ring tied to GND. The input capacitors and the feedback
+The block is 198.76 x 198.76 um (39506 um2) inside a ptap ring tied to GND. The input capacitors and the feedback
 capacitor fill the left column, with RFIN on Metal5 at the left edge. Their top plates (b1) are
 joined on TopMetal2. The output capacitor sits at the bottom right, with RFOUT on TopMetal2 at
 the right edge. The decoupling and soft-start capacitors are stacked above it, and the header
-PMOS, in four parts of 25 fingers each, is in the top right corner.
+PMOS, in four rows of 50 fingers each, is in the top right corner.
 
 The gain stage sits between the two columns at the bottom. Q1's three devices are stacked, with
 the bases to the left and the collectors and emitters to the right. Q2 is beside them and RSER
-and RF are just above. The sink mirror is one row of 23 devices with a dummy at each end. The
-bias core, the base resistor chain, the start-up circuit and the header control fill the middle
-column above.
+and RF are just above. The sink mirror is one row of 23 devices with a dummy at each end and the
+mirror's own device in the middle. Above it the middle column holds, from the bottom up, the
+bias core PMOS, the start-up PMOS, the NMOS row with its substrate tie, the Q3 base chain in two
+rows that fold back, the bipolar devices, and the bias and enable resistors. The header control
+PMOS sit between the soft-start capacitor and the header.
 
-The MOS straps are on Metal3. Wires between devices run on Metal3 and Metal4, and the capacitor
-plates connect through Metal5 and TopMetal2. The script checks its own wires for spacing between
-different nets before it writes the GDS.
+Every MOS is drawn with the netlist's ng, so the finger width is w/ng. The MOS straps are on
+Metal3. The gain stage, the sink row, the header and the capacitors are wired by hand on Metal3
+to TopMetal2, and vcore reaches RL and RC2 on a wide TopMetal1 feed from the header. The other
+nets are routed by the script on a 0.7 um grid of Metal4 and Metal5 tracks: each terminal first
+gets a via to its nearest free grid node, then each net is joined by shortest paths. The script
+checks its own wires for spacing between different nets before it writes the GDS.
 
 ## State
 
-DRC is clean. LVS is not clean yet, because only the gain stage, the sink row, the header,
-the capacitors and the ports are wired. The bias core, the start-up circuit and the header
-control are placed and strapped but not yet connected.
+DRC and LVS are clean against the schematic's netlist, and `signoff extract` writes the extracted
+netlist. The routed tracks are 0.4 um wide, which is enough for the bias currents but not for
+more; the supply current reaches the gain stage through the TopMetal1 feed.
