@@ -13,11 +13,11 @@ netlist's file and line.
 
 ## Floorplan
 
-The block is 198.76 x 198.76 um (39506 um2) inside a ptap ring tied to GND. The input capacitors and the feedback
-capacitor fill the left column, with RFIN on Metal5 at the left edge. Their top plates (b1) are
-joined on TopMetal2. The output capacitor sits at the bottom right, with RFOUT on TopMetal2 at
-the right edge. The decoupling and soft-start capacitors are stacked above it, and the header
-PMOS, in four rows of 50 fingers each, is in the top right corner.
+The block is 198.76 x 198.76 um (39506 um2) inside a ptap ring tied to GND. The input capacitors
+and the feedback capacitor fill the left column, with RFIN on Metal5 at the left edge. Their top
+plates (b1) are joined on TopMetal2. The output capacitor sits at the bottom right, with RFOUT on
+TopMetal2 at the right edge. The decoupling and soft-start capacitors are stacked above it, and
+the header PMOS, in four rows of 50 fingers each, is in the top right corner.
 
 The gain stage sits between the two columns at the bottom. Q1's three devices are stacked, with
 the bases to the left and the collectors and emitters to the right. Q2 is beside them and RSER
