@@ -292,7 +292,7 @@ proc m4_clear {net x1 y1 x2 y2} {
     return 1
 }
 
-# A terminal to route: a rectangle of its net's metal on Metal3 or Metal4.
+# Terminals to route, on Metal3 or Metal4
 proc pin {net layer x1 y1 x2 y2} {
     lappend ::pins [list $net $layer $x1 $y1 $x2 $y2]
 }
@@ -440,7 +440,7 @@ proc draw_path {net path} {
     draw_run $net $run
 }
 
-# One wire per straight stretch of a run on one layer.
+# Straight stretches of a run
 proc draw_run {net run} {
     if {[llength $run] < 2} return
     set points {}
@@ -813,7 +813,7 @@ proc res_last {info} {
     return [res_end $info [expr {$count - 1}] [expr {$count % 2 == 1 ? "bottom" : "top"}]]
 }
 
-# Both outer ends of a resistor as pins.
+# Resistor ends as pins
 proc res_pins {info} {
     res_chain $info
     foreach end [list [res_first $info] [res_last $info]] index {0 1} {
@@ -839,7 +839,7 @@ proc res_pin {info side} {
     pin_point [res_net $info 0 $side] m3 {*}[res_end $info 0 $side]
 }
 
-# MOS terminals as pins: the three straps and, in a well, the body.
+# MOS straps and well ties as pins
 proc mos_pins {part} {
     set straps [mos_straps $part]
     set nodes [dict get $part nodes]
@@ -852,7 +852,7 @@ proc mos_pins {part} {
     return $straps
 }
 
-# npn13G2 terminals as pins: base at the left, emitter and collector at the right.
+# npn13G2 terminals as pins
 proc npn_terminals {info} {
     set p [npn_pins $info]
     set base_x [dict get $p base_x]
@@ -862,7 +862,7 @@ proc npn_terminals {info} {
     pin_point [dict get $p collector] m3 {*}[npn_collector $info [expr {$emitter_x + 2 * $::grid}]]
 }
 
-# Snap a centre to the routing grid.
+# Routing grid snap
 proc on_grid {value} {
     return [expr {round($value / $::grid) * $::grid}]
 }
