@@ -1,0 +1,311 @@
+# Measurement logic of the bench decks on stand-in DUTs with known answers
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require pauro::spiceout
+
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+set pi [expr {acos(-1.0)}]
+
+proc case {name} {
+    file join $::root tests cases benches $name
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# deck with a stand-in
+
+# The netlisted deck loses its own DUT and temperature, as in noise_method.test.
+# The stand-in's parameters go in as .param lines, so a parameter the test forgets
+# is an ngspice error rather than a silent default.
+proc standin_deck {deckText standin params} {
+    set kept {}
+    set instances 0
+    set inside 0
+    set usesVdd 0
+    set definesVdd 0
+    set number 0
+    foreach line [split $deckText \n] {
+        incr number
+        set card [string tolower [string trim $line]]
+        if {$inside} {
+            if {[regexp {^\.ends\M} $card]} {
+                set inside 0
+            }
+            continue
+        }
+        if {[regexp {^\.subckt\s+lna_feedback\M} $card]} {
+            set inside 1
+            continue
+        }
+        if {[regexp {^\.(include|inc|lib)\M.*lna_feedback} $card] || [regexp {^\.temp\M} $card]} {
+            continue
+        }
+        if {[regexp {^\.options?\M.*\mtemp\s*=} $card]} {
+            error "deck line $number sets its own temperature"
+        }
+        if {[regexp {^xdut\s+rfin\s+rfout\s+pd\s+vcc\s+gnd\s+lna_feedback(\s|$)} $card]} {
+            incr instances
+        }
+        if {[string match "*\{vdd\}*" $card]} {
+            set usesVdd 1
+        }
+        if {[regexp {^\.param\M.*\mvdd\s*=} $card]} {
+            set definesVdd 1
+        }
+        lappend kept $line
+    }
+    if {$inside} {
+        error "deck: .subckt lna_feedback has no .ends"
+    }
+    if {$instances != 1} {
+        error "deck: expected one instance \"xdut RFIN RFOUT PD VCC GND lna_feedback\", found $instances"
+    }
+
+    set inserted [split [string trimright [read_text [case $standin]]] \n]
+    dict for {name value} $params {
+        lappend inserted [format ".param %s=%.12g" $name $value]
+    }
+    if {$usesVdd && !$definesVdd} {
+        lappend inserted ".param vdd=1.5"
+    }
+    return [join [linsert $kept 1 {*}$inserted] \n]
+}
+
+proc bench_text {bench} {
+    set path [file join $::root build benches $bench.spice]
+    if {![file isfile $path]} {
+        error "$path: no such file (run make netlist first)"
+    }
+    return [read_text $path]
+}
+
+proc run_ngspice {deckText names} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "$init: no such file"
+    }
+
+    # one run folder each, one thread
+    set folder [exec mktemp -d -t pauro-bench.XXXXXX]
+    file copy $init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set channel [open [file join $folder deck.spice] w]
+    puts $channel $deckText
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.spice >& $log} message]
+    } finally {
+        cd $here
+    }
+    set figures [pauro::spiceout::figures $log $names]
+    if {$status} {
+        error "ngspice failed ($message), log in $log"
+    }
+    file delete -force $folder
+    return $figures
+}
+
+proc measure {bench standin params names} {
+    run_ngspice [standin_deck [bench_text $bench] $standin $params] $names
+}
+
+# figure checks
+
+# The decks carry some figures between analyses as six-digit strings, so we allow
+# a few parts per million.
+proc near {figure hand {tolerance 2e-5}} {
+    if {abs($figure - $hand) > $tolerance * max(abs($hand), 1e-3)} {
+        error [format "%.7g where the hand value is %.7g" $figure $hand]
+    }
+    return ok
+}
+
+proc check_figures {figures hands {tolerance 2e-5}} {
+    set report {}
+    dict for {name hand} $hands {
+        if {[catch {near [dict get $figures $name] $hand $tolerance} message]} {
+            lappend report "$name: $message"
+        }
+    }
+    if {[llength $report]} {
+        error [join $report "; "]
+    }
+    return ok
+}
+
+# complex numbers as {re im}
+
+proc c_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc c_sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc c_mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc c_div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc c_abs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc c_parallel {args} {
+    set sum {0.0 0.0}
+    foreach z $args {
+        set sum [c_add $sum [c_div {1.0 0.0} $z]]
+    }
+    c_div {1.0 0.0} $sum
+}
+
+proc reflection {z} {
+    c_div [c_sub $z {50.0 0.0}] [c_add $z {50.0 0.0}]
+}
+
+# stability
+
+# Each port is Rb in series with Ra shunted by two series RLC notches. At a notch
+# frequency with a small notch resistor the port looks like Rb, so Rb = 10 ohm
+# gives |S| = 40/60 and mu = 1.5, and Rb = 20 ohm gives mu = 7/3.
+proc notch_capacitance {frequency inductance} {
+    expr {1.0 / ((2.0 * $::pi * $frequency) ** 2 * $inductance)}
+}
+
+proc notch {frequency resistance {inductance 5e-9}} {
+    list $resistance $inductance [notch_capacitance $frequency $inductance]
+}
+
+set noNotch {1e6 1e-9 1e-12}
+
+proc port_impedance {frequency port} {
+    set omega [expr {2.0 * $::pi * $frequency}]
+    set branches [list [list [dict get $port ra] 0.0]]
+    foreach key {n1 n2} {
+        lassign [dict get $port $key] r l c
+        lappend branches [list $r [expr {$omega * $l - 1.0 / ($omega * $c)}]]
+    }
+    c_add [list [dict get $port rb] 0.0] [c_parallel {*}$branches]
+}
+
+proc port_mu {frequency port} {
+    expr {1.0 / [c_abs [reflection [port_impedance $frequency $port]]]}
+}
+
+proc port {rb {n1 ""} {n2 ""}} {
+    foreach key {n1 n2} {
+        if {[set $key] eq ""} {
+            set $key $::noNotch
+        }
+    }
+    dict create rb $rb ra 60.0 n1 $n1 n2 $n2
+}
+
+proc port_params {prefix port} {
+    set params [dict create ${prefix}_rb [dict get $port rb] ${prefix}_ra [dict get $port ra]]
+    foreach key {n1 n2} index {1 2} {
+        lassign [dict get $port $key] r l c
+        dict set params ${prefix}_r$index $r
+        dict set params ${prefix}_l$index $l
+        dict set params ${prefix}_c$index $c
+    }
+    return $params
+}
+
+set stabilityNames {mu_min mu_min_ghz mu_prime_min mu_prime_min_ghz f_first_ghz f_last_ghz}
+
+# mu follows the output port and mu' the input port
+proc stability {input output} {
+    set params [dict merge [port_params p1 $input] [port_params p2 $output]]
+    measure stability stability_ports.spice $params $::stabilityNames
+}
+
+# last point of the 50 per decade sweep below 50 GHz
+set lastSweepHz [expr {10.0 ** (8.0 + 134.0 / 50.0)}]
+
+test stability-1.1 {a 1 GHz notch with Rb = 10 ohm gives mu = 1.5 by hand} -body {
+    format %.4f [port_mu 1e9 [port 10.0 [notch 1e9 1e-3]]]
+} -result 1.5001
+
+test stability-1.2 {a 50 GHz notch is lower at 50 GHz than at the last sweep point} -body {
+    set port [port 20.0 [notch 50e9 1e-3]]
+    list [format %.4f [port_mu 50e9 $port]] [format %.4f [port_mu $lastSweepHz $port]]
+} -result {2.3334 4.0794}
+
+test stability-2.1 {mu least in the sweep, mu' least at the 50 GHz point} -body {
+    set input [port 20.0 [notch 50e9 1e-3]]
+    set output [port 10.0 [notch 1e9 1e-3]]
+    check_figures [stability $input $output] [dict create \
+        mu_min [port_mu 1e9 $output] mu_min_ghz 1.0 \
+        mu_prime_min [port_mu 50e9 $input] mu_prime_min_ghz 50.0 \
+        f_first_ghz 0.1 f_last_ghz 50.0]
+} -result ok
+
+test stability-2.2 {mu least at the 50 GHz point, mu' least in the sweep} -body {
+    set input [port 10.0 [notch 1e9 1e-3]]
+    set output [port 20.0 [notch 50e9 1e-3]]
+    check_figures [stability $input $output] [dict create \
+        mu_min [port_mu 50e9 $output] mu_min_ghz 50.0 \
+        mu_prime_min [port_mu 1e9 $input] mu_prime_min_ghz 1.0 \
+        f_first_ghz 0.1 f_last_ghz 50.0]
+} -result ok
+
+# Both notches on each port: the deeper one must win wherever it lies.
+test stability-2.3 {with a dip in the sweep and at 50 GHz, the deeper one is taken} -body {
+    set output [port 10.0 [notch 1e9 1e-3] [notch 50e9 15.0 0.5e-9]]
+    set input [port 10.0 [notch 1e9 15.0] [notch 50e9 1e-3 0.5e-9]]
+    set hands [dict create \
+        mu_min [port_mu 1e9 $output] mu_min_ghz 1.0 \
+        mu_prime_min [port_mu 50e9 $input] mu_prime_min_ghz 50.0]
+    if {[port_mu 50e9 $output] < [dict get $hands mu_min] + 0.5
+            || [port_mu 1e9 $input] < [dict get $hands mu_prime_min] + 0.5} {
+        error "the stand-in's two dips are too close to tell apart"
+    }
+    check_figures [stability $input $output] $hands
+} -result ok
+
+test stability-2.4 {both least values inside the sweep, at 2.51 and 10 GHz} -body {
+    set input [port 20.0 [notch 10e9 1e-3]]
+    set output [port 10.0 [notch 2.51188643150958e9 1e-3]]
+    check_figures [stability $input $output] [dict create \
+        mu_min [port_mu 2.51188643150958e9 $output] mu_min_ghz 2.511886 \
+        mu_prime_min [port_mu 10e9 $input] mu_prime_min_ghz 10.0]
+} -result ok
+
+cleanupTests
