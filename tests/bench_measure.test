@@ -308,4 +308,100 @@ test stability-2.4 {both least values inside the sweep, at 2.51 and 10 GHz} -bod
         mu_prime_min [port_mu 10e9 $input] mu_prime_min_ghz 10.0]
 } -result ok
 
+# sparam
+
+# Each port is Ra shunted by a series RLC notch. Notches below the band make the
+# input and output return losses fall and the gain rise across it, notches above
+# the band the reverse. S follows from the Y matrix with y = 50 Y.
+proc shunt_admittance {frequency ra r l c} {
+    set omega [expr {2.0 * $::pi * $frequency}]
+    c_add [list [expr {1.0 / $ra}] 0.0] [c_div {1.0 0.0} [list $r [expr {$omega * $l - 1.0 / ($omega * $c)}]]]
+}
+
+proc sparams_db {frequency params} {
+    dict with params {}
+    set one {1.0 0.0}
+    set y11 [c_mul {50.0 0.0} [shunt_admittance $frequency $p1_ra $p1_r $p1_l $p1_c]]
+    set y22 [c_mul {50.0 0.0} [shunt_admittance $frequency $p2_ra $p2_r $p2_l $p2_c]]
+    set y21 [list [expr {50.0 * $g21}] 0.0]
+    set y12 [list [expr {50.0 * $g12}] 0.0]
+    set loop [c_mul $y12 $y21]
+    set determinant [c_sub [c_mul [c_add $one $y11] [c_add $one $y22]] $loop]
+    set s(11) [c_div [c_add [c_mul [c_sub $one $y11] [c_add $one $y22]] $loop] $determinant]
+    set s(22) [c_div [c_add [c_mul [c_add $one $y11] [c_sub $one $y22]] $loop] $determinant]
+    set s(21) [c_div [c_mul {-2.0 0.0} $y21] $determinant]
+    set s(12) [c_div [c_mul {-2.0 0.0} $y12] $determinant]
+    set result {}
+    foreach key {11 21 12 22} {
+        dict set result s$key [expr {20.0 * log10([c_abs $s($key)])}]
+    }
+    return $result
+}
+
+proc sparam_standin {inputNotchHz outputNotchHz} {
+    dict create \
+        p1_ra 80.0 p1_r 30.0 p1_l 5e-9 p1_c [notch_capacitance $inputNotchHz 5e-9] \
+        p2_ra 120.0 p2_r 40.0 p2_l 5e-9 p2_c [notch_capacitance $outputNotchHz 5e-9] \
+        g21 -0.08 g12 0.003
+}
+
+proc band_table {params} {
+    lmap frequency {2.4e9 2.44e9 2.4835e9} {
+        lmap {name value} [sparams_db $frequency $params] {format %.3f $value}
+    }
+}
+
+set below [sparam_standin 2.2e9 2.25e9]
+set above [sparam_standin 2.7e9 2.65e9]
+set sparamNames {s11_max_db s21_db s21_min_db s12_max_db s22_max_db}
+
+test sparam-1.1 {notches below the band: S11 and S22 fall, S21 and S12 rise} -body {
+    band_table $below
+} -result {{-7.527 -0.761 -29.280 -10.592} {-7.620 -0.506 -29.025 -10.635} {-7.736 -0.201 -28.720 -10.691}}
+
+test sparam-1.2 {notches above the band: S11 and S22 rise, S21 and S12 fall} -body {
+    band_table $above
+} -result {{-7.909 0.199 -28.321 -10.758} {-7.754 -0.176 -28.696 -10.686} {-7.612 -0.542 -29.062 -10.622}}
+
+test sparam-1.3 {2.44 GHz differs from its neighbours by more than the tolerance} -body {
+    lmap frequency {2.4395e9 2.4405e9} {
+        format %.4f [expr {[dict get [sparams_db $frequency $below] s21] - [dict get [sparams_db 2.44e9 $below] s21]}]
+    }
+} -result {-0.0034 0.0034}
+
+test sparam-2.1 {notches below the band: greatest and least at the band edges, S21 at 2.44 GHz} -body {
+    set first [sparams_db 2.4e9 $below]
+    set last [sparams_db 2.4835e9 $below]
+    check_figures [measure sparam sparam_ports.spice $below $sparamNames] [dict create \
+        s11_max_db [dict get $first s11] s21_db [dict get [sparams_db 2.44e9 $below] s21] \
+        s21_min_db [dict get $first s21] s12_max_db [dict get $last s12] \
+        s22_max_db [dict get $first s22]]
+} -result ok
+
+test sparam-2.2 {notches above the band: greatest and least at the other band edges} -body {
+    set first [sparams_db 2.4e9 $above]
+    set last [sparams_db 2.4835e9 $above]
+    check_figures [measure sparam sparam_ports.spice $above $sparamNames] [dict create \
+        s11_max_db [dict get $last s11] s21_db [dict get [sparams_db 2.44e9 $above] s21] \
+        s21_min_db [dict get $last s21] s12_max_db [dict get $first s12] \
+        s22_max_db [dict get $last s22]]
+} -result ok
+
+# A deep output notch at 2.44 GHz puts the least gain at the band centre, where
+# S21 and its least value must agree. The input notch is taken out, or its slope
+# would move the dip off the centre point.
+test sparam-2.3 {a gain dip at 2.44 GHz is both s21_db and s21_min_db} -body {
+    set params [sparam_standin 2.2e9 2.44e9]
+    dict set params p2_r 2.0
+    dict set params p1_r 1e6
+    set centre [dict get [sparams_db 2.44e9 $params] s21]
+    foreach frequency {2.4395e9 2.4405e9 2.4e9 2.4835e9} {
+        if {[dict get [sparams_db $frequency $params] s21] <= $centre} {
+            error "the stand-in's gain dip is not at 2.44 GHz"
+        }
+    }
+    check_figures [measure sparam sparam_ports.spice $params $sparamNames] \
+        [dict create s21_db $centre s21_min_db $centre]
+} -result ok
+
 cleanupTests
