@@ -404,4 +404,63 @@ test sparam-2.3 {a gain dip at 2.44 GHz is both s21_db and s21_min_db} -body {
         [dict create s21_db $centre s21_min_db $centre]
 } -result ok
 
+# supply
+
+# The ideal npn13G2 has Ic = 100 Ib. With base currents of 100, 200 and 300 uA in
+# Q1 and 10 uA in Q3, Q1 carries 60 mA and the reference current is
+# 1 mA + 10 uA + 600 uA = 1.61 mA, so the ratio is 60 / (30 * 1.61) = 1.242236.
+# The operating point holds the base currents to some 50 pA, so we allow 1e-4 on
+# the ratio; leaving out a base current moves it by 0.6 % or more.
+set supplyNames {idd_ma mirror_ratio idd_pd_ua lv_vmax}
+
+proc supply_standin {overrides} {
+    dict merge [dict create \
+        r_on 1500.0 r_leak 3e6 \
+        ib1a 100e-6 ib1b 200e-6 ib1c 300e-6 ib3 10e-6 \
+        e2_on 0.5 gf_on 0.4 e2_pd 0.2 gf_pd 0.1] $overrides
+}
+
+# enabled and power-down values of e2 and gf
+proc lv_largest {e2 gf} {
+    tcl::mathfunc::max [expr {abs($e2)}] [expr {abs($gf)}] [expr {abs($e2 - $gf)}]
+}
+
+test supply-1.1 {1.5 V over 1.5 kohm and 3 Mohm, and over 3 Mohm alone in power-down} -body {
+    check_figures [measure supply supply_ideal.spice [supply_standin {}] $supplyNames] \
+        [dict create idd_ma 1.0005 idd_pd_ua 0.5 mirror_ratio [expr {60.0 / (30.0 * 1.61)}]] 1e-4
+} -result ok
+
+test supply-1.2 {a larger load and leak, and unequal base currents the other way round} -body {
+    set params [supply_standin {r_on 500.0 r_leak 1e6 ib1a 300e-6 ib1b 50e-6 ib1c 150e-6 ib3 20e-6}]
+    # Q1 carries 50 mA; the reference is 2 mA + 20 uA + 500 uA
+    check_figures [measure supply supply_ideal.spice $params $supplyNames] \
+        [dict create idd_ma 3.0015 idd_pd_ua 1.5 mirror_ratio [expr {50.0 / (30.0 * 2.52)}]] 1e-4
+} -result ok
+
+set lvCases {
+    {drain, enabled} 1.25 0.5 0.2 0.1
+    {negative drain, power-down} 0.9 0.8 -1.2 -0.5
+    {gate, power-down} 0.3 0.4 0.3 1.15
+    {negative gate, enabled} -0.4 -1.1 0.1 0.2
+    {drain to gate, enabled} 0.7 -0.6 0.2 0.1
+    {drain to gate, power-down} 0.5 0.3 -0.65 0.6
+}
+set number 0
+foreach {label e2On gfOn e2Pd gfPd} $lvCases {
+    incr number
+    test supply-2.$number "lv_vmax is held by the $label" -body {
+        set params [supply_standin [dict create e2_on $e2On gf_on $gfOn e2_pd $e2Pd gf_pd $gfPd]]
+        set hand [expr {max([lv_largest $e2On $gfOn], [lv_largest $e2Pd $gfPd])}]
+        list [check_figures [measure supply supply_ideal.spice $params $supplyNames] [dict create lv_vmax $hand]] $hand
+    } -result [list ok [expr {max([lv_largest $e2On $gfOn], [lv_largest $e2Pd $gfPd])}]]
+}
+
+# The enabled value reaches the power-down analysis as a six-digit string, so
+# 1.3200049 V comes out as 1.32 V and passes a 1.32 V limit.
+test supply-3.1 {an enabled value just above 1.32 V stays above 1.32 V} -body {
+    set params [supply_standin {e2_on 1.3200049 gf_on 0.0 e2_pd 0.0 gf_pd 0.0}]
+    set figure [dict get [measure supply supply_ideal.spice $params $supplyNames] lv_vmax]
+    expr {$figure > 1.32 ? "above" : "$figure"}
+} -result above
+
 cleanupTests
