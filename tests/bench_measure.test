@@ -463,4 +463,122 @@ test supply-3.1 {an enabled value just above 1.32 V stays above 1.32 V} -body {
     expr {$figure > 1.32 ? "above" : "$figure"}
 } -result above
 
+# startup
+
+# The stand-in draws V(VCC) / 1.5 kohm, 1 mA at the operating point, plus terms
+# switched off by default. Device and sg13_lv node voltages are sums of a VCC
+# term, a PD term, a term for ramp10m alone (the only case past 100 us) and a PD
+# term that only pdramp10u sees (PD high after 10 us).
+set startupNames {vce_max lv_vmax settle_us settled_ratio_min}
+set iop 1e-3
+
+proc startup_standin {overrides} {
+    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_vcc 0.3e-6 \
+        g_pd 0.0 g_ramp 0.0 i_late 0.0 i_mid 0.0]
+    foreach node {q1 q2 q3 qa qb qs} {
+        foreach term {vcc pd late mid} {
+            dict set params ${node}_$term 0.0
+        }
+        dict set params ${node}_vcc 1.0
+    }
+    foreach node {e2 gf} {
+        foreach term {vcc pd late mid} {
+            dict set params ${node}_$term 0.0
+        }
+    }
+    dict merge $params $overrides
+}
+
+proc startup {overrides} {
+    measure startup startup_ideal.spice [startup_standin $overrides] $::startupNames
+}
+
+set deviceCases {
+    q1 {q1_late 0.61} 1.61
+    q2 {q2_mid 0.62 e2_vcc 0.3} 1.62
+    q3 {q3_pd 0.63} 1.63
+    qa {qa_vcc 1.64} 1.64
+    qb {qb_late 0.65} 1.65
+    qs {qs_mid 0.66} 1.66
+}
+set number 0
+foreach {device overrides hand} $deviceCases {
+    incr number
+    test startup-1.$number "vce_max is held by $device, [lindex [split [lindex $overrides 0] _] 1] term" -body {
+        check_figures [startup $overrides] [dict create vce_max $hand]
+    } -result ok
+}
+
+set lvCases {
+    {negative drain in ramp10m} {e2_late -1.25 gf_vcc -0.3} 1.25
+    {negative gate in pdramp10u} {gf_mid -1.15 e2_vcc -0.4} 1.15
+    {drain to gate in the PD cases} {e2_pd 0.7 gf_pd -0.65} 1.35
+}
+set number 0
+foreach {label overrides hand} $lvCases {
+    incr number
+    test startup-2.$number "lv_vmax is held by the $label" -body {
+        check_figures [startup $overrides] [dict create lv_vmax $hand]
+    } -result ok
+}
+
+# After PD has been high for many time constants and falls in 1 ns, the lagged
+# PD term leaves tau ln(10 (tau / 1 ns) (exp(1 ns / tau) - 1)) after the edge
+# ends, 0.2308 us for tau = 0.1 us with a 10 % step. The deck takes the last
+# sample outside the band, so we allow one time step of the PD cases, 10 ns.
+proc lag_settle_us {tau ratio edge} {
+    expr {$tau * log($ratio * ($tau / $edge) * (exp($edge / $tau) - 1.0)) * 1e6}
+}
+
+test startup-3.1 {settle_us after PD release through a 0.1 us lag} -body {
+    set hand [lag_settle_us 0.1e-6 10.0 1e-9]
+    list [format %.4f $hand] \
+        [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.044]
+} -result {0.2308 ok}
+
+# At the end of the 10 ms ramp the lagged VCC trails by slope * tau, so with
+# g_ramp = 0.1 iop / (slope tau) the term leaves the band tau ln 10 = 0.691 us
+# later. The deck reads the last sample outside the band, and this case runs
+# with steps of up to 0.5 us.
+test startup-3.2 {settle_us after the 10 ms ramp through a 0.3 us lag} -body {
+    set slope [expr {1.5 / 10e-3}]
+    set hand [expr {0.3 * log(10.0)}]
+    check_figures [startup [dict create g_ramp [expr {0.1 * $iop / ($slope * 0.3e-6)}]]] \
+        [dict create settle_us $hand] 0.02
+} -result ok
+
+# ramp10m draws i_late more after 100 us and ends at 10.005 ms, 5 us after its
+# event: outside the 1 % band it settles at 5 us, inside at 0.
+set number 0
+foreach {label offset settle ratio} {
+    {1.005 % high, outside} 0.01005 5.0 1.0
+    {0.995 % high, inside} 0.00995 0.0 1.0
+    {1.005 % low, outside} -0.01005 5.0 0.98995
+    {0.995 % low, inside} -0.00995 0.0 0.99005
+} {
+    incr number
+    test startup-4.$number "a current $label the band after the event" -body {
+        check_figures [startup [dict create i_late [expr {$offset * $iop}]]] \
+            [dict create settle_us $settle settled_ratio_min $ratio]
+    } -result ok
+}
+
+# i_mid flows after 10 us in ramp10u, pdramp10u and ramp10m, i_late after 100 us
+# in ramp10m; ramp10u then ends 10 us after its event.
+test startup-5.1 {settled_ratio_min is held by ramp10m alone} -body {
+    check_figures [startup [dict create i_late [expr {-0.07 * $iop}]]] \
+        [dict create settle_us 5.0 settled_ratio_min 0.93]
+} -result ok
+
+test startup-5.2 {settled_ratio_min is held by ramp10u and pdramp10u, not ramp10m} -body {
+    check_figures [startup [dict create i_mid [expr {-0.05 * $iop}] i_late [expr {0.03 * $iop}]]] \
+        [dict create settle_us 10.0 settled_ratio_min 0.95]
+} -result ok
+
+# The running extremes are kept between cases as six-digit strings.
+test startup-5.3 {a ratio just below 0.95 stays below 0.95} -body {
+    set figure [dict get [startup [dict create i_late [expr {-0.0500004 * $iop}]]] settled_ratio_min]
+    expr {$figure < 0.95 ? "below" : "$figure"}
+} -result below
+
 cleanupTests
