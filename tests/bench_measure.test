@@ -581,4 +581,56 @@ test startup-5.3 {a ratio just below 0.95 stays below 0.95} -body {
     expr {$figure < 0.95 ? "below" : "$figure"}
 } -result below
 
+# missing and garbled input
+
+# A failed run leaves its folder for reading; these runs fail on purpose, so we
+# remove it and pass the error on.
+proc failing {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[regexp {(/\S*/pauro-bench\.[A-Za-z0-9]+)/run\.log} $message -> folder]} {
+            file delete -force $folder
+        }
+    }
+    return -options $options $message
+}
+
+test input-1.1 {a stand-in without a node the deck probes fails the run} -body {failing {
+    measure supply supply_no_gate.spice [supply_standin {}] $supplyNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error: Error: RHS "abs(v(xdut.gf))" invalid}
+
+test input-1.2 {an operating point that cannot be solved fails the run} -body {failing {
+    measure supply supply_singular.spice [supply_standin {}] $supplyNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
+
+test input-1.3 {a stand-in parameter left out fails the run} -body {failing {
+    measure supply supply_ideal.spice [dict remove [supply_standin {}] r_on] $supplyNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error: Undefined parameter \[r_on\]}
+
+test input-2.1 {a deck that no longer prints a figure fails} -body {failing {
+    set text [bench_text stability]
+    if {![regsub -line {^(print mu_min .*) f_last_ghz$} $text {\1} text]} {
+        error "the stability deck's print line has changed"
+    }
+    set input [port 20.0 [notch 50e9 1e-3]]
+    set output [port 10.0 [notch 1e9 1e-3]]
+    set params [dict merge [port_params p1 $input] [port_params p2 $output]]
+    run_ngspice [standin_deck $text stability_ports.spice $params] $stabilityNames
+}} -returnCodes error -match glob -result {*run.log:*: no line gives f_last_ghz}
+
+test input-2.2 {a deck that prints a figure twice fails} -body {failing {
+    set text [bench_text sparam]
+    if {![regsub -line {^print s11_max_db .*$} $text "&\nprint s21_db" text]} {
+        error "the sparam deck's print line has changed"
+    }
+    run_ngspice [standin_deck $text sparam_ports.spice $below] $sparamNames
+}} -returnCodes error -match glob -result {*run.log:*: s21_db is printed again, first on line *}
+
+test input-3.1 {a bench that was not netlisted fails} -body {
+    measure nobench supply_ideal.spice [supply_standin {}] $supplyNames
+} -returnCodes error -match glob -result {*build/benches/nobench.spice: no such file (run make netlist first)}
+
+test input-3.2 {a deck without the DUT instance is refused} -body {
+    standin_deck "supply bench\nVCC VCC 0 1.5\n.end" supply_ideal.spice {}
+} -returnCodes error -result {deck: expected one instance "xdut RFIN RFOUT PD VCC GND lna_feedback", found 0}
+
 cleanupTests
