@@ -16,11 +16,7 @@ let mu_sweep = vecmin(mu)
 let mu_prime_sweep = vecmin(mu_prime)
 let mu_sweep_ghz = vecmax(real(frequency) * (mu eq mu_sweep)) / 1e9
 let mu_prime_sweep_ghz = vecmax(real(frequency) * (mu_prime eq mu_prime_sweep)) / 1e9
-set f_first_ghz = "$&f_first_ghz"
-set mu_sweep = "$&mu_sweep"
-set mu_prime_sweep = "$&mu_prime_sweep"
-set mu_sweep_ghz = "$&mu_sweep_ghz"
-set mu_prime_sweep_ghz = "$&mu_prime_sweep_ghz"
+set sweep = $curplot
 
 sp lin 1 50e9 50e9
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
@@ -31,12 +27,12 @@ let mu_end = vecmin(mu)
 let mu_prime_end = vecmin(mu_prime)
 
 * the lesser of the sweep and the 50 GHz point, with its frequency
-let end_wins = mu_end lt $mu_sweep
-let mu_min = end_wins * mu_end + (1 - end_wins) * $mu_sweep
-let mu_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * $mu_sweep_ghz
-let end_wins = mu_prime_end lt $mu_prime_sweep
-let mu_prime_min = end_wins * mu_prime_end + (1 - end_wins) * $mu_prime_sweep
-let mu_prime_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * $mu_prime_sweep_ghz
-let f_first_ghz = $f_first_ghz
+let end_wins = mu_end lt {$sweep}.mu_sweep
+let mu_min = end_wins * mu_end + (1 - end_wins) * {$sweep}.mu_sweep
+let mu_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * {$sweep}.mu_sweep_ghz
+let end_wins = mu_prime_end lt {$sweep}.mu_prime_sweep
+let mu_prime_min = end_wins * mu_prime_end + (1 - end_wins) * {$sweep}.mu_prime_sweep
+let mu_prime_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * {$sweep}.mu_prime_sweep_ghz
+let f_first_ghz = {$sweep}.f_first_ghz
 print mu_min mu_min_ghz mu_prime_min mu_prime_min_ghz f_first_ghz f_last_ghz
 .endc

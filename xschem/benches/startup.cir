@@ -22,22 +22,19 @@ set tdip   = ( 1       1       1       1         1         1     1      1    1u 
 set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    )
 set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
 set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
-set event  = ( 10n     10u     10m     5.002u    15.002u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
+set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
 
 * enabled operating point
+* Running results stay vectors in the previous case's plot, named by accplot,
+* because a value passed through a variable keeps only six digits.
 op
 let iop = -i(vcc)
-set iop = "$&iop"
-echo "operating point supply current $iop A"
-
+set reference = $curplot
 let vce_acc = 0
 let lv_acc = 0
 let settle_acc = 0
 let ratio_acc = 1e9
-set vce_acc = "$&vce_acc"
-set lv_acc = "$&lv_acc"
-set settle_acc = "$&settle_acc"
-set ratio_acc = "$&ratio_acc"
+set accplot = $curplot
 
 foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam vstart = $vstart[$i]
@@ -70,29 +67,28 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
     let lv = (lv + next + abs(lv - next)) / 2
 
-    * last time outside 1 % of the operating-point current
+    * first time step back inside 1 % of the operating-point current for good
     let idd = -i(vcc)
-    let outside = abs(idd - $iop) gt (0.01 * $iop)
+    let outside = abs(idd - {$reference}.iop) gt (0.01 * {$reference}.iop)
     let last = vecmax(time * outside)
-    let settle = (last - $event[$i]) * 1e6
+    let after = time gt last
+    let back = vecmin(time * after + (1 - after))
+    let settle = (back - $event[$i]) * 1e6
     let settle = (settle + abs(settle)) / 2
-    let ratio = idd[length(idd) - 1] / $iop
+    let ratio = idd[length(idd) - 1] / {$reference}.iop
 
     echo "case $names[$i]: vce_max $&vce V, lv_max $&lv V, settle $&settle us, settled current ratio $&ratio"
 
-    let vce = (vce + $vce_acc + abs(vce - $vce_acc)) / 2
-    let lv = (lv + $lv_acc + abs(lv - $lv_acc)) / 2
-    let settle = (settle + $settle_acc + abs(settle - $settle_acc)) / 2
-    let ratio = (ratio + $ratio_acc - abs(ratio - $ratio_acc)) / 2
-    set vce_acc = "$&vce"
-    set lv_acc = "$&lv"
-    set settle_acc = "$&settle"
-    set ratio_acc = "$&ratio"
+    let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
+    let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
+    let settle_acc = (settle + {$accplot}.settle_acc + abs(settle - {$accplot}.settle_acc)) / 2
+    let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
+    set accplot = $curplot
 end
 
-let vce_max = $vce_acc
-let lv_vmax = $lv_acc
-let settle_us = $settle_acc
-let settled_ratio_min = $ratio_acc
+let vce_max = vce_acc
+let lv_vmax = lv_acc
+let settle_us = settle_acc
+let settled_ratio_min = ratio_acc
 print vce_max lv_vmax settle_us settled_ratio_min
 .endc

@@ -20,7 +20,7 @@ let gate = abs(v(xdut.gf))
 let across = abs(v(xdut.e2) - v(xdut.gf))
 let larger = (drain + gate + abs(drain - gate)) / 2
 let lv_on = (larger + across + abs(larger - across)) / 2
-set lv_on = "$&lv_on"
+set enabled = $curplot
 print idd_ma mirror_ratio
 
 * power-down
@@ -33,6 +33,6 @@ let gate = abs(v(xdut.gf))
 let across = abs(v(xdut.e2) - v(xdut.gf))
 let larger = (drain + gate + abs(drain - gate)) / 2
 let larger = (larger + across + abs(larger - across)) / 2
-let lv_vmax = (larger + $lv_on + abs(larger - $lv_on)) / 2
+let lv_vmax = (larger + {$enabled}.lv_on + abs(larger - {$enabled}.lv_on)) / 2
 print idd_pd_ua lv_vmax
 .endc
