@@ -540,11 +540,17 @@ test startup-3.1 {settle_us after PD release through a 0.1 us lag} -body {
 # g_ramp = 0.1 iop / (slope tau) the term leaves the band tau ln 10 = 0.691 us
 # later. The deck reads the last sample outside the band, and this case runs
 # with steps of up to 0.5 us.
+# The deck counts to the first step back inside the band, so it may read up to
+# one step (0.5 us on the 10 ms ramp) late, never early.
 test startup-3.2 {settle_us after the 10 ms ramp through a 0.3 us lag} -body {
     set slope [expr {1.5 / 10e-3}]
     set hand [expr {0.3 * log(10.0)}]
-    check_figures [startup [dict create g_ramp [expr {0.1 * $iop / ($slope * 0.3e-6)}]]] \
-        [dict create settle_us $hand] 0.02
+    set figures [startup [dict create g_ramp [expr {0.1 * $iop / ($slope * 0.3e-6)}]]]
+    set settle [dict get $figures settle_us]
+    if {$settle < $hand - 0.005 || $settle > $hand + 0.5} {
+        error "settle_us: $settle where the hand value is $hand and one step is 0.5 us"
+    }
+    return ok
 } -result ok
 
 # ramp10m draws i_late more after 100 us and ends at 10.005 ms, 5 us after its

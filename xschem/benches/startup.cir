@@ -72,7 +72,8 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     let outside = abs(idd - {$reference}.iop) gt (0.01 * {$reference}.iop)
     let last = vecmax(time * outside)
     let after = time gt last
-    let back = vecmin(time * after + (1 - after))
+    let tend = time[length(time) - 1]
+    let back = vecmin(time * after + tend * (1 - after))
     let settle = (back - $event[$i]) * 1e6
     let settle = (settle + abs(settle)) / 2
     let ratio = idd[length(idd) - 1] / {$reference}.iop
