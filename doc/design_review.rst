@@ -83,9 +83,11 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - medium
      - A resistor of N times RB in Q3's base balances the base-current drops, which holds the ratio
        between 0.98 and 1.06.
-     - ``lna_feedback:spec:mirror_ratio``: IC1/(N Iref) from the supply bench, within 10 % at every
+     - ``lna_feedback:spec:mirror_ratio``: IC1/(N Iref) from the mirror bench, within 10 % at every
        corner and temperature. Iref counts the reference into Q3's collector node, base currents
-       included.
+       included, so Q3's base chain is made about 12 kohm longer than N RB to balance them. The
+       extracted run of this row is pending (``tool:``), and ``tests/mirror_schematic.test`` holds it
+       on the schematic netlist.
    * - R9
      - PD swings to 1.5 V, so an sg13_lv gate on PD or an off sg13_lv supply switch sees 1.5 V, while the
        thin oxide is characterised at 1.2 V (*SG13G2 Process Specification*). ``signoff`` does not check
@@ -102,8 +104,8 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - The fault entries name ``spec:nf_band`` for the emitter count and ``spec:s21_center`` for the
        halved feedback resistor.
      - ``feedback_halved`` fault in ``signoff/lna_feedback.toml`` (S21 fell to 10.3 dB at
-       slow_devices_fast_passives, 125 C, schematic). The emitter-count fault is pending
-       (``pauro:fault:emitter_count``).
+       slow_devices_fast_passives, 125 C, schematic) and ``emitter_count`` fault, which must fail
+       ``nf_band`` (NF near 16 dB with one emitter, schematic).
    * - R11
      - In power-down an off series switch alone lets leakage hold the core rail at 1.49 V, so Q1 sits at
        VCE = 1.49 V for as long as PD is asserted.

@@ -411,7 +411,8 @@ test sparam-2.3 {a gain dip at 2.44 GHz is both s21_db and s21_min_db} -body {
 # 1 mA + 10 uA + 600 uA = 1.61 mA, so the ratio is 60 / (30 * 1.61) = 1.242236.
 # The operating point holds the base currents to some 50 pA, so we allow 1e-4 on
 # the ratio; leaving out a base current moves it by 0.6 % or more.
-set supplyNames {idd_ma mirror_ratio idd_pd_ua lv_vmax}
+set supplyNames {idd_ma idd_pd_ua lv_vmax}
+set mirrorNames {mirror_ratio}
 
 proc supply_standin {overrides} {
     dict merge [dict create \
@@ -427,14 +428,18 @@ proc lv_largest {e2 gf} {
 
 test supply-1.1 {1.5 V over 1.5 kohm and 3 Mohm, and over 3 Mohm alone in power-down} -body {
     check_figures [measure supply supply_ideal.spice [supply_standin {}] $supplyNames] \
-        [dict create idd_ma 1.0005 idd_pd_ua 0.5 mirror_ratio [expr {60.0 / (30.0 * 1.61)}]] 1e-4
+        [dict create idd_ma 1.0005 idd_pd_ua 0.5] 1e-4
+    check_figures [measure mirror supply_ideal.spice [supply_standin {}] $mirrorNames] \
+        [dict create mirror_ratio [expr {60.0 / (30.0 * 1.61)}]] 1e-4
 } -result ok
 
 test supply-1.2 {a larger load and leak, and unequal base currents the other way round} -body {
     set params [supply_standin {r_on 500.0 r_leak 1e6 ib1a 300e-6 ib1b 50e-6 ib1c 150e-6 ib3 20e-6}]
     # Q1 carries 50 mA; the reference is 2 mA + 20 uA + 500 uA
     check_figures [measure supply supply_ideal.spice $params $supplyNames] \
-        [dict create idd_ma 3.0015 idd_pd_ua 1.5 mirror_ratio [expr {50.0 / (30.0 * 2.52)}]] 1e-4
+        [dict create idd_ma 3.0015 idd_pd_ua 1.5] 1e-4
+    check_figures [measure mirror supply_ideal.spice $params $mirrorNames] \
+        [dict create mirror_ratio [expr {50.0 / (30.0 * 2.52)}]] 1e-4
 } -result ok
 
 set lvCases {

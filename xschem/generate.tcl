@@ -28,7 +28,7 @@ switch -- [llength $argv] {
         exit 2
     }
 }
-set benchNames {sparam stability noise supply startup}
+set benchNames {sparam stability noise supply startup mirror}
 set dutLine "xdut RFIN RFOUT PD VCC GND lna_feedback"
 
 # models we draw, each with the kit symbol of the same name

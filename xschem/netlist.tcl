@@ -11,7 +11,7 @@ if {![info exists env(PDK_ROOT)]} {
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell lna_feedback
 set ports {RFIN RFOUT PD VCC GND}
-set benchNames {sparam stability noise supply startup}
+set benchNames {sparam stability noise supply startup mirror}
 set dutLine "xdut RFIN RFOUT PD VCC GND lna_feedback"
 set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech xschem xschemrc]
 

@@ -9,11 +9,6 @@ Rload RFOUT 0 50
 * enabled
 op
 let idd_ma = -i(vcc) * 1e3
-let ic1 = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic]
-let ib1 = @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib]
-* the reference into Q3's collector node also feeds both base resistors
-let iref = @q.xdut.xq3.qnpn13g2[ic] + @q.xdut.xq3.qnpn13g2[ib] + ib1
-let mirror_ratio = ic1 / (30 * iref)
 * the sg13_lv mirror has its source and bulk on GND
 let drain = abs(v(xdut.e2))
 let gate = abs(v(xdut.gf))
@@ -21,7 +16,7 @@ let across = abs(v(xdut.e2) - v(xdut.gf))
 let larger = (drain + gate + abs(drain - gate)) / 2
 let lv_on = (larger + across + abs(larger - across)) / 2
 set enabled = $curplot
-print idd_ma mirror_ratio
+print idd_ma
 
 * power-down
 alterparam pd_level=1

@@ -1,0 +1,17 @@
+* Q3 to Q1 mirror ratio at the enabled operating point
+* The probes name Q1's three devices, which the extracted netlist merges and
+* renumbers, so this bench runs on the schematic netlist only.
+VCC VCC 0 {vdd}
+VPD PD 0 0
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+.control
+op
+let ic1 = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic]
+let ib1 = @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib]
+* the reference into Q3's collector node also feeds both base resistors
+let iref = @q.xdut.xq3.qnpn13g2[ic] + @q.xdut.xq3.qnpn13g2[ib] + ib1
+let mirror_ratio = ic1 / (30 * iref)
+print mirror_ratio
+.endc
