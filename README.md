@@ -80,3 +80,7 @@ our own binding rows and the planted faults. Our own rows are:
 | stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+
+After a sign-off run, `tclsh scripts/datasheet.tcl` writes `doc/lna_feedback_datasheet.md` from the
+run's values, naming the commit it was run on. `doc/settling.rst` records the attempts on the
+settling row, and `doc/design_review.rst` keeps the review of the plan.
