@@ -5,8 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK PDK_ROOT
 
 TCLSH ?= tclsh
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: netlist layout signoff test clean
+.PHONY: netlist layout layout-rule signoff test clean
 
 netlist:
 	$(TCLSH) xschem/netlist.tcl
@@ -14,6 +15,10 @@ netlist:
 # the layout reads device sizes from the netlist
 layout: netlist
 	sh layout/build.sh
+
+# guard ring and sink row, on the GDS that make layout wrote
+layout-rule:
+	$(PYTHON_EXE) layout/rules.py build/layout/lna_feedback.gds
 
 signoff: netlist layout
 	signoff run signoff/lna_feedback.toml
