@@ -23,7 +23,10 @@ NWELL = (31, 0)
 THICK_GATE_OX = (44, 0)
 POLY_RES = (128, 0)
 TRANS = (26, 0)
-NPN_LAYERS = [(26, 0), (33, 0), (51, 0), (32, 0)]
+EM_WIND = (33, 0)
+HEAT_TRANS = (51, 0)
+N_BURIED = (32, 0)
+NPN_LAYERS = [TRANS, EM_WIND, HEAT_TRANS, N_BURIED]
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 
@@ -129,7 +132,8 @@ def check_ring(layout, top):
     if not stray.is_empty():
         boxes = sorted((polygon.bbox() for polygon in stray.each()), key=lambda box: (box.left, box.bottom))
         listed = ", ".join(place(box) for box in boxes[:5])
-        raise RuleError(f"guard-ring: {stray.count()} device shapes are not inside the ring: {listed}")
+        more = f" and {len(boxes) - 5} more" if len(boxes) > 5 else ""
+        raise RuleError(f"guard-ring: device shapes not strictly inside the ring at {listed}{more}")
 
     # Contacts along the ring, under Metal1
     contacts = region(layout, top, CONT) & ring_region
@@ -149,7 +153,6 @@ def check_ring(layout, top):
     print(f"guard-ring: closed loop, outer {um(box.width()):.3f} x {um(box.height()):.3f} um "
           f"at {place(box)}, inner {um(hole.width() + 2):.3f} x {um(hole.height() + 2):.3f} um, "
           f"{contacts.count()} contacts under Metal1, every Activ, GatPoly and npn shape inside")
-    return ring
 
 
 # Sink mirror row
@@ -203,7 +206,6 @@ def row_devices(layout, top):
 
 
 def classify(device, extractor, gate, diffusion, ground):
-    centre = device["box"].center()
     gate_nets = {net_at(extractor, gate, inner_point(channel), "a gate") for channel in device["gates"]}
     strips = db.Region(device["activ"]) - db.Region(device["gates"])
     terminal_nets = {net_at(extractor, diffusion, inner_point(strip), "a source or drain")
@@ -225,7 +227,6 @@ def classify(device, extractor, gate, diffusion, ground):
         device["drain_net"] = others.pop()
     else:
         device["role"] = "unknown"
-    device["centre"] = centre
 
 
 def check_row(layout, top, ring):
@@ -237,6 +238,15 @@ def check_row(layout, top, ring):
         where = place(spread) if devices else "nowhere"
         raise RuleError(f"sink-row: found {len(devices)} thin-oxide NMOS, expected {ROW_SIZE}, at {where}")
 
+    # Equal devices
+    model = devices[ROW_SIZE // 2]
+    for device in devices:
+        box = device["box"]
+        if (box.width(), box.height(), len(device["gates"])) != \
+                (model["box"].width(), model["box"].height(), len(model["gates"])):
+            raise RuleError(f"sink-row: device at {place(box)} differs from the middle device "
+                            f"at {place(model['box'])} in Activ size or finger count")
+
     # One row, equal pitch
     centres = [device["box"].center() for device in devices]
     row_y = centres[0].y
@@ -245,11 +255,11 @@ def check_row(layout, top, ring):
             raise RuleError(f"sink-row: device at {point(centre.x, centre.y)} is off the row "
                             f"at y = {um(row_y):.3f} um")
     pitch = centres[1].x - centres[0].x
-    for left, right in zip(centres, centres[1:]):
+    for left, right in zip(centres[1:], centres[2:]):
         if right.x - left.x != pitch:
-            raise RuleError(f"sink-row: pitch {um(right.x - left.x):.3f} um between "
-                            f"{point(left.x, left.y)} and {point(right.x, right.y)}, "
-                            f"the row starts at {um(pitch):.3f} um")
+            raise RuleError(f"sink-row: unequal pitch, {um(pitch):.3f} um from x = {um(centres[0].x):.3f} "
+                            f"to {um(centres[1].x):.3f} um and {um(right.x - left.x):.3f} um "
+                            f"from x = {um(left.x):.3f} to {um(right.x):.3f} um at y = {um(left.y):.3f} um")
 
     # Roles from the nets: a dummy has gate, source and drain on the ring's
     # net; the reference is diode-connected, its drain on its own gate.
@@ -307,8 +317,21 @@ def main(path):
     global DBU
     layout, top = read_layout(path)
     DBU = layout.dbu
-    ring = check_ring(layout, top)
-    check_row(layout, top, ring)
+    failures = []
+    try:
+        check_ring(layout, top)
+    except RuleError as error:
+        failures.append(str(error))
+
+    # The row still runs on an open ring, whose largest piece carries the
+    # ground net, so that one run reports both rules.
+    try:
+        check_row(layout, top, find_ring(substrate_taps(layout, top)))
+    except RuleError as error:
+        failures.append(str(error))
+
+    if failures:
+        raise RuleError("\n".join(failures))
     print(f"rules.py: {path} passes guard-ring and sink-row")
 
 
@@ -321,5 +344,6 @@ if __name__ == "__main__":
     try:
         main(target)
     except RuleError as error:
-        print(f"rules.py: FAIL {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"rules.py: FAIL {line}", file=sys.stderr)
         sys.exit(1)
