@@ -9,6 +9,7 @@ if {![info exists env(PDK_ROOT)]} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root xschem common.tcl]
 set kit [file join $env(PDK_ROOT) $env(PDK) libs.tech xschem sg13g2_pr]
 set cell lna_feedback
 
@@ -28,7 +29,6 @@ switch -- [llength $argv] {
         exit 2
     }
 }
-set benchNames {sparam stability noise supply startup mirror}
 set dutLine "xdut RFIN RFOUT PD VCC GND lna_feedback"
 
 # models we draw, each with the kit symbol of the same name
@@ -43,14 +43,6 @@ set groupGap 160
 proc fail {where message} {
     puts stderr "generate.tcl: $where: $message"
     exit 1
-}
-
-proc relative {path} {
-    set prefix $::root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
 }
 
 proc read_text {path} {

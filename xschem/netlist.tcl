@@ -9,23 +9,15 @@ if {![info exists env(PDK_ROOT)]} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root xschem common.tcl]
 set cell lna_feedback
 set ports {RFIN RFOUT PD VCC GND}
-set benchNames {sparam stability noise supply startup mirror}
 set dutLine "xdut RFIN RFOUT PD VCC GND lna_feedback"
 set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech xschem xschemrc]
 
 proc fail {message} {
     puts stderr "netlist.tcl: $message"
     exit 1
-}
-
-proc relative {path} {
-    set prefix $::root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
 }
 
 proc read_lines {path} {

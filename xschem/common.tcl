@@ -1,0 +1,11 @@
+# Names and helpers shared by generate.tcl and netlist.tcl
+
+set benchNames {sparam stability noise supply startup mirror}
+
+proc relative {path} {
+    set prefix $::root/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
