@@ -63,6 +63,9 @@ and `signoff` read. The testbench bodies are `xschem/benches/*.cir`. For design 
 `sh design/corners.sh BENCH` runs all five corners at -40, 27 and 125 C.
 
 The layout is built by `layout/build.sh` from the kit's Magic technology (see `layout/README.md`).
+Our own layout rule, `make layout-rule` (`layout/rules.py`), checks that the substrate guard ring is
+one closed loop around every device and that the sink mirror is a common-centroid row with a dummy at
+each end. The kit's DRC and LVS are run by `signoff`.
 
 ## Sign-off
 
