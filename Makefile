@@ -20,7 +20,7 @@ layout: netlist
 layout-rule:
 	$(PYTHON_EXE) layout/rules.py build/layout/lna_feedback.gds
 
-signoff: netlist layout
+signoff: netlist layout layout-rule
 	signoff run signoff/lna_feedback.toml
 
 test:

@@ -27,7 +27,7 @@ specification that are not met yet are listed in `signoff/pending`, which CI pri
 Two commands set up a fresh machine (the apt packages that are missing) and run the work:
 
 ```
-bash scripts/setup.sh && make signoff    # netlists and layout from source, then signoff run signoff/lna_feedback.toml
+bash scripts/setup.sh && make signoff    # netlists, layout and layout rule from source, then signoff run signoff/lna_feedback.toml
 bash scripts/setup.sh && make test       # the tcltest suites (after make netlist, which make signoff runs)
 ```
 
