@@ -111,8 +111,10 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        VCE = 1.49 V for as long as PD is asserted.
      - high
      - In power-down the header is off and an sg13_hv_nmos pulls the core rail to GND.
-     - ``lna_feedback:spec:vce_max`` over the power-down intervals of the startup bench. A fault that
-       removes the pull-down and must fail it is not built yet (``pauro:fault:core_pulldown``).
+     - ``lna_feedback:spec:vce_max`` over the power-down operating point and the power-down intervals
+       of the startup bench. There is no fault for it: with the pull-down removed, the kit's models
+       hold the rail at 0.37 V or less in power-down (fast, 125 C, schematic), because Q1 and Q2 leak
+       more than the off header, so no row can fail without weakening the design.
    * - R12
      - ngspice's ``dec`` grid stops short of its end, so a 0.1 to 50 GHz sweep at 40 points a decade ends
        at 47.3 GHz and the top of the range was never evaluated.

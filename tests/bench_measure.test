@@ -478,16 +478,16 @@ set startupNames {vce_max lv_vmax settle_us settled_ratio_min}
 set iop 1e-3
 
 proc startup_standin {overrides} {
-    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_vcc 0.3e-6 \
+    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_vcc 0.3e-6 tau_dc 1e-3 \
         g_pd 0.0 g_ramp 0.0 i_late 0.0 i_mid 0.0]
     foreach node {q1 q2 q3 qa qb qs} {
-        foreach term {vcc pd late mid} {
+        foreach term {vcc pd late mid dc} {
             dict set params ${node}_$term 0.0
         }
         dict set params ${node}_vcc 1.0
     }
     foreach node {e2 gf} {
-        foreach term {vcc pd late mid} {
+        foreach term {vcc pd late mid dc} {
             dict set params ${node}_$term 0.0
         }
     }
@@ -506,6 +506,9 @@ set deviceCases {
     qb {qb_late 0.65} 1.65
     qs {qs_mid 0.66} 1.66
 }
+# The slow PD term reaches 1.5 % at most in a transient, so only the power-down
+# operating point sees it in full.
+lappend deviceCases q1 {q1_dc 0.67} 1.67
 set number 0
 foreach {device overrides hand} $deviceCases {
     incr number
@@ -518,6 +521,7 @@ set lvCases {
     {negative drain in ramp10m} {e2_late -1.25 gf_vcc -0.3} 1.25
     {negative gate in pdramp10u} {gf_mid -1.15 e2_vcc -0.4} 1.15
     {drain to gate in the PD cases} {e2_pd 0.7 gf_pd -0.65} 1.35
+    {drain in the power-down operating point} {e2_dc 1.2} 1.2
 }
 set number 0
 foreach {label overrides hand} $lvCases {

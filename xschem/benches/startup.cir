@@ -30,8 +30,28 @@ set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 
 op
 let iop = -i(vcc)
 set reference = $curplot
-let vce_acc = 0
-let lv_acc = 0
+
+* power-down operating point, which starts the running maxima
+alterparam pdstart = 1
+reset
+op
+let vce_acc = vecmax(v(xdut.c1))
+let next = vecmax(v(xdut.vc2) - v(xdut.e2))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.b3))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.na))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.nb) - v(xdut.eb))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.cs) - v(xdut.es))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let lv_acc = vecmax(abs(v(xdut.e2)))
+let next = vecmax(abs(v(xdut.gf)))
+let lv_acc = (lv_acc + next + abs(lv_acc - next)) / 2
+let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
+let lv_acc = (lv_acc + next + abs(lv_acc - next)) / 2
+echo "power-down: vce_max $&vce_acc V, lv_max $&lv_acc V"
 let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
