@@ -48,5 +48,10 @@ fi
 klayout -zz -rd input="$work/magic.gds" -rd output="$work/lna_feedback.gds" \
     -r layout/postfix.py
 
+if [ ! -s "$work/magic.lef" ]; then
+    echo "layout/build.sh: Magic wrote no LEF, see build/layout/magic.log" >&2
+    exit 1
+fi
+mv "$work/magic.lef" build/layout/lna_feedback.lef
 mv "$work/lna_feedback.gds" build/layout/lna_feedback.gds
-echo "layout/build.sh: wrote build/layout/lna_feedback.gds"
+echo "layout/build.sh: wrote build/layout/lna_feedback.gds and .lef"

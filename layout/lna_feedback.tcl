@@ -231,11 +231,20 @@ proc via_area {net lower upper x1 y1 x2 y2} {
     }
 }
 
+# port direction and use, for the LEF
+set port_kinds {
+    RFIN {input signal} RFOUT {output signal} PD {input signal}
+    VCC {inout power} GND {inout ground}
+}
+
 proc port_label {net layer x1 y1 x2 y2} {
     rect $layer $net $x1 $y1 $x2 $y2
     box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $net FreeSans 0.5 0 0 0 c $layer
     port make
+    lassign [dict get $::port_kinds $net] class use
+    port class $class
+    port use $use
 }
 
 # Routing grid
@@ -1300,6 +1309,7 @@ proc main {} {
     select top cell
     puts "layout box: [box values]"
     gds write $::gds_path
+    lef write [file rootname $::gds_path].lef -hide
 }
 
 if {[catch {main} message]} {

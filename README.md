@@ -65,7 +65,8 @@ and `signoff` read. The testbench bodies are `xschem/benches/*.cir`. For design 
 The layout is built by `layout/build.sh` from the kit's Magic technology (see `layout/README.md`).
 Our own layout rule, `make layout-rule` (`layout/rules.py`), checks that the substrate guard ring is
 one closed loop around every device and that the sink mirror is a common-centroid row with a dummy at
-each end. The kit's DRC and LVS are run by `signoff`.
+each end. The kit's DRC and LVS are run by `signoff`. The build also writes the block's LEF
+(`build/layout/lna_feedback.lef`), with the port directions and uses, which `signoff` checks.
 
 ## Sign-off
 
