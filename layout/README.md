@@ -4,8 +4,11 @@
 set `LAYOUT_NETLIST` to use another netlist, such as `design/lna_feedback.spice` before the
 schematic's netlist exists. The script makes the npn13G2 cells from the kit's PCells
 (`layout/devices.py`), runs Magic in batch on `layout/lna_feedback.tcl`, adds the resistor marker
-layers that Magic leaves out (`layout/postfix.py`) and then moves the result to
-`build/layout/lna_feedback.gds`. A failed step leaves the previous GDS alone.
+layers that Magic leaves out (`layout/postfix.py`) and then moves the results to
+`build/layout/lna_feedback.gds` and `build/layout/lna_feedback.lef`. A failed step leaves the
+previous files alone. `make layout-rule` runs our own rule on the GDS (`layout/rules.py`): one
+closed substrate ring around every device, and the sink mirror as a common-centroid row with a
+dummy at each end.
 
 Every size comes from the netlist. The floorplan places instances by name, so a device that is
 missing from the netlist, or one that the floorplan has no place for, stops the build with the
