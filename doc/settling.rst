@@ -16,10 +16,15 @@ through CF into b1. That lifts Q1's current by 10 to 25 % for a moment, and the 
 RB times Cin plus CF's Miller capacitance (about 70 pF, so roughly 110 ns at typical and longer when
 cold). Reaching 1 % takes four to five of these time constants.
 
-A second, slower effect shows after a long power-down at the fast corners. The follower's current
-creeps up by about 1 % over several microseconds while every node voltage of the core stays within
-0.3 mV. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``), and the creep stays
-when the npn13G2 self-heating is switched off, so its cause is still open.
+A second, slower effect shows after a long power-down. The supply current drifts by about 1 % over
+several microseconds while every node voltage of the core stays within 0.3 mV: upwards at the fast
+corner, 27 C, where the follower's current grows, and downwards at slow_devices_fast_passives, -40 C,
+on the extracted netlist. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``),
+and the drift stays when the npn13G2 self-heating is switched off, so its cause is still open.
+
+On the extracted netlist (``signoff run`` at commit 0031832) the row reads 0.76 us at its best
+(typical, 125 C) and 1.76 us at its worst (slow_devices_fast_passives, -40 C), where the 10 us ramp
+with PD held and then released is the slowest case.
 
 Attempts
 --------
