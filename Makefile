@@ -26,5 +26,9 @@ signoff: netlist layout layout-rule
 test:
 	$(TCLSH) tests/run.tcl
 
+.PHONY: model
+model:
+	sh model/build.sh
+
 clean:
 	rm -rf build
