@@ -85,6 +85,10 @@ our own binding rows and the planted faults. Our own rows are:
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
+`make model` compiles the Verilog-A behavioural model `model/lna_feedback.va` with OpenVAF; it is
+fitted to the schematic at typical, 27 C, and `tests/model.test` compares it with the schematic on
+the sparam, noise and supply benches (see `model/README.md` for what it leaves out).
+
 After a sign-off run, `tclsh scripts/datasheet.tcl` writes `doc/lna_feedback_datasheet.md` from the
 run's values, naming the commit it was run on. `doc/settling.rst` records the attempts on the
 settling row, and `doc/design_review.rst` keeps the review of the plan.
