@@ -237,6 +237,16 @@ set port_kinds {
     VCC {inout power} GND {inout ground}
 }
 
+# ptap strip with contacts, 1.2 um tall, on GND
+proc substrate_tie {x1 x2 y} {
+    box $x1 [expr {$y - 0.6}] [snap $x2] [expr {$y + 0.6}]
+    paint ptap
+    set inner [list [expr {$x1 + 0.2}] [expr {$y - 0.4}] [snap [expr {$x2 - 0.2}]] [expr {$y + 0.4}]]
+    box {*}$inner
+    paint ptapc
+    lappend ::shapes [list m1 GND {*}$inner]
+}
+
 proc port_label {net layer x1 y1 x2 y2} {
     rect $layer $net $x1 $y1 $x2 $y2
     box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
@@ -1121,11 +1131,7 @@ proc main {} {
     # Substrate tie under the right half of the sink row, for LU.b
     lassign [dict get $straps mfd2 S] - sy1 tie_x2 -
     set tie_y 29.5
-    box 104.0 [expr {$tie_y - 0.6}] [snap $tie_x2] [expr {$tie_y + 0.6}]
-    paint ptap
-    box 104.2 [expr {$tie_y - 0.4}] [snap [expr {$tie_x2 - 0.2}]] [expr {$tie_y + 0.4}]
-    paint ptapc
-    lappend ::shapes [list m1 GND 104.2 [expr {$tie_y - 0.4}] [snap [expr {$tie_x2 - 0.2}]] [expr {$tie_y + 0.4}]]
+    substrate_tie 104.0 $tie_x2 $tie_y
     set tie_x [snap [expr {$tie_x2 - 0.4}]]
     via GND $tie_x $tie_y 1 3
     rect m3 GND [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] $sy1
@@ -1156,11 +1162,7 @@ proc main {} {
 
     # Substrate tie above the NMOS row
     set tie_y 99.2
-    box 72.6 [expr {$tie_y - 0.6}] [snap $nmos_right] [expr {$tie_y + 0.6}]
-    paint ptap
-    box 72.8 [expr {$tie_y - 0.4}] [snap [expr {$nmos_right - 0.2}]] [expr {$tie_y + 0.4}]
-    paint ptapc
-    lappend ::shapes [list m1 GND 72.8 [expr {$tie_y - 0.4}] [snap [expr {$nmos_right - 0.2}]] [expr {$tie_y + 0.4}]]
+    substrate_tie 72.6 $nmos_right $tie_y
     via GND 74.2 $tie_y 1 3
     pin_point GND m3 74.2 $tie_y
 
