@@ -1,4 +1,9 @@
-# Names and helpers shared by generate.tcl and netlist.tcl
+# Kit, names and helpers shared by generate.tcl and netlist.tcl
+
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
 
 set benchNames {sparam stability noise supply startup mirror}
 

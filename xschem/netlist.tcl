@@ -3,11 +3,6 @@
 
 package require Tcl 8.6
 
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
-}
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root xschem common.tcl]
 set cell lna_feedback
