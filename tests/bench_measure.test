@@ -468,7 +468,7 @@ test supply-3.1 {an enabled value just above 1.32 V stays above 1.32 V} -body {
     expr {$figure > 1.32 ? "above" : "$figure"}
 } -result above
 
-# startup
+# startup_full
 
 # The stand-in draws V(VCC) / 1.5 kohm, 1 mA at the operating point, plus terms
 # switched off by default. Device and sg13_lv node voltages are sums of a VCC
@@ -494,8 +494,8 @@ proc startup_standin {overrides} {
     dict merge $params $overrides
 }
 
-proc startup {overrides} {
-    measure startup startup_ideal.spice [startup_standin $overrides] $::startupNames
+proc startup_full {overrides} {
+    measure startup_full startup_ideal.spice [startup_standin $overrides] $::startupNames
 }
 
 set deviceCases {
@@ -512,8 +512,8 @@ lappend deviceCases q1 {q1_dc 0.67} 1.67
 set number 0
 foreach {device overrides hand} $deviceCases {
     incr number
-    test startup-1.$number "vce_max is held by $device, [lindex [split [lindex $overrides 0] _] 1] term" -body {
-        check_figures [startup $overrides] [dict create vce_max $hand]
+    test startup_full-1.$number "vce_max is held by $device, [lindex [split [lindex $overrides 0] _] 1] term" -body {
+        check_figures [startup_full $overrides] [dict create vce_max $hand]
     } -result ok
 }
 
@@ -526,8 +526,8 @@ set lvCases {
 set number 0
 foreach {label overrides hand} $lvCases {
     incr number
-    test startup-2.$number "lv_vmax is held by the $label" -body {
-        check_figures [startup $overrides] [dict create lv_vmax $hand]
+    test startup_full-2.$number "lv_vmax is held by the $label" -body {
+        check_figures [startup_full $overrides] [dict create lv_vmax $hand]
     } -result ok
 }
 
@@ -539,10 +539,10 @@ proc lag_settle_us {tau ratio edge} {
     expr {$tau * log($ratio * ($tau / $edge) * (exp($edge / $tau) - 1.0)) * 1e6}
 }
 
-test startup-3.1 {settle_us after PD release through a 0.1 us lag} -body {
+test startup_full-3.1 {settle_us after PD release through a 0.1 us lag} -body {
     set hand [lag_settle_us 0.1e-6 10.0 1e-9]
     list [format %.4f $hand] \
-        [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.044]
+        [check_figures [startup_full [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.044]
 } -result {0.2308 ok}
 
 # At the end of the 10 ms ramp the lagged VCC trails by slope * tau, so with
@@ -551,10 +551,10 @@ test startup-3.1 {settle_us after PD release through a 0.1 us lag} -body {
 # with steps of up to 0.5 us.
 # The deck counts to the first step back inside the band, so it may read up to
 # one step (0.5 us on the 10 ms ramp) late, never early.
-test startup-3.2 {settle_us after the 10 ms ramp through a 0.3 us lag} -body {
+test startup_full-3.2 {settle_us after the 10 ms ramp through a 0.3 us lag} -body {
     set slope [expr {1.5 / 10e-3}]
     set hand [expr {0.3 * log(10.0)}]
-    set figures [startup [dict create g_ramp [expr {0.1 * $iop / ($slope * 0.3e-6)}]]]
+    set figures [startup_full [dict create g_ramp [expr {0.1 * $iop / ($slope * 0.3e-6)}]]]
     set settle [dict get $figures settle_us]
     if {$settle < $hand - 0.005 || $settle > $hand + 0.5} {
         error "settle_us: $settle where the hand value is $hand and one step is 0.5 us"
@@ -572,27 +572,112 @@ foreach {label offset settle ratio} {
     {0.995 % low, inside} -0.00995 0.0 0.99005
 } {
     incr number
-    test startup-4.$number "a current $label the band after the event" -body {
-        check_figures [startup [dict create i_late [expr {$offset * $iop}]]] \
+    test startup_full-4.$number "a current $label the band after the event" -body {
+        check_figures [startup_full [dict create i_late [expr {$offset * $iop}]]] \
             [dict create settle_us $settle settled_ratio_min $ratio]
     } -result ok
 }
 
 # i_mid flows after 10 us in ramp10u, pdramp10u and ramp10m, i_late after 100 us
 # in ramp10m; ramp10u then ends 10 us after its event.
-test startup-5.1 {settled_ratio_min is held by ramp10m alone} -body {
-    check_figures [startup [dict create i_late [expr {-0.07 * $iop}]]] \
+test startup_full-5.1 {settled_ratio_min is held by ramp10m alone} -body {
+    check_figures [startup_full [dict create i_late [expr {-0.07 * $iop}]]] \
         [dict create settle_us 5.0 settled_ratio_min 0.93]
 } -result ok
 
-test startup-5.2 {settled_ratio_min is held by ramp10u and pdramp10u, not ramp10m} -body {
-    check_figures [startup [dict create i_mid [expr {-0.05 * $iop}] i_late [expr {0.03 * $iop}]]] \
+test startup_full-5.2 {settled_ratio_min is held by ramp10u and pdramp10u, not ramp10m} -body {
+    check_figures [startup_full [dict create i_mid [expr {-0.05 * $iop}] i_late [expr {0.03 * $iop}]]] \
         [dict create settle_us 10.0 settled_ratio_min 0.95]
 } -result ok
 
 # The running extremes are kept between cases as six-digit strings.
-test startup-5.3 {a ratio just below 0.95 stays below 0.95} -body {
-    set figure [dict get [startup [dict create i_late [expr {-0.0500004 * $iop}]]] settled_ratio_min]
+test startup_full-5.3 {a ratio just below 0.95 stays below 0.95} -body {
+    set figure [dict get [startup_full [dict create i_late [expr {-0.0500004 * $iop}]]] settled_ratio_min]
+    expr {$figure < 0.95 ? "below" : "$figure"}
+} -result below
+
+# startup, short form
+
+# The same stand-in terms, with two case markers of the short form: PD high
+# after 10 us (pdramp10u alone), and a window on VCC near vdd / 2 through a
+# 1 ms lag, which only the quasi-static sweep sees in full.
+proc startup_short_standin {overrides} {
+    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_dc 1e-3 g_pd 0.0 i_mid 0.0]
+    foreach node {q1 q2 q3 qa qb qs e2 gf} {
+        foreach term {vcc pd mid dc sweep} {
+            dict set params ${node}_$term 0.0
+        }
+    }
+    foreach node {q1 q2 q3 qa qb qs} {
+        dict set params ${node}_vcc 1.0
+    }
+    dict merge $params $overrides
+}
+
+proc startup {overrides} {
+    measure startup startup_short_ideal.spice [startup_short_standin $overrides] $::startupNames
+}
+
+# The sweep steps VCC by vdd / 150, so it lands on vdd / 2, where the window
+# is 1. Each point of the sweep starts from the one before and stops at
+# ngspice's reltol of 1e-3, so sweep figures are held to 1e-3.
+set deviceCases {
+    q1 {q1_vcc 0.0 q1_sweep 1.61} 1.61 1e-3
+    q2 {q2_mid 0.62 e2_vcc 0.3} 1.62 2e-5
+    q3 {q3_pd 0.63} 1.63 2e-5
+    qa {qa_vcc 1.64} 1.64 2e-5
+    qb {qb_vcc 0.0 qb_sweep 1.65} 1.65 1e-3
+    qs {qs_mid 0.66} 1.66 2e-5
+    q1 {q1_dc 0.67} 1.67 2e-5
+}
+set number 0
+foreach {device overrides hand tolerance} $deviceCases {
+    incr number
+    test startup-1.$number "short form: vce_max is held by $device, [lindex [split [lindex $overrides end-1] _] 1] term" -body {
+        check_figures [startup $overrides] [dict create vce_max $hand] $tolerance
+    } -result ok
+}
+
+set lvCases {
+    {negative drain in the quasi-static sweep} {e2_sweep -1.25 gf_vcc -0.3} 1.25 1e-3
+    {negative gate in pdramp10u} {gf_mid -1.15 e2_vcc -0.4} 1.15 2e-5
+    {drain to gate in the PD cases} {e2_pd 0.7 gf_pd -0.65} 1.35 2e-5
+    {drain in the power-down operating point} {e2_dc 1.2} 1.2 2e-5
+}
+set number 0
+foreach {label overrides hand tolerance} $lvCases {
+    incr number
+    test startup-2.$number "short form: lv_vmax is held by the $label" -body {
+        check_figures [startup $overrides] [dict create lv_vmax $hand] $tolerance
+    } -result ok
+}
+
+# The hand value of startup_full-3.1; the PD cases here run with steps of 5 ns.
+test startup-3.1 {short form: settle_us after PD release through a 0.1 us lag} -body {
+    set hand [lag_settle_us 0.1e-6 10.0 1e-9]
+    list [format %.4f $hand] \
+        [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.022]
+} -result {0.2308 ok}
+
+# i_mid flows after 10 us, in ramp10u (event 10 us, end 13 us) and pdramp10u
+# (event 11.003 us, end 14 us): outside the band it never settles, so settle_us
+# reads the longer window, 3 us; inside, 0.
+set number 0
+foreach {label offset settle ratio} {
+    {1.005 % high, outside} 0.01005 3.0 1.0
+    {0.995 % high, inside} 0.00995 0.0 1.0
+    {1.005 % low, outside} -0.01005 3.0 0.98995
+    {0.995 % low, inside} -0.00995 0.0 0.99005
+} {
+    incr number
+    test startup-4.$number "short form: a current $label the band after the event" -body {
+        check_figures [startup [dict create i_mid [expr {$offset * $iop}]]] \
+            [dict create settle_us $settle settled_ratio_min $ratio]
+    } -result ok
+}
+
+test startup-5.1 {short form: a ratio just below 0.95 stays below 0.95} -body {
+    set figure [dict get [startup [dict create i_mid [expr {-0.0500004 * $iop}]]] settled_ratio_min]
     expr {$figure < 0.95 ? "below" : "$figure"}
 } -result below
 

@@ -4,6 +4,8 @@ VPD PD 0 0
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
+* The default solver is kept here. With KLU the operating point needed the
+* transient fallback at one corner, and with RF halved it failed there.
 .control
 * 0.5 MHz steps, so index 80 is 2.44 GHz
 sp lin 168 2.4e9 2.4835e9

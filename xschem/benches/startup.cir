@@ -1,4 +1,4 @@
-* power-up ramps, PD pulses and VCC dips
+* power-up ramps, PD pulses and VCC dips, short form for every corner
 .param vstart=1 tramp=1n tdip=1 wdip=1n pdstart=0 tpd=1 wpd=1n
 VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd} {tdip} {vdd} {tdip + 1n} 0
 + {tdip + 1n + wdip} 0 {tdip + 2n + wdip} {vdd})
@@ -6,29 +6,39 @@ VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
 + {tpd + 1n + wpd} {vdd} {tpd + 2n + wpd} 0)
 Rsource RFIN 0 50
 Rload RFOUT 0 50
+* KLU solves the extracted R/C netlist about three times as fast as the
+* default solver. With it the operating point fails at some corners unless
+* every node has a 1 Tohm shunt, which leaks at most 2 nA in all.
+.option klu rshunt=1e12
+* On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
+* 125 C, pd100n), with either solver, so the transients use Gear.
+.option method=gear
 
 .control
-* Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
-* largest step given, and settles from the event time: the end of the ramp,
-* the PD release or the end of the dip. The 10 ms ramp needs steps of 0.5 us
-* or less, or the timestep collapses where the bias core starts.
-set names  = ( ramp10n ramp10u ramp10m pdramp10n pdramp10u pd10n pd100n pd1u dip10n dip100n dip1u )
-set vstart = ( 0       0       0       0         0         1     1      1    1      1       1     )
-set tramp  = ( 10n     10u     10m     10n       10u       1n    1n     1n   1n     1n      1n    )
-set pdstart = ( 0      0       0       1         1         0     0      0    0      0       0     )
-set tpd    = ( 1       1       1       1n        1n        1u    1u     1u   1      1       1     )
-set wpd    = ( 1n      1n      1n      5u        15u       10n   100n   1u   1n     1n      1n    )
-set tdip   = ( 1       1       1       1         1         1     1      1    1u     1u      1u    )
-set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    )
-set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
-set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
-set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
+* The cases of startup_full with each run cut to 3 us after its event, and the
+* 10 ms ramp taken as quasi-static: a DC sweep of VCC from 0, in which each
+* point starts from the one before. startup_full keeps the long runs.
+set names  = ( ramp10n ramp10u pdramp10n pdramp10u pd10n  pd100n pd1u   dip10n dip100n dip1u  )
+set vstart = ( 0       0       0         0         1      1      1      1      1       1      )
+set tramp  = ( 10n     10u     10n       10u       1n     1n     1n     1n     1n      1n     )
+set pdstart = ( 0      0       1         1         0      0      0      0      0       0      )
+set tpd    = ( 1       1       1n        1n        0.2u   0.2u   0.2u   1      1       1      )
+set wpd    = ( 1n      1n      1u        11u       10n    100n   1u     1n     1n      1n     )
+set tdip   = ( 1       1       1         1         1      1      1      0.2u   0.2u    0.2u   )
+set wdip   = ( 1n      1n      1n        1n        1n     1n     1n     10n    100n    1u     )
+set stop   = ( 3u      13u     4u        14u       3.2u   3.3u   4.2u   3.2u   3.3u    4.2u   )
+set step   = ( 5n      20n     5n        10n       5n     5n     5n     5n     5n      5n     )
+set event  = ( 10n     10u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
 
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
 * because a value passed through a variable keeps only six digits.
 op
 let iop = -i(vcc)
+let vdd_op = v(vcc)
+let vdd_step = vdd_op / 150
+set vdd_top = "$&vdd_op"
+set vdd_inc = "$&vdd_step"
 set reference = $curplot
 
 * power-down operating point, which starts the running maxima
@@ -56,7 +66,36 @@ let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
 
-foreach i 1 2 3 4 5 6 7 8 9 10 11
+* quasi-static ramp, PD low
+alterparam pdstart = 0
+reset
+dc VCC 0 $vdd_top $vdd_inc
+let vce = vecmax(v(xdut.c1))
+let next = vecmax(v(xdut.vc2) - v(xdut.e2))
+let vce = (vce + next + abs(vce - next)) / 2
+let next = vecmax(v(xdut.b3))
+let vce = (vce + next + abs(vce - next)) / 2
+let next = vecmax(v(xdut.na))
+let vce = (vce + next + abs(vce - next)) / 2
+let next = vecmax(v(xdut.nb) - v(xdut.eb))
+let vce = (vce + next + abs(vce - next)) / 2
+let next = vecmax(v(xdut.cs) - v(xdut.es))
+let vce = (vce + next + abs(vce - next)) / 2
+let lv = vecmax(abs(v(xdut.e2)))
+let next = vecmax(abs(v(xdut.gf)))
+let lv = (lv + next + abs(lv - next)) / 2
+let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
+let lv = (lv + next + abs(lv - next)) / 2
+let idd = -i(vcc)
+let ratio = idd[length(idd) - 1] / {$reference}.iop
+echo "case ramp10m (quasi-static): vce_max $&vce V, lv_max $&lv V, settled current ratio $&ratio"
+let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
+let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
+let settle_acc = {$accplot}.settle_acc
+let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
+set accplot = $curplot
+
+foreach i 1 2 3 4 5 6 7 8 9 10
     alterparam vstart = $vstart[$i]
     alterparam tramp = $tramp[$i]
     alterparam pdstart = $pdstart[$i]
@@ -87,7 +126,8 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
     let lv = (lv + next + abs(lv - next)) / 2
 
-    * first time step back inside 1 % of the operating-point current for good
+    * first time step back inside 1 % of the operating-point current for good;
+    * a run that ends outside reads the whole window, never less
     let idd = -i(vcc)
     let outside = abs(idd - {$reference}.iop) gt (0.01 * {$reference}.iop)
     let last = vecmax(time * outside)

@@ -1,0 +1,122 @@
+* power-up ramps, PD pulses and VCC dips
+.param vstart=1 tramp=1n tdip=1 wdip=1n pdstart=0 tpd=1 wpd=1n
+VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd} {tdip} {vdd} {tdip + 1n} 0
++ {tdip + 1n + wdip} 0 {tdip + 2n + wdip} {vdd})
+VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
++ {tpd + 1n + wpd} {vdd} {tpd + 2n + wpd} 0)
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+* KLU solves the extracted R/C netlist about three times as fast as the
+* default solver. With it the operating point fails at some corners unless
+* every node has a 1 Tohm shunt, which leaks at most 2 nA in all.
+.option klu rshunt=1e12
+* On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
+* 125 C, pd100n), with either solver, so the transients use Gear.
+.option method=gear
+.control
+* Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
+* largest step given, and settles from the event time: the end of the ramp,
+* the PD release or the end of the dip. The 10 ms ramp needs steps of 0.5 us
+* or less, or the timestep collapses where the bias core starts.
+set names  = ( ramp10n ramp10u ramp10m pdramp10n pdramp10u pd10n pd100n pd1u dip10n dip100n dip1u )
+set vstart = ( 0       0       0       0         0         1     1      1    1      1       1     )
+set tramp  = ( 10n     10u     10m     10n       10u       1n    1n     1n   1n     1n      1n    )
+set pdstart = ( 0      0       0       1         1         0     0      0    0      0       0     )
+set tpd    = ( 1       1       1       1n        1n        1u    1u     1u   1      1       1     )
+set wpd    = ( 1n      1n      1n      5u        15u       10n   100n   1u   1n     1n      1n    )
+set tdip   = ( 1       1       1       1         1         1     1      1    1u     1u      1u    )
+set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    )
+set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
+set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
+set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
+
+* enabled operating point
+* Running results stay vectors in the previous case's plot, named by accplot,
+* because a value passed through a variable keeps only six digits.
+op
+let iop = -i(vcc)
+set reference = $curplot
+
+* power-down operating point, which starts the running maxima
+alterparam pdstart = 1
+reset
+op
+let vce_acc = vecmax(v(xdut.c1))
+let next = vecmax(v(xdut.vc2) - v(xdut.e2))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.b3))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.na))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.nb) - v(xdut.eb))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let next = vecmax(v(xdut.cs) - v(xdut.es))
+let vce_acc = (vce_acc + next + abs(vce_acc - next)) / 2
+let lv_acc = vecmax(abs(v(xdut.e2)))
+let next = vecmax(abs(v(xdut.gf)))
+let lv_acc = (lv_acc + next + abs(lv_acc - next)) / 2
+let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
+let lv_acc = (lv_acc + next + abs(lv_acc - next)) / 2
+echo "power-down: vce_max $&vce_acc V, lv_max $&lv_acc V"
+let settle_acc = 0
+let ratio_acc = 1e9
+set accplot = $curplot
+
+foreach i 1 2 3 4 5 6 7 8 9 10 11
+    alterparam vstart = $vstart[$i]
+    alterparam tramp = $tramp[$i]
+    alterparam pdstart = $pdstart[$i]
+    alterparam tpd = $tpd[$i]
+    alterparam wpd = $wpd[$i]
+    alterparam tdip = $tdip[$i]
+    alterparam wdip = $wdip[$i]
+    reset
+    tran 1n $stop[$i] 0 $step[$i]
+
+    * every npn13G2 collector to emitter
+    let vce = vecmax(v(xdut.c1))
+    let next = vecmax(v(xdut.vc2) - v(xdut.e2))
+    let vce = (vce + next + abs(vce - next)) / 2
+    let next = vecmax(v(xdut.b3))
+    let vce = (vce + next + abs(vce - next)) / 2
+    let next = vecmax(v(xdut.na))
+    let vce = (vce + next + abs(vce - next)) / 2
+    let next = vecmax(v(xdut.nb) - v(xdut.eb))
+    let vce = (vce + next + abs(vce - next)) / 2
+    let next = vecmax(v(xdut.cs) - v(xdut.es))
+    let vce = (vce + next + abs(vce - next)) / 2
+
+    * sg13_lv mirror, source and bulk on GND
+    let lv = vecmax(abs(v(xdut.e2)))
+    let next = vecmax(abs(v(xdut.gf)))
+    let lv = (lv + next + abs(lv - next)) / 2
+    let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
+    let lv = (lv + next + abs(lv - next)) / 2
+
+    * first time step back inside 1 % of the operating-point current for good
+    let idd = -i(vcc)
+    let outside = abs(idd - {$reference}.iop) gt (0.01 * {$reference}.iop)
+    let last = vecmax(time * outside)
+    let after = time gt last
+    let tend = time[length(time) - 1]
+    let back = vecmin(time * after + tend * (1 - after))
+    let settle = (back - $event[$i]) * 1e6
+    let settle = (settle + abs(settle)) / 2
+    let ratio = idd[length(idd) - 1] / {$reference}.iop
+
+    echo "case $names[$i]: vce_max $&vce V, lv_max $&lv V, settle $&settle us, settled current ratio $&ratio"
+
+    let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
+    let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
+    let settle_acc = (settle + {$accplot}.settle_acc + abs(settle - {$accplot}.settle_acc)) / 2
+    let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
+    set accplot = $curplot
+end
+
+let vce_max = vce_acc
+let lv_vmax = lv_acc
+let settle_us = settle_acc
+let settled_ratio_min = ratio_acc
+print vce_max lv_vmax settle_us settled_ratio_min
+.endc
