@@ -152,7 +152,7 @@ proc expect_model {key models} {
 
 # Geometry
 
-proc snap {value} {
+proc fine_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
@@ -164,8 +164,8 @@ set shapes {}
 set spacing [dict create m1 0.18 m2 0.21 m3 0.21 m4 0.21 m5 0.21 m6 1.64 m7 2.0]
 
 proc rect {layer net x1 y1 x2 y2} {
-    set box [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-                 [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
+    set box [list [fine_grid [expr {min($x1, $x2)}]] [fine_grid [expr {min($y1, $y2)}]] \
+                 [fine_grid [expr {max($x1, $x2)}]] [fine_grid [expr {max($y1, $y2)}]]]
     box {*}$box
     paint $layer
     lappend ::shapes [list $layer $net {*}$box]
@@ -174,7 +174,7 @@ proc rect {layer net x1 y1 x2 y2} {
     }
 }
 
-proc wire {layer net width args} {
+proc draw_wire {layer net width args} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
@@ -183,8 +183,8 @@ proc wire {layer net width args} {
     }
 }
 
-proc path {layer net width points} {
-    wire $layer $net $width {*}$points
+proc polyline {layer net width points} {
+    draw_wire $layer $net $width {*}$points
 }
 
 # One via between each pair of metals from lower to upper, centred on x y.
@@ -210,7 +210,7 @@ proc via {net x y lower upper {size 0.3}} {
             6 { set inner [expr {$half - 0.05}] }
             default { set inner $half }
         }
-        box [snap [expr {$x - $inner}]] [snap [expr {$y - $inner}]] [snap [expr {$x + $inner}]] [snap [expr {$y + $inner}]]
+        box [fine_grid [expr {$x - $inner}]] [fine_grid [expr {$y - $inner}]] [fine_grid [expr {$x + $inner}]] [fine_grid [expr {$y + $inner}]]
         paint via$level
     }
 }
@@ -223,10 +223,10 @@ proc via_area {net lower upper x1 y1 x2 y2} {
         switch $level {
             5 { set border 0.5 }
             6 { set border 0.5 }
-            default { set border 0.0 }
+            default { set border 0.06 }
         }
-        box [snap [expr {min($x1,$x2) + $border}]] [snap [expr {min($y1,$y2) + $border}]] \
-            [snap [expr {max($x1,$x2) - $border}]] [snap [expr {max($y1,$y2) - $border}]]
+        box [fine_grid [expr {min($x1,$x2) + $border}]] [fine_grid [expr {min($y1,$y2) + $border}]] \
+            [fine_grid [expr {max($x1,$x2) - $border}]] [fine_grid [expr {max($y1,$y2) - $border}]]
         paint via$level
     }
 }
@@ -239,9 +239,9 @@ set port_kinds {
 
 # ptap strip with contacts, 1.2 um tall, on GND
 proc substrate_tie {x1 x2 y} {
-    box $x1 [expr {$y - 0.6}] [snap $x2] [expr {$y + 0.6}]
+    box $x1 [expr {$y - 0.6}] [fine_grid $x2] [expr {$y + 0.6}]
     paint ptap
-    set inner [list [expr {$x1 + 0.2}] [expr {$y - 0.4}] [snap [expr {$x2 - 0.2}]] [expr {$y + 0.4}]]
+    set inner [list [expr {$x1 + 0.2}] [expr {$y - 0.4}] [fine_grid [expr {$x2 - 0.2}]] [expr {$y + 0.4}]]
     box {*}$inner
     paint ptapc
     lappend ::shapes [list m1 GND {*}$inner]
@@ -249,12 +249,18 @@ proc substrate_tie {x1 x2 y} {
 
 proc port_label {net layer x1 y1 x2 y2} {
     rect $layer $net $x1 $y1 $x2 $y2
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    box [fine_grid $x1] [fine_grid $y1] [fine_grid $x2] [fine_grid $y2]
     label $net FreeSans 0.5 0 0 0 c $layer
     port make
     lassign [dict get $::port_kinds $net] class use
     port class $class
     port use $use
+}
+
+# Net name on a drawn shape, which extraction takes as the net's main node
+proc net_label {net layer x y} {
+    box [fine_grid $x] [fine_grid $y] [fine_grid $x] [fine_grid $y]
+    label $net FreeSans 0.3 0 0 0 c $layer
 }
 
 # Routing grid
@@ -480,7 +486,7 @@ proc draw_run {net run} {
         set last [list $l $i $j]
     }
     lappend points [lindex $last 1] [lindex $last 2]
-    wire m$l $net $::track {*}[lmap value $points {node_x $value}]
+    draw_wire m$l $net $::track {*}[lmap value $points {node_x $value}]
 }
 
 proc route_all {} {
@@ -533,7 +539,7 @@ proc cell_box {cell} {
 
 proc place_cell {cell x y} {
     load lna_feedback
-    box [snap $x] [snap $y] [snap $x] [snap $y]
+    box [fine_grid $x] [fine_grid $y] [fine_grid $x] [fine_grid $y]
     getcell $cell child 0 0
 }
 
@@ -642,7 +648,7 @@ proc resistor {key segments x y pitch {flip 0}} {
         place_cell $cell $cx $y
         foreach sign {1 -1} {
             set ey [expr {$y + $sign * [lindex $top 1]}]
-            box [snap [expr {$cx - 0.2}]] [snap [expr {$ey - 0.2}]] [snap [expr {$cx + 0.2}]] [snap [expr {$ey + 0.2}]]
+            box [fine_grid [expr {$cx - 0.2}]] [fine_grid [expr {$ey - 0.2}]] [fine_grid [expr {$cx + 0.2}]] [fine_grid [expr {$ey + 0.2}]]
             paint m2
         }
         lappend ends [list [list $cx [expr {$y + [lindex $top 1]}]] [list $cx [expr {$y - [lindex $top 1]}]]]
@@ -705,7 +711,7 @@ proc mos_straps {part {height 0.3}} {
     foreach gx $gates {
         rect m2 $gate_net [expr {$gx - 0.15}] $gate_y [expr {$gx + 0.15}] [expr {$gate_y + 0.5}]
         rect m2 $gate_net [expr {$gx - 0.15}] [expr {$bottom - 0.5}] [expr {$gx + 0.15}] $bottom
-        box [snap [expr {$gx - 0.15}]] [snap [expr {$top - 0.145}]] [snap [expr {$gx + 0.15}]] [snap [expr {$top + 0.145}]]
+        box [fine_grid [expr {$gx - 0.15}]] [fine_grid [expr {$top - 0.145}]] [fine_grid [expr {$gx + 0.15}]] [fine_grid [expr {$top + 0.145}]]
         paint via2
     }
     set g [list [expr {[lindex $gates 0] - 0.2}] [expr {$top - 0.2}] [expr {[lindex $gates end] + 0.2}] [expr {$top + 0.2}]]
@@ -726,7 +732,7 @@ proc mos_straps {part {height 0.3}} {
                     set outward [expr {$kind eq "D" ? -1 : 1}]
                     rect m2 $net [expr {$sx - 0.1 * $outward}] [expr {$y - 0.22}] [expr {$sx + 0.25 * $outward}] [expr {$y + 0.22}]
                 }
-                box [snap [expr {$sx - 0.15}]] [snap [expr {$y - $half + 0.005}]] [snap [expr {$sx + 0.15}]] [snap [expr {$y + $half - 0.005}]]
+                box [fine_grid [expr {$sx - 0.15}]] [fine_grid [expr {$y - $half + 0.005}]] [fine_grid [expr {$sx + 0.15}]] [fine_grid [expr {$y + $half - 0.005}]]
                 paint via2
             }
             incr k
@@ -770,6 +776,7 @@ proc npn_base {info x} {
     set p [npn_pins $info]
     set y [dict get $p by]
     rect m1 [dict get $p base] $x [expr {$y - 0.12}] [expr {[dict get $info x] - 0.9}] [expr {$y + 0.12}]
+    net_label [dict get $p base] m1 [expr {[dict get $info x] - 1.2}] $y
     via [dict get $p base] $x $y 1 3
     return [list $x $y]
 }
@@ -778,6 +785,7 @@ proc npn_collector {info x} {
     set p [npn_pins $info]
     set y [dict get $p cy]
     rect m1 [dict get $p collector] [expr {[dict get $p right] - 0.5}] [expr {$y - 0.12}] $x [expr {$y + 0.12}]
+    net_label [dict get $p collector] m1 [expr {[dict get $p right] + 0.3}] $y
     via [dict get $p collector] $x $y 1 3
     return [list $x $y]
 }
@@ -786,6 +794,7 @@ proc npn_emitter {info x {upper 3}} {
     set p [npn_pins $info]
     set y [dict get $p ey]
     rect m2 [dict get $p emitter] [expr {[dict get $p right] - 0.5}] [expr {$y - 0.7775}] $x [expr {$y + 0.7775}]
+    net_label [dict get $p emitter] m2 [expr {[dict get $p right] + 0.3}] $y
     if {$upper > 2} {
         via [dict get $p emitter] $x $y 2 $upper
     }
@@ -796,13 +805,40 @@ proc npn_emitter {info x {upper 3}} {
 proc res_end {info k side {upper 3}} {
     set net [res_net $info $k $side]
     lassign [lindex [dict get $info ends] $k [expr {$side eq "top" ? 0 : 1}]] x y
-    box [snap [expr {$x - 0.15}]] [snap [expr {$y - 0.14}]] [snap [expr {$x + 0.15}]] [snap [expr {$y + 0.14}]]
+    box [fine_grid [expr {$x - 0.15}]] [fine_grid [expr {$y - 0.14}]] [fine_grid [expr {$x + 0.15}]] [fine_grid [expr {$y + 0.14}]]
     paint via2
     rect m3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     if {$upper > 3} {
         via $net $x $y 3 $upper
     }
     return [list $x $y]
+}
+
+# Metal2 head of a single-segment resistor, top or bottom, as a rectangle
+proc res_head {info side} {
+    lassign [lindex [dict get $info ends] 0 [expr {$side eq "top" ? 0 : 1}]] x y
+    set half [expr {[dict get $info width] / 2.0 - 0.07}]
+    return [list [expr {$x - $half}] [expr {$y - 0.185}] [expr {$x + $half}] [expr {$y + 0.185}]]
+}
+
+# Tap on a resistor end for RF and supply current: the head's Metal1 is
+# carried out by reach, away from the body, so that via arrays there and over
+# the head take the current up to Metal3 past the kit's single row of Via1.
+# Returns the Metal3 rectangle.
+proc res_tap {info side reach} {
+    set net [res_net $info 0 $side]
+    lassign [res_head $info $side] x1 y1 x2 y2
+    if {$side eq "top"} {
+        rect m1 $net [expr {$x1 - 0.05}] [expr {$y1 + 0.04}] [expr {$x2 + 0.05}] [expr {$y2 + $reach}]
+        via_area $net 1 2 $x1 [expr {$y2 + 0.25}] $x2 [expr {$y2 + $reach}]
+        set box [list $x1 $y1 $x2 [expr {$y2 + $reach}]]
+    } else {
+        rect m1 $net [expr {$x1 - 0.05}] [expr {$y1 - $reach}] [expr {$x2 + 0.05}] [expr {$y2 - 0.04}]
+        via_area $net 1 2 $x1 [expr {$y1 - $reach}] $x2 [expr {$y1 - 0.25}]
+        set box [list $x1 [expr {$y1 - $reach}] $x2 $y2]
+    }
+    via_area $net 2 3 {*}$box
+    return $box
 }
 
 # A chain's first segment ends at the first node on top; segments alternate.
@@ -881,7 +917,7 @@ proc npn_terminals {info} {
     pin_point [dict get $p collector] m3 {*}[npn_collector $info [expr {$emitter_x + 2 * $::grid}]]
 }
 
-# Routing grid snap
+# Routing grid
 proc on_grid {value} {
     return [expr {round($value / $::grid) * $::grid}]
 }
@@ -1018,41 +1054,58 @@ proc main {} {
         lappend ::shapes [list m1 GND $x1 $y1 $x2 $y2]
     }
 
-    # Q1 emitters to the ring on a Metal2 bar
-    rect m2 GND 97.4 0.4 98.4 26.7
-    box 97.45 0.45 98.35 1.15
-    paint via1
+    # Q1 emitters into a GND bar on Metal2 and Metal3, tied to the ring
+    # through a Metal1 foot
+    set gnd_x1 94.0
+    set gnd_x2 97.2
+    rect m1 GND $gnd_x1 0.4 $gnd_x2 2.4
+    via_area GND 1 2 $gnd_x1 0.4 $gnd_x2 2.4
+    rect m2 GND $gnd_x1 0.4 $gnd_x2 30.5
+    via_area GND 2 3 $gnd_x1 0.4 $gnd_x2 30.5
     foreach q $q1 {
-        npn_emitter $q 98.4 2
+        set y [dict get $q y]
+        rect m2 GND [expr {[dict get $q right] - 0.5}] [expr {$y - 0.785}] $gnd_x2 [expr {$y + 0.77}]
     }
 
-    # c1: Q1 collectors, Q2 base, RL
-    set c1_x 99.6
+    # c1: Q1 collectors and Q2 base on Metal1 pads, joined by a column on
+    # Metal2 and Metal3 that also meets RL's lower end
+    set c1_x1 97.6
+    set c1_x2 100.6
     foreach q $q1 {
-        npn_collector $q $c1_x
+        set y [dict get $q y]
+        rect m1 c1 [expr {[dict get $q right] - 0.5}] [expr {$y + 1.02}] $c1_x2 [expr {$y + 3.3}]
+        via_area c1 1 2 $c1_x1 [expr {$y + 1.02}] $c1_x2 [expr {$y + 3.3}]
     }
-    lassign [npn_base $q2 $c1_x] - base_y
-    lassign [npn_collector [lindex $q1 end] $c1_x] - top_y
-    wire m3 c1 0.4 $c1_x $base_y $c1_x $top_y
-    lassign [res_end $rl 0 bottom] x y
-    wire m3 c1 0.3 $x $y $c1_x $y
+    set q1_mid [lindex $q1 [expr {[llength $q1] / 2}]]
+    set base [expr {[dict get $q2 y] - 1.26}]
+    rect m1 c1 $c1_x1 2.8 [expr {[dict get $q2 x] - 1.15}] 6.6
+    rect m1 c1 [expr {[dict get $q2 x] - 1.4}] $base [expr {[dict get $q2 x] - 0.7}] [expr {$base + 0.24}]
+    via_area c1 1 2 $c1_x1 2.8 $c1_x2 6.6
+    net_label c1 m1 [expr {$c1_x1 - 1.0}] [expr {[dict get $q1_mid y] + 2.2}]
+    lassign [res_tap $rl bottom 1.6] hx1 hy1 hx2 hy2
+    set c1_top [expr {max([dict get [lindex $q1 end] y] + 3.3, $hy2)}]
+    via_area c1 2 3 $c1_x1 2.8 $c1_x2 $c1_top
+    rect m3 c1 $c1_x1 $hy1 $hx2 $hy2
+    rect m2 c1 $c1_x2 $hy1 $hx1 $hy2
 
-    # b1: Q1 bases up to the capacitor top plates on TopMetal2
-    set b1_x 72.25
+    # b1: Q1 bases to a column of via arrays beside the devices, up to
+    # TopMetal2, and across on TopMetal2 to the capacitor top plates
+    set b1_x1 69.0
+    set b1_x2 74.85
+    set b1_y1 2.7
+    set b1_y2 [expr {[dict get [lindex $q1 end] y] + 0.7}]
     foreach q $q1 {
-        lassign [npn_base $q $b1_x] - y
-        lappend b1_ys $y
+        set y [dict get $q y]
+        rect m1 b1 [expr {$b1_x2 - 0.25}] [expr {$y - 1.26}] [expr {[dict get $q x] - 0.7}] [expr {$y - 1.02}]
     }
-    wire m3 b1 0.4 $b1_x [lindex $b1_ys 0] $b1_x [lindex $b1_ys end]
-    set mid [lindex $b1_ys 1]
-    wire m3 b1 0.4 $b1_x $mid 66.0 $mid
-    via b1 66.0 $mid 3 7 0.3
+    via_area b1 1 7 $b1_x1 $b1_y1 $b1_x2 $b1_y2
+    net_label b1 m1 [expr {$b1_x2 - 0.3}] [expr {[dict get $q1_mid y] - 1.14}]
     set plates {}
     foreach c [list $cf $cin1 $cin2] {
         lappend plates [cap_top $c]
     }
     lassign [lindex $plates 0] px1 py1 px2 py2
-    rect m7 b1 $px2 [expr {$mid - 3}] 67.0 [expr {$mid + 3}]
+    rect m7 b1 $px1 $py1 $b1_x2 $b1_y2
     lassign [lindex $plates end] - - - top
     rect m7 b1 $px1 $py1 $px2 $top
 
@@ -1060,35 +1113,41 @@ proc main {} {
     cap_bottom $cin1 [dict get $cin1 x1] [dict get $cin1 y2] [dict get $cin1 x2] [dict get $cin2 y1]
     port_label RFIN m5 0.4 [expr {[dict get $cin1 cy] - 5}] [dict get $cin1 x1] [expr {[dict get $cin1 cy] + 5}]
 
-    # vc2: Q2 collector to RC2
-    lassign [npn_collector $q2 121.5] x y
-    lassign [res_end $rc2 0 bottom] rx ry
-    path m3 vc2 0.3 [list $x $y $x [expr {$ry - 1.0}] $rx [expr {$ry - 1.0}] $rx $ry]
+    # vc2: Q2 collector pad up to RC2's lower end on Metal2
+    set y [dict get $q2 y]
+    lassign [res_tap $rc2 bottom 1.6] hx1 hy1 hx2 hy2
+    rect m1 vc2 [expr {$hx1 - 3.5}] [expr {$y + 1.02}] [dict get $q2 right] [expr {$y + 3.3}]
+    via_area vc2 1 2 [expr {$hx1 - 0.3}] [expr {$y + 1.1}] [expr {$hx2 + 0.3}] [expr {$y + 3.3}]
+    rect m2 vc2 $hx1 [expr {$y + 1.1}] $hx2 $hy2
+    net_label vc2 m1 [expr {$hx1 - 1.5}] [expr {$y + 2.2}]
 
-    # e2: Q2 emitter, sink drains, RSER and RF on Metal4
-    set e2_x 125.5
-    lassign [npn_emitter $q2 $e2_x 4] - ey
-    lassign [lindex [dict get $rser ends] 0 0] sx sy
-    set strap_y [expr {35.0 + [dict get [lindex $sink 1] finger] / 4.0}]
-    wire m4 e2 0.6 $e2_x $ey $e2_x $sy
-    foreach dx {-8 -2 4} {
-        via e2 [expr {$sx + $dx}] $sy 2 4
-    }
-    wire m4 e2 0.6 [expr {$sx - 9}] $sy $e2_x $sy
-    wire m3 e2 0.3 [expr {$sx - 9}] $sy [expr {$sx + 6}] $sy
-    lassign [res_end $rf 0 top 4] fx fy
-    wire m4 e2 0.6 $e2_x $strap_y 60.5 $strap_y 60.5 $fy $fx $fy
+    # e2: Q2 emitter to a Metal4 column beside Q2, which meets the sink
+    # drains, RSER's upper end, and a Metal5 trunk over to RF
+    set e2_x1 119.6
+    set e2_x2 123.6
+    rect m2 e2 [expr {[dict get $q2 right] - 0.5}] [expr {$y - 0.785}] $e2_x2 [expr {$y + 0.77}]
+    net_label e2 m2 [expr {[dict get $q2 right] + 0.3}] $y
+    via_area e2 2 4 $e2_x1 [expr {$y - 3.0}] $e2_x2 [expr {$y + 3.5}]
+    lassign [res_tap $rser top 2.0] sx1 sy1 sx2 sy2
+    set trunk_y1 [expr {$sy2 - 1.8}]
+    set trunk_y2 [expr {$trunk_y1 + 6.0}]
+    rect m4 e2 $e2_x1 [expr {$y - 3.0}] $e2_x2 $trunk_y2
+    via_area e2 3 4 $sx1 $sy1 $sx2 $sy2
+    via_area e2 4 5 $sx1 $trunk_y1 $sx2 $sy2
+    lassign [res_tap $rf top 2.0] fx1 fy1 fx2 fy2
+    via_area e2 3 5 [expr {$fx1 - 0.27}] $fy1 [expr {$fx2 + 0.27}] $fy2
+    rect m5 e2 [expr {$fx1 - 0.27}] $trunk_y1 $e2_x2 $trunk_y2
+    via_area e2 4 5 $e2_x1 $trunk_y1 $e2_x2 $trunk_y2
 
-    # o2: RSER bottom to the output capacitor's plate
-    lassign [lindex [dict get $rser ends] 0 1] ox oy
-    foreach dx {-8 -2 4} {
-        via o2 [expr {$ox + $dx}] $oy 2 5
-    }
-    cap_bottom $cout [expr {$ox - 8.3}] [expr {$oy - 0.7}] [dict get $cout x1] [expr {$oy + 0.3}]
+    # o2: RSER's lower end down to a Metal5 bar into the output capacitor's plate
+    lassign [res_tap $rser bottom 2.0] ox1 oy1 ox2 oy2
+    via_area o2 3 5 $ox1 $oy1 [expr {$e2_x1 - 0.4}] $oy2
+    cap_bottom $cout $ox1 $oy1 [expr {[dict get $cout x1] + 0.5}] $oy2
 
-    # fb: RF bottom to the feedback capacitor's plate
-    lassign [res_end $rf 0 bottom 5] fx fy
-    cap_bottom $cf [dict get $cf x2] [expr {$fy - 0.5}] $fx [expr {$fy + 0.5}]
+    # fb: RF's lower end down to a Metal5 bar into the feedback capacitor's plate
+    lassign [res_tap $rf bottom 2.0] fx1 fy1 fx2 fy2
+    via_area fb 3 5 [expr {$fx1 - 0.27}] $fy1 [expr {$fx2 + 0.27}] $fy2
+    cap_bottom $cf [expr {[dict get $cf x2] - 0.5}] $fy1 [expr {$fx2 + 0.27}] $fy2
 
     # RFOUT: output plate on TopMetal2, label at the right edge
     lassign [cap_top $cout] x1 y1 x2 y2
@@ -1109,10 +1168,10 @@ proc main {} {
         lassign [dict get $straps $from D] x1 y1
         lassign [dict get $straps $to D] - - x2 y2
         rect m3 e2 $x1 $y1 $x2 $y2
-        foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
-            via e2 $x [expr {($y1 + $y2) / 2}] 3 4
-        }
+        via_area e2 3 4 $x1 $y1 $x2 $y2
     }
+    lassign [dict get $straps mf1_1 D] x1 y1 - y2
+    rect m4 e2 $x1 [expr {$y1 - 0.1}] $e2_x2 [expr {$y2 + 0.1}]
     lassign [dict get $mirror D] x1 y1 x2 y2
     rect m3 gf $x1 $y1 $x2 $gy1
     foreach key {mfd1 mfd2} {
@@ -1123,16 +1182,15 @@ proc main {} {
     lassign [dict get $straps mfd1 S] x1 y1
     lassign [dict get $straps mfd2 S] - - x2 y2
     rect m3 GND $x1 $y1 $x2 $y2
-    set gnd_y [expr {($y1 + $y2) / 2}]
-    via GND 97.9 $gnd_y 3 4
-    via GND 97.9 26.3 2 4
-    wire m4 GND 0.6 97.9 26.3 97.9 $gnd_y
+    via_area GND 3 4 $gnd_x1 $y1 $gnd_x2 $y2
+    via_area GND 3 4 $gnd_x1 27.0 $gnd_x2 30.5
+    rect m4 GND $gnd_x1 27.0 $gnd_x2 $y2
 
     # Substrate tie under the right half of the sink row, for LU.b
     lassign [dict get $straps mfd2 S] - sy1 tie_x2 -
     set tie_y 29.5
     substrate_tie 104.0 $tie_x2 $tie_y
-    set tie_x [snap [expr {$tie_x2 - 0.4}]]
+    set tie_x [fine_grid [expr {$tie_x2 - 0.4}]]
     via GND $tie_x $tie_y 1 3
     rect m3 GND [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] $sy1
 
@@ -1160,6 +1218,12 @@ proc main {} {
         }
     }
 
+    # The core mirror's sources share one Metal3 bar, so that routing
+    # resistance cannot unbalance the mirror.
+    lassign [dict get $small_straps mpa S] x1 y1
+    lassign [dict get $small_straps mpc S] - - x2 y2
+    rect m3 vbias $x1 [expr {$y1 - 0.3}] $x2 [expr {$y2 + 0.3}]
+
     # Substrate tie above the NMOS row
     set tie_y 99.2
     substrate_tie 72.6 $nmos_right $tie_y
@@ -1183,6 +1247,16 @@ proc main {} {
     }
     res_series $lower 0
     res_series $upper 15
+
+    # RB and the first RB3 meet at their upper ends, so both see one b3, and
+    # RB's lower end reaches the b1 column on a Metal2 strap: Q1's base
+    # current through any wire there would unbalance the mirror.
+    lassign [res_head $rb top] x1 y1 - y2
+    lassign [res_head [lindex $lower 0] top] - - x2
+    rect m2 b3 $x1 $y1 $x2 $y2
+    lassign [res_head $rb bottom] x1 y1 x2 y2
+    rect m2 b1 $b1_x1 $b1_y2 [expr {$b1_x1 + 1.2}] $y2
+    rect m2 b1 $b1_x1 $y1 $x2 $y2
     res_pin [lindex $lower 0] top
     res_pin [lindex $lower end] bottom
     res_pin [lindex $upper 0] bottom
@@ -1190,7 +1264,9 @@ proc main {} {
 
     # Bipolar devices beside the chain
     foreach {key base_x y} {q3 110.6 109.0 qa 110.6 122.0 qb 76.3 135.0 qs 103.6 135.0} {
-        npn_terminals [npn $key [expr {$base_x + 3.75}] $y]
+        set info [npn $key [expr {$base_x + 3.75}] $y]
+        npn_terminals $info
+        dict set bipolar $key $info
     }
 
     # Bias, start-up and enable resistors
@@ -1204,36 +1280,49 @@ proc main {} {
     res_pin [lindex $rfr 0] top
     res_pin [lindex $rfr end] top
     set x [expr {$x + $::grid}]
-    foreach {key segments} {rp 1 rsn 1 rse 1 rks 3 ren 6 rss 1} {
-        res_pins [resistor $key $segments $x 156.0 $pitch]
+    foreach {key segments flip} {rp 1 1 rsn 1 0 rse 1 0 rks 3 0 ren 6 0 rss 1 0} {
+        set info [resistor $key $segments $x 156.0 $pitch $flip]
+        res_pins $info
+        dict set bias_resistors $key $info
         set x [expr {$x + $segments * $pitch + $::grid}]
     }
 
-    # Header, four rows of one part each
+    # RP sets the PTAT current, so it gets straps of its own: up from QB's
+    # emitter to its lower end, and from its upper end to the ring.
+    set rp [dict get $bias_resistors rp]
+    lassign [res_head $rp bottom] x1 y1 x2 y2
+    set qb_y [dict get $bipolar qb y]
+    rect m2 eb [expr {$x1 - 0.3}] [expr {$qb_y - 0.7}] [expr {$x2 + 0.3}] $y2
+    lassign [res_head $rp top] x1 y1 x2 y2
+    rect m2 GND [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] [expr {$size - 0.45}]
+
+    # Header, four rows of one part each, with 2 um straps for the supply current
     set mh_x 172.2
     set mh [mos mh [list [list $mh_x 149.5] [list $mh_x 163.0] [list $mh_x 176.5] [list $mh_x 190.0]]]
     foreach part $mh {
-        lappend mh_pins [mos_straps $part 1.0]
+        lappend mh_pins [mos_straps $part 2.0]
     }
 
-    # Header parts: body to source, then rows joined on Metal4
+    # Header rows joined by Metal4 buses: VCC on the left, vcore on the right
     foreach part $mh pins $mh_pins {
         lassign [mos_body $part] bx by
         lassign [dict get $pins S] - sy1 - sy2
-        wire m3 VCC 0.4 $bx $by $bx [expr {($sy1 + $sy2) / 2}]
+        draw_wire m3 VCC 0.4 $bx $by $bx [expr {($sy1 + $sy2) / 2}]
     }
     set hg_x [expr {[dict get $css x1] - 0.2}]
-    set vcc_x [expr {$hg_x + 1.5}]
-    set vcore_x [expr {$size - 3.5}]
+    set vcc_x1 [expr {$hg_x + 1.0}]
+    set vcc_x2 [expr {$vcc_x1 + 3.0}]
+    set vcore_x1 [expr {$size - 4.8}]
+    set vcore_x2 [expr {$size - 1.8}]
     foreach pins $mh_pins {
         lassign [dict get $pins S] x1 y1 x2 y2
-        rect m3 VCC [expr {$vcc_x - 0.3}] $y1 $x2 $y2
-        via VCC $vcc_x [expr {($y1 + $y2) / 2}] 3 4
-        lappend vcc_ys [expr {($y1 + $y2) / 2}]
+        rect m3 VCC $vcc_x1 $y1 $x2 $y2
+        via_area VCC 3 4 $vcc_x1 $y1 $vcc_x2 $y2
+        lappend vcc_ys $y1 $y2
         lassign [dict get $pins D] x1 y1 x2 y2
-        rect m3 vcore $x1 $y1 [expr {$vcore_x + 0.3}] $y2
-        via vcore $vcore_x [expr {($y1 + $y2) / 2}] 3 4
-        lappend vcore_ys [expr {($y1 + $y2) / 2}]
+        rect m3 vcore $x1 $y1 $vcore_x2 $y2
+        via_area vcore 3 4 $vcore_x1 $y1 $vcore_x2 $y2
+        lappend vcore_ys $y1 $y2
         lassign [dict get $pins G] x1 y1 x2 y2
         rect m3 hg [expr {$hg_x - 0.3}] $y1 $x2 $y2
         via hg $hg_x [expr {($y1 + $y2) / 2}] 3 4
@@ -1243,60 +1332,107 @@ proc main {} {
     # VCC down to the soft-start capacitor's top plate
     set css_top [cap_top $css]
     set stack_y [expr {[dict get $css y2] + 2.5}]
-    wire m4 VCC 0.6 $vcc_x $stack_y $vcc_x [lindex $vcc_ys end]
-    via VCC $vcc_x $stack_y 4 7
-    rect m7 VCC [expr {$vcc_x - 1.0}] [expr {[lindex $css_top 3] - 4}] [lindex $css_top 2] [expr {$stack_y + 1.0}]
-    port_label VCC m4 [expr {$vcc_x - 0.3}] [expr {[lindex $vcc_ys 0] + 2}] [expr {$vcc_x + 0.3}] [expr {[lindex $vcc_ys 0] + 6}]
+    rect m4 VCC $vcc_x1 [expr {$stack_y - 1.0}] $vcc_x2 [lindex $vcc_ys end]
+    via_area VCC 4 7 $vcc_x1 [expr {$stack_y - 1.0}] $vcc_x2 [expr {$stack_y + 3.0}]
+    rect m7 VCC $vcc_x1 [expr {[lindex $css_top 3] - 4}] [lindex $css_top 2] [expr {$stack_y + 3.0}]
+    port_label VCC m4 $vcc_x1 [expr {[lindex $vcc_ys 1] + 2}] $vcc_x2 [expr {[lindex $vcc_ys 1] + 6}]
 
     # hg: header gates and the soft-start capacitor's bottom plate
     set hg_low [expr {[dict get $css cy]}]
-    wire m4 hg 0.6 $hg_x $hg_low $hg_x [lindex $hg_ys end]
+    draw_wire m4 hg 0.6 $hg_x $hg_low $hg_x [lindex $hg_ys end]
     via hg $hg_x $hg_low 4 5
     cap_bottom $css [expr {$hg_x - 0.3}] [expr {$hg_low - 0.5}] [dict get $css x1] [expr {$hg_low + 0.5}]
 
     # vcore: header drains to the decoupling capacitors' top plates
     set stack_y [expr {[dict get $cdec2 y2] + 3.0}]
-    wire m4 vcore 0.6 $vcore_x $stack_y $vcore_x [lindex $vcore_ys end]
-    via vcore $vcore_x $stack_y 4 7
+    rect m4 vcore $vcore_x1 [expr {$stack_y - 1.0}] $vcore_x2 [lindex $vcore_ys end]
+    via_area vcore 4 7 $vcore_x1 [expr {$stack_y - 1.0}] $vcore_x2 [expr {$stack_y + 3.0}]
     set top1 [cap_top $cdec1]
     set top2 [cap_top $cdec2]
-    rect m7 vcore [lindex $top1 0] [lindex $top1 1] [lindex $top2 2] [expr {$stack_y + 1.0}]
-    rect m7 vcore [lindex $top1 0] [lindex $top1 1] [expr {$vcore_x + 1.0}] [expr {$stack_y + 1.0}]
+    rect m7 vcore [lindex $top1 0] [lindex $top1 1] [lindex $top2 2] [expr {$stack_y + 3.0}]
+    rect m7 vcore [lindex $top1 0] [lindex $top1 1] $vcore_x2 [expr {$stack_y + 3.0}]
 
-    # vcore feed to RL and RC2 on TopMetal1, clear of the routing layers
-    set feed_y $stack_y
+    # vcore feed to RL and RC2 on TopMetal1, clear of the routing layers,
+    # reaching each resistor through a via column on a Metal3 pad
     foreach r [list $rl $rc2] {
-        lassign [res_end $r 0 top 6] x y
-        lappend feed_xs $x
+        lassign [res_tap $r top 2.6] hx1 hy1 hx2 hy2
+        set pad [list [expr {$hx1 - 0.27}] $hy1 [expr {$hx2 + 0.27}] $hy2]
+        via_area vcore 3 6 {*}$pad
+        if {[dict get $r key] eq "rl"} {
+            net_label vcore m3 [expr {($hx1 + $hx2) / 2.0}] [expr {$hy2 - 1.0}]
+        }
+        lappend feed_xs [lindex $pad 0] [lindex $pad 2]
+        lappend feed_ys [lindex $pad 1]
     }
-    set feed_x1 [expr {[lindex $feed_xs 0] - 1.0}]
-    set feed_x2 [expr {[lindex $feed_xs end] + 1.0}]
-    rect m6 vcore $feed_x1 [expr {$y - 1.0}] $feed_x2 [expr {$feed_y + 1.5}]
-    rect m6 vcore $feed_x1 [expr {$feed_y - 1.5}] [expr {$vcore_x + 1.0}] [expr {$feed_y + 1.5}]
+    set feed_x1 [tcl::mathfunc::min {*}$feed_xs]
+    set feed_x2 [tcl::mathfunc::max {*}$feed_xs]
+    rect m6 vcore $feed_x1 [tcl::mathfunc::max {*}$feed_ys] $feed_x2 [expr {$stack_y + 4.0}]
+    rect m6 vcore $feed_x1 [expr {$stack_y - 1.0}] $vcore_x2 [expr {$stack_y + 4.0}]
 
-    # Decoupling bottom plates to the ring
+    # Decoupling bottom plates to GND: a strap on Metal2 to Metal4 along the
+    # right side of the ring, with Via4 arrays up into the plates, and a bus
+    # along the bottom side back to Q1's emitter bar and the GND port. Under
+    # the output capacitor only Metal2 and Metal3 are used, to keep o2 light.
     cap_bottom $cdec1 [dict get $cdec1 x1] [dict get $cdec1 y2] [dict get $cdec1 x2] [dict get $cdec2 y1]
     set edge [expr {$size - 0.8}]
+    set ring_x1 [expr {$size - 1.2}]
+    set strap_x1 [expr {[dict get $cdec1 x2] - 4.0}]
+    set strap_x2 [expr {$size - 0.45}]
+    set strap_top [expr {[dict get $cdec2 y2] - 0.4}]
+    set under_cout [expr {[dict get $cout y2] + 0.5}]
+    foreach layer {m2 m3} {
+        rect $layer GND $strap_x1 0.4 $strap_x2 $strap_top
+    }
+    rect m4 GND $strap_x1 $under_cout $strap_x2 $strap_top
+    via_area GND 1 2 [expr {$ring_x1 + 0.05}] 2.6 $strap_x2 $strap_top
+    via_area GND 2 3 $strap_x1 2.6 $strap_x2 $strap_top
+    via_area GND 3 4 $strap_x1 $under_cout $strap_x2 $strap_top
+    foreach cap [list $cdec1 $cdec2] {
+        via_area GND 4 5 [expr {$strap_x1 + 0.3}] [expr {[dict get $cap y1] + 1.0}] \
+            [expr {[dict get $cap x2] - 0.3}] [expr {[dict get $cap y2] - 1.0}]
+    }
+    foreach layer {m2 m3 m4} {
+        rect $layer GND $gnd_x1 0.4 $strap_x2 2.3
+    }
+    set bus_x1 [expr {$gnd_x2 + 0.3}]
+    set bus_x2 [expr {$strap_x1 - 0.3}]
+    via_area GND 1 2 $bus_x1 0.45 $bus_x2 1.15
+    via_area GND 2 4 $bus_x1 0.4 $bus_x2 2.3
     foreach y [list [dict get $cdec1 cy] [dict get $cdec2 cy]] {
         cap_bottom $cdec1 [dict get $cdec1 x2] [expr {$y - 1}] [expr {$edge + 0.2}] [expr {$y + 1}]
         via GND $edge $y 1 5
     }
+
+    # The rest of the frame: Metal2 to Metal4 over the ring on the left, top
+    # and bottom left, so every substrate tie and GND route is near a low
+    # resistance path to the GND port.
+    set frame_x2 [expr {$size - 0.45}]
+    set frame_y1 [expr {$size - 2.0}]
+    foreach layer {m2 m3 m4} {
+        rect $layer GND 0.45 0.4 $gnd_x1 2.3
+        rect $layer GND 0.45 0.4 2.3 $frame_y1
+        rect $layer GND 0.45 $frame_y1 $frame_x2 $frame_x2
+    }
+    via_area GND 1 2 0.45 2.6 1.15 [expr {$frame_y1 - 0.3}]
+    via_area GND 2 4 0.45 2.6 2.3 [expr {$frame_y1 - 0.3}]
+    via_area GND 1 2 2.6 0.45 [expr {$gnd_x1 - 0.3}] 1.15
+    via_area GND 2 4 2.6 0.4 [expr {$gnd_x1 - 0.3}] 2.3
+    via_area GND 1 2 0.45 [expr {$size - 1.15}] $frame_x2 $frame_x2
+    via_area GND 2 4 0.45 $frame_y1 $frame_x2 $frame_x2
 
     # PD label on the bias switch's gate
     port_label PD m3 {*}[dict get $small_straps mbh G]
 
     # Routed nets, joined to what is already drawn
     pin GND m4 [expr {90.3 - 0.2}] [expr {$edge - 0.2}] [expr {90.3 + 0.2}] [expr {$edge + 0.2}]
-    via GND 90.3 $edge 1 4
     pin GND m4 [expr {118.3 - 0.2}] [expr {$edge - 0.2}] [expr {118.3 + 0.2}] [expr {$edge + 0.2}]
-    via GND 118.3 $edge 1 4
     set low [expr {[dict get $css y2] + 5.0}]
-    pin VCC m4 [expr {$vcc_x - 0.3}] $low [expr {$vcc_x + 0.3}] [expr {$low + 2.0}]
+    pin VCC m4 $vcc_x1 $low $vcc_x2 [expr {$low + 2.0}]
     pin hg m4 [expr {$hg_x - 0.3}] $low [expr {$hg_x + 0.3}] [expr {$low + 2.0}]
     set low [expr {[dict get $cdec2 y2] + 5.0}]
-    pin vcore m4 [expr {$vcore_x - 0.3}] $low [expr {$vcore_x + 0.3}] [expr {$low + 2.0}]
+    pin vcore m4 $vcore_x1 $low $vcore_x2 [expr {$low + 2.0}]
     pin_rect gf m3 [list $gx1 $gy1 $gx2 $gy2]
-    pin_rect b1 m3 [list [expr {$b1_x - 0.2}] [lindex $b1_ys 0] [expr {$b1_x + 0.2}] [lindex $b1_ys end]]
+    pin b1 m4 [expr {$b1_x1 + 0.5}] [expr {$b1_y2 - 0.6}] [expr {$b1_x2 - 0.5}] $b1_y2
     route_all
     bridge_gaps
 
