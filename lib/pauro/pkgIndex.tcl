@@ -1,1 +1,2 @@
 package ifneeded pauro::spiceout 0.1 [list source [file join $dir spiceout.tcl]]
+package ifneeded pauro::netres 0.1 [list source [file join $dir netres.tcl]]
