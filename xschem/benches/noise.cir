@@ -6,6 +6,9 @@ V1 source 0 dc 0 ac 1
 Rsource source RFIN 50 noisy=0
 Rload RFOUT 0 50 noisy=0
 
+* A 1 Tohm shunt on every node lets the operating point of the R/C netlist
+* converge at every corner, with the planted faults too.
+.option rshunt=1e12
 .control
 * 0.5 MHz steps, so index 80 is 2.44 GHz
 noise v(RFOUT) V1 lin 168 2.4e9 2.4835e9

@@ -4,8 +4,10 @@ VPD PD 0 0
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
-* The default solver is kept here. With KLU the operating point needed the
-* transient fallback at one corner, and with RF halved it failed there.
+* A 1 Tohm shunt on every node lets the operating point of the R/C netlist
+* converge at every corner, with the planted faults too. KLU is not used: with
+* it the operating point failed at one corner with RF halved.
+.option rshunt=1e12
 .control
 * 0.5 MHz steps, so index 80 is 2.44 GHz
 sp lin 168 2.4e9 2.4835e9
