@@ -61,6 +61,24 @@ test datasheet-2.3 {a stretch row past its limit is a missed stretch row} -body 
     ::datasheet::verdict $row [::datasheet::summary {{a -29.0} {b -31.0}}]
 } -result {missed (stretch)}
 
+# extraction
+
+test datasheet-2.4 {the cell's parasitics key is read} -body {
+    ::datasheet::parasitics [file join $cases parasitics_rc.toml]
+} -result rc
+
+test datasheet-2.5 {a cell without the key has signoff's default} -body {
+    ::datasheet::parasitics [file join $cases parasitics_default.toml]
+} -result c
+
+test datasheet-2.6 {an unknown extraction fails with its line} -body {
+    ::datasheet::parasitics [file join $cases parasitics_bad.toml]
+} -returnCodes error -match glob -result {*parasitics_bad.toml:4: parasitics must be "c" or "rc", not "rcc"}
+
+test datasheet-2.7 {an unquoted value fails with its line} -body {
+    ::datasheet::parasitics [file join $cases parasitics_unquoted.toml]
+} -returnCodes error -match glob -result {*parasitics_unquoted.toml:3: parasitics must be*}
+
 # whole file
 
 test datasheet-3.1 {the generated table names the run and holds each row} -body {
@@ -72,10 +90,11 @@ test datasheet-3.1 {the generated table names the run and holds each row} -body 
     close $channel
     file delete $output
     list [string match "*(signoff 1.6c) on commit 0123abc*" $text] \
+        [string match "*the layout with the resistance and capacitance of its wires*" $text] \
         [string match "*| 14 (typical temp=-40) | 14.5 | 15 (slow temp=125) | dB | at least 12 | met |" \
             [line_of $text s21_center]] \
         [string match "*| not measured |" [line_of $text vce_max]]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 # bad input
 

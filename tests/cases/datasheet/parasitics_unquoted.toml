@@ -1,0 +1,3 @@
+[[cell]]
+name = "lna_feedback"
+parasitics = rc
