@@ -5,7 +5,7 @@ The plan of ``lna_feedback`` was reviewed before any design work, by working con
 the worst corner and recomputing its budgets. Every fault that could be shown with a failing case was fixed
 in the plan. The table below keeps each fault with its severity, the fix, and the test or run that covers
 it. The findings and the numbers behind them are given in full in *Design review of the Pauro plan*,
-sections R1 to R12.
+sections R1 to R12, and the review of the block as built in its section B1.
 
 A cover marked pending does not exist yet. Its key is the row that stands in ``signoff/pending`` until it
 does, so CI prints it on every run. Keys of the form ``lna_feedback:spec:ROW`` are rows that ``signoff``
@@ -55,8 +55,9 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - high
      - The RF core supply is soft-started from an internal enable that follows PD and the references, and
        rises only after Q1's base has settled (about 100 ns).
-     - ``lna_feedback:spec:vce_max`` from the startup bench (10 ns, 10 us and 10 ms ramps, with PD held
-       and released, PD pulses and VCC dips), every corner and temperature, extracted
+     - ``lna_feedback:spec:vce_max`` from the startup bench (10 ns and 10 us ramps, with PD held and
+       released, PD pulses and VCC dips, and the 10 ms ramp as a quasi-static sweep), every corner and
+       temperature, extracted; the 10 ms ramp itself in ``startup_full``, outside CI
    * - R5
      - The gain budget left out slow transistors with fast passives, where RL and RF are both low. S21 fell
        to 11.45 dB there at 125 C.
@@ -133,7 +134,8 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        resistor (RKS), and an inverter of it drives an nmos that pulls nb to GND while the copy carries
        no current. The startup bench prints the least settled supply current after every ramp
        (10 ns, 10 us and 10 ms), PD release and VCC dip, over the operating-point current.
-     - ``lna_feedback:spec:settled_current`` (at least 0.95, every corner and temperature)
+     - ``lna_feedback:spec:settled_current`` (at least 0.95, every corner and temperature; the 10 ms
+       ramp as a quasi-static sweep in CI, and in ``startup_full`` outside it)
    * - R14
      - A short PD pulse or VCC dip can restart the core while Q1's base is still discharged. With the
        first soft start, a 100 ns PD pulse left Q1 at VCE = 1.49 V at typical, 27 C, because the header
@@ -148,6 +150,21 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        an nmos clamps the gate at about -0.5 V during a dip.
      - ``lna_feedback:spec:vce_max`` from PD pulses of 10 ns, 100 ns and 1 us and VCC dips of the same
        lengths in the startup bench
+   * - R15
+     - The block kept signoff's default extraction, which gives the wires no resistance. With R/C
+       extraction S11 was -7.32 dB, S21 6.57 dB and NF 7.79 dB at typical, 27 C, because Q1's base
+       reached the input capacitors through 146 ohm of single via cuts.
+     - high
+     - ``parasitics = "rc"`` for good. Every net that carries RF or supply current is drawn with via
+       arrays and wide tracks, each net that an npn13G2 touches is labelled beside the device so that
+       its main node sits there, and RP, RB and the core mirror's sources are wired by hand
+       (``layout/README.md``). After the re-route, S11 is -12.27 dB, S21 14.17 dB and NF 2.04 dB at
+       typical, 27 C, and the worst corners give -10.31, 12.91 and 2.85 dB (``signoff run`` of
+       cb66a9b). The startup bench runs a short form at every corner in CI and the full form outside it
+       (``doc/startup.rst``), because the full form takes about 5 minutes a run on the R/C netlist and
+       would add about 30 minutes to CI on two cores.
+     - every spec row of ``signoff run`` on the R/C netlist; ``bin/pauro netres`` with
+       ``tests/netres.test``, and its table of the RF nets in ``layout/README.md``
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.

@@ -19,12 +19,17 @@ cold). Reaching 1 % takes four to five of these time constants.
 A second, slower effect shows after a long power-down. The supply current drifts by about 1 % over
 several microseconds while every node voltage of the core stays within 0.3 mV: upwards at the fast
 corner, 27 C, where the follower's current grows, and downwards at slow_devices_fast_passives, -40 C,
-on the extracted netlist. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``),
-and the drift stays when the npn13G2 self-heating is switched off, so its cause is still open.
+on the C-only extracted netlist. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``),
+and the drift stays when the npn13G2 self-heating is switched off, so its cause is still open. On the
+R/C netlist, whose transients use Gear integration, the drift no longer shows: the full form of the
+startup bench ends every case within 0.001 % of the operating-point current at every corner. Whether
+the trapezoidal rule made the drift was not tested.
 
-On the extracted netlist (``signoff run`` at commit 0031832) the row reads 0.76 us at its best
-(typical, 125 C) and 1.76 us at its worst (slow_devices_fast_passives, -40 C), where the 10 us ramp
-with PD held and then released is the slowest case.
+On the R/C-extracted netlist (``signoff run`` of cb66a9b in ``.ci/run``, short form of the startup
+bench) the row reads 0.60 us at its best (slow_devices_fast_passives, 125 C) and 1.54 us at
+its worst (fast_devices_slow_passives, -40 C), where the 10 us ramp with PD held and then released is
+the slowest case. The full form gives the same 1.538 us there (``doc/startup.rst``). With C-only
+extraction (commit 0031832) the row read 0.76 us at best and 1.76 us at worst.
 
 Attempts
 --------

@@ -63,6 +63,8 @@ and `signoff` read. The testbench bodies are `xschem/benches/*.cir`. For design 
 `sh design/corners.sh BENCH` runs all five corners at -40, 27 and 125 C.
 
 The layout is built by `layout/build.sh` from the kit's Magic technology (see `layout/README.md`).
+Every net that carries RF or supply current is drawn with via arrays and wide tracks, because the
+block is signed off with R/C extraction and one via cut is 9 to 20 ohm.
 Our own layout rule, `make layout-rule` (`layout/rules.py`), checks that the substrate guard ring is
 one closed loop around every device and that the sink mirror is a common-centroid row with a dummy at
 each end. The kit's DRC and LVS are run by `signoff`. The build also writes the block's LEF
@@ -72,7 +74,8 @@ each end. The kit's DRC and LVS are run by `signoff`. The build also writes the 
 
 `signoff/lna_feedback.toml` includes the project's copy of the locked limits
 (`signoff/lna_feedback.limits.toml`, copied from the lock by `rsync`) and adds the benches, the cell,
-our own binding rows and the planted faults. Our own rows are:
+our own binding rows and the planted faults. The cell is extracted with wire resistance
+(`parasitics = "rc"`), and every row is judged on that netlist. Our own rows are:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -84,6 +87,18 @@ our own binding rows and the planted faults. Our own rows are:
 | stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+
+The startup bench that `signoff run` uses is a short form that fits CI at every corner: each case
+ends 3 us after its event, and the 10 ms ramp is taken as a quasi-static DC sweep of VCC. The full
+form, with runs of 5 to 20 us and the 10 ms ramp itself, is the bench `startup_full`, which takes
+about 5 minutes a run on the R/C netlist against 1 minute for the short form, so it would add about
+30 minutes to CI on two cores. It is run outside CI with
+`signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125` (without `--at` each corner
+runs only at its own temperature), and `doc/startup.rst` records its last run.
+
+`bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
+terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
+(see `layout/README.md`).
 
 `make model` compiles the Verilog-A behavioural model `model/lna_feedback.va` with OpenVAF; it is
 fitted to the schematic at typical, 27 C, and `tests/model.test` compares it with the schematic on

@@ -30,15 +30,86 @@ bias core PMOS, the start-up PMOS, the NMOS row with its substrate tie, the Q3 b
 rows that fold back, the bipolar devices, and the bias and enable resistors. The header control
 PMOS sit between the soft-start capacitor and the header.
 
-Every MOS is drawn with the netlist's ng, so the finger width is w/ng. The MOS straps are on
-Metal3. The gain stage, the sink row, the header and the capacitors are wired by hand on Metal3
-to TopMetal2, and vcore reaches RL and RC2 on a wide TopMetal1 feed from the header. The other
-nets are routed by the script on a 0.7 um grid of Metal4 and Metal5 tracks: each terminal first
+## Wiring for current
+
+The cell is signed off with R/C extraction, and one Via1 to Via4 cut is 9 to 20 ohm, so every
+net that carries RF or supply current is drawn by hand with via arrays, never single cuts:
+
+| Net | Path |
+|---|---|
+| b1 | Q1's bases join a 5.9 um wide column of via arrays from Metal1 to TopMetal2 at the left of Q1, and a TopMetal2 bar takes it to the capacitor plates |
+| c1 | Q1's collectors and Q2's base have Metal1 pads with Via1 arrays, joined by a column on Metal2 and Metal3 that meets RL's lower end |
+| e2 | Q2's emitter goes up a 4 um Metal4 column beside Q2 that lands on the sink drains and on RSER's upper end, and a 6 um Metal5 trunk runs over to RF |
+| o2, fb | RSER's and RF's lower ends go down to Metal5 bars into the output and feedback capacitors' bottom plates |
+| vc2 | Q2's collector pad reaches RC2 on a 3.9 um Metal2 bar |
+| vcore | the header rows drain into a 3 um Metal4 bus, and TopMetal1 carries the rail to the decoupling capacitors and to via columns on RL and RC2 |
+| VCC | the header sources meet a 3 um Metal4 bus, on which the port is labelled |
+| GND | Q1's emitters go into a 3.2 um bar on Metal2 and Metal3 with a Metal1 foot on the ring; Metal2 to Metal4 over the ring make a frame around the block, and the decoupling capacitors' bottom plates reach the frame through Via4 arrays |
+
+Each resistor that carries RF or supply current (RL, RC2, RF, RSER) has its Metal1 head carried
+out past the kit's single row of Via1, so that Via1 and Via2 arrays can take the current. A few bias
+connections are drawn by hand as well, because wire resistance there would shift the bias: RP's two
+ends (QB's emitter and a strap to the ring), RB's lower end to the b1 column, RB and the first RB3
+joined at b3, and the core mirror's sources on one Metal3 bar. The MOS straps are on Metal3, 2 um
+wide on the header.
+
+Every other net carries bias current of at most tens of microamperes and is routed by the script
+on a 0.7 um grid of Metal4 and Metal5 tracks, 0.4 um wide, with single cuts: each terminal first
 gets a via to its nearest free grid node, then each net is joined by shortest paths. The script
 checks its own wires for spacing between different nets before it writes the GDS.
 
+The nets that an npn13G2 touches carry a label on our own metal next to the device. Extraction
+puts the net's main node at its label and joins the npn13G2 terminals to that node, because the
+device's own wires get no resistance. Without a label, Q1's base sat at the far end of b1's
+routing, 95 ohm from the capacitors, in the R/C netlist.
+
+## Net resistance
+
+`bin/pauro netres NETLIST` lists, for every net of an R/C netlist, the resistance from the net's
+main node (its port or label) to each device terminal, largest first, with bulk terminals reached
+through substrate ties listed apart. Device names are those of the extracted netlist, so the
+model and size tell which device is meant.
+
+The table below is the output of `bin/pauro netres build/extracted/lna_feedback.spice --nets
+b1,c1,e2,fb,o2,vc2,RFIN,RFOUT --top 3 --markdown` on the R/C netlist that `signoff extract
+signoff/lna_feedback.toml` wrote from the layout of commit b6d7895. The same command on the R/C
+netlist of commit 2419a4b, before the re-route, gave 146 ohm from b1 to the input and feedback
+capacitors' plates, 58 ohm from e2 to RF and 47 ohm to the sink drains, 32 ohm on fb and 12 ohm on
+o2.
+
+| Net | Terminal | Device | Ohms |
+|---|---|---|---|
+| b1 | 1 | X19 rppd l=19.19u w=0.5u | 87.0 |
+| b1 | 2 | X105 rppd l=9.85u w=1u | 15.3 |
+| b1 | top | X234 cap_cmim l=66.08u w=66.08u | 0.3 |
+| b1 | 5 more signal terminals | | 0.0 to 0.3 |
+| c1 | 2 | X88 rppd l=2.41u w=4u | 2.2 |
+| c1 | C | X367 npn13g2 nx=10 | 0.0 |
+| c1 | C | X368 npn13g2 nx=10 | 0.0 |
+| c1 | 2 more signal terminals | | 0.0 to 0.0 |
+| e2 | D | X86 sg13_lv_nmos w=6u l=0.5u | 20.1 |
+| e2 | S | X244 sg13_lv_nmos w=6u l=0.5u | 20.1 |
+| e2 | D | X322 sg13_lv_nmos w=6u l=0.5u | 19.7 |
+| e2 | 40 more signal terminals | | 0.0 to 19.7 |
+| fb | 2 | X189 rppd l=3.25u w=2u | 4.6 |
+| fb | bottom | X273 cap_cmim l=51.64u w=51.64u | 0.0 |
+| o2 | 2 | X300 rppd l=0.59u w=20u | 1.2 |
+| o2 | bottom | X158 cap_cmim l=63.25u w=63.25u | 0.0 |
+| vc2 | 2 | X353 rppd l=1.57u w=4u | 2.1 |
+| vc2 | C | XQ2 npn13g2 nx=8 | 0.0 |
+| RFIN | bottom | X83 cap_cmim l=66.08u w=66.08u | 0.0 |
+| RFIN | bottom | X234 cap_cmim l=66.08u w=66.08u | 0.0 |
+| RFOUT | top | X158 cap_cmim l=63.25u w=63.25u | 0.0 |
+
+The two rppd on b1 are RSN, which feeds the sense transistor QS's base (87 ohm of routing in series
+with its 10 kohm), and RB (15 ohm in series with its 2.6 kohm), and both carry base current only.
+The 20 ohm from e2 to the sink drains is in series with current sources of high output resistance
+and so changes neither gain nor bias. The npn13G2 terminals read 0 ohm only because extraction joins
+them at the label (see above), so the wires inside the device cells are not counted.
+
 ## State
 
-DRC and LVS are clean against the schematic's netlist, and `signoff extract` writes the extracted
-netlist. The routed tracks are 0.4 um wide, which is enough for the bias currents but not for
-more; the supply current reaches the gain stage through the TopMetal1 feed.
+DRC and LVS are clean against the schematic's netlist, and the block is signed off with
+`parasitics = "rc"`. The routed bias tracks are 0.4 um wide with single cuts, which puts up to
+about 100 ohm in series with a bias net; the connections where that would shift a current are
+drawn by hand, as listed above. IR drop and electromigration are not checked.
