@@ -599,12 +599,12 @@ test startup_full-5.3 {a ratio just below 0.95 stays below 0.95} -body {
 # startup, short form
 
 # The same stand-in terms, with two case markers of the short form: PD high
-# after 10 us (pdramp10u alone), and a window on VCC near vdd / 2 through a
-# 1 ms lag, which only the quasi-static sweep sees in full.
+# after 10 us (pdramp10u alone), and a window on VCC near vdd / 2 after 20 us,
+# which only the 100 us ramp reaches.
 proc startup_short_standin {overrides} {
     set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_dc 1e-3 g_pd 0.0 i_mid 0.0]
     foreach node {q1 q2 q3 qa qb qs e2 gf} {
-        foreach term {vcc pd mid dc sweep} {
+        foreach term {vcc pd mid dc slow} {
             dict set params ${node}_$term 0.0
         }
     }
@@ -618,15 +618,14 @@ proc startup {overrides} {
     measure startup startup_short_ideal.spice [startup_short_standin $overrides] $::startupNames
 }
 
-# The sweep steps VCC by vdd / 150, so it lands on vdd / 2, where the window
-# is 1. Each point of the sweep starts from the one before and stops at
-# ngspice's reltol of 1e-3, so sweep figures are held to 1e-3.
+# The 100 us ramp runs with steps of at most 0.1 us, so it passes within
+# 0.05 us of halfway, where the window is 1 to within 1e-6.
 set deviceCases {
-    q1 {q1_vcc 0.0 q1_sweep 1.61} 1.61 1e-3
+    q1 {q1_vcc 0.0 q1_slow 1.61} 1.61 2e-5
     q2 {q2_mid 0.62 e2_vcc 0.3} 1.62 2e-5
     q3 {q3_pd 0.63} 1.63 2e-5
     qa {qa_vcc 1.64} 1.64 2e-5
-    qb {qb_vcc 0.0 qb_sweep 1.65} 1.65 1e-3
+    qb {qb_vcc 0.0 qb_slow 1.65} 1.65 2e-5
     qs {qs_mid 0.66} 1.66 2e-5
     q1 {q1_dc 0.67} 1.67 2e-5
 }
@@ -639,7 +638,7 @@ foreach {device overrides hand tolerance} $deviceCases {
 }
 
 set lvCases {
-    {negative drain in the quasi-static sweep} {e2_sweep -1.25 gf_vcc -0.3} 1.25 1e-3
+    {negative drain halfway up the 100 us ramp} {e2_slow -1.25 gf_vcc -0.3} 1.25 2e-5
     {negative gate in pdramp10u} {gf_mid -1.15 e2_vcc -0.4} 1.15 2e-5
     {drain to gate in the PD cases} {e2_pd 0.7 gf_pd -0.65} 1.35 2e-5
     {drain in the power-down operating point} {e2_dc 1.2} 1.2 2e-5

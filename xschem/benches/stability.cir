@@ -4,10 +4,11 @@ VPD PD 0 0
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
-* KLU solves the extracted R/C netlist about three times as fast as the
-* default solver. With it the operating point fails at some corners unless
-* every node has a 1 Tohm shunt, which leaks at most 2 nA in all.
-.option klu rshunt=1e12
+* A 1 Tohm shunt on every node lets the operating points of the R/C netlist
+* converge at every corner, and leaks at most 2 nA in all. KLU is not used:
+* it is about twice as fast, but its operating point failed on some
+* extractions, with the shunt or without it.
+.option rshunt=1e12
 .control
 * A decade sweep misses its stop frequency, so a second sweep ends exactly on
 * 50 GHz and both are searched.

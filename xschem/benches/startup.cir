@@ -6,39 +6,42 @@ VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
 + {tpd + 1n + wpd} {vdd} {tpd + 2n + wpd} 0)
 Rsource RFIN 0 50
 Rload RFOUT 0 50
-* KLU solves the extracted R/C netlist about three times as fast as the
-* default solver. With it the operating point fails at some corners unless
-* every node has a 1 Tohm shunt, which leaks at most 2 nA in all.
-.option klu rshunt=1e12
+* A 1 Tohm shunt on every node lets the operating points of the R/C netlist
+* converge at every corner, and leaks at most 2 nA in all. KLU is not used:
+* it is about twice as fast, but its operating point failed on some
+* extractions, with the shunt or without it.
+.option rshunt=1e12
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
-.option method=gear
+* Each extraction numbers the wire nodes afresh, and on some numberings the
+* timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
+* tighter truncation-error estimate (trtol 1 for 7) carried it through.
+.option method=gear trtol=1
 
 .control
-* The cases of startup_full with each run cut to 3 us after its event, and the
-* 10 ms ramp taken as quasi-static: a DC sweep of VCC from 0, in which each
-* point starts from the one before. startup_full keeps the long runs.
-set names  = ( ramp10n ramp10u pdramp10n pdramp10u pd10n  pd100n pd1u   dip10n dip100n dip1u  )
-set vstart = ( 0       0       0         0         1      1      1      1      1       1      )
-set tramp  = ( 10n     10u     10n       10u       1n     1n     1n     1n     1n      1n     )
-set pdstart = ( 0      0       1         1         0      0      0      0      0       0      )
-set tpd    = ( 1       1       1n        1n        0.2u   0.2u   0.2u   1      1       1      )
-set wpd    = ( 1n      1n      1u        11u       10n    100n   1u     1n     1n      1n     )
-set tdip   = ( 1       1       1         1         1      1      1      0.2u   0.2u    0.2u   )
-set wdip   = ( 1n      1n      1n        1n        1n     1n     1n     10n    100n    1u     )
-set stop   = ( 3u      13u     4u        14u       3.2u   3.3u   4.2u   3.2u   3.3u    4.2u   )
-set step   = ( 5n      20n     5n        10n       5n     5n     5n     5n     5n      5n     )
-set event  = ( 10n     10u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
+* The cases of startup_full with each run cut to about 3 us after its event,
+* and the 10 ms ramp replaced by a 100 us ramp, which is still slow against
+* every settling time of the block. A DC sweep of VCC stood in for it first,
+* but on some extractions it failed at VCC = 1.32 V, most likely where the
+* enable's positive feedback folds the DC curve. startup_full keeps the 10 ms
+* ramp.
+set names  = ( ramp10n ramp10u ramp100u pdramp10n pdramp10u pd10n  pd100n pd1u   dip10n dip100n dip1u  )
+set vstart = ( 0       0       0        0         0         1      1      1      1      1       1      )
+set tramp  = ( 10n     10u     100u     10n       10u       1n     1n     1n     1n     1n      1n     )
+set pdstart = ( 0      0       0        1         1         0      0      0      0      0       0      )
+set tpd    = ( 1       1       1        1n        1n        0.2u   0.2u   0.2u   1      1       1      )
+set wpd    = ( 1n      1n      1n       1u        11u       10n    100n   1u     1n     1n      1n     )
+set tdip   = ( 1       1       1        1         1         1      1      1      0.2u   0.2u    0.2u   )
+set wdip   = ( 1n      1n      1n       1n        1n        1n     1n     1n     10n    100n    1u     )
+set stop   = ( 3u      13u     103u     4u        14u       3.2u   3.3u   4.2u   3.2u   3.3u    4.2u   )
+set step   = ( 5n      20n     0.1u     5n        10n       5n     5n     5n     5n     5n      5n     )
+set event  = ( 10n     10u     100u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
 
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
 * because a value passed through a variable keeps only six digits.
 op
 let iop = -i(vcc)
-let vdd_op = v(vcc)
-let vdd_step = vdd_op / 150
-set vdd_top = "$&vdd_op"
-set vdd_inc = "$&vdd_step"
 set reference = $curplot
 
 * power-down operating point, which starts the running maxima
@@ -66,36 +69,7 @@ let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
 
-* quasi-static ramp, PD low
-alterparam pdstart = 0
-reset
-dc VCC 0 $vdd_top $vdd_inc
-let vce = vecmax(v(xdut.c1))
-let next = vecmax(v(xdut.vc2) - v(xdut.e2))
-let vce = (vce + next + abs(vce - next)) / 2
-let next = vecmax(v(xdut.b3))
-let vce = (vce + next + abs(vce - next)) / 2
-let next = vecmax(v(xdut.na))
-let vce = (vce + next + abs(vce - next)) / 2
-let next = vecmax(v(xdut.nb) - v(xdut.eb))
-let vce = (vce + next + abs(vce - next)) / 2
-let next = vecmax(v(xdut.cs) - v(xdut.es))
-let vce = (vce + next + abs(vce - next)) / 2
-let lv = vecmax(abs(v(xdut.e2)))
-let next = vecmax(abs(v(xdut.gf)))
-let lv = (lv + next + abs(lv - next)) / 2
-let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
-let lv = (lv + next + abs(lv - next)) / 2
-let idd = -i(vcc)
-let ratio = idd[length(idd) - 1] / {$reference}.iop
-echo "case ramp10m (quasi-static): vce_max $&vce V, lv_max $&lv V, settled current ratio $&ratio"
-let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
-let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
-let settle_acc = {$accplot}.settle_acc
-let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
-set accplot = $curplot
-
-foreach i 1 2 3 4 5 6 7 8 9 10
+foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam vstart = $vstart[$i]
     alterparam tramp = $tramp[$i]
     alterparam pdstart = $pdstart[$i]

@@ -7,13 +7,17 @@ VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
-* KLU solves the extracted R/C netlist about three times as fast as the
-* default solver. With it the operating point fails at some corners unless
-* every node has a 1 Tohm shunt, which leaks at most 2 nA in all.
-.option klu rshunt=1e12
+* A 1 Tohm shunt on every node lets the operating points of the R/C netlist
+* converge at every corner, and leaks at most 2 nA in all. KLU is not used:
+* it is about twice as fast, but its operating point failed on some
+* extractions, with the shunt or without it.
+.option rshunt=1e12
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
-.option method=gear
+* Each extraction numbers the wire nodes afresh, and on some numberings the
+* timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
+* tighter truncation-error estimate (trtol 1 for 7) carried it through.
+.option method=gear trtol=1
 .control
 * Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
 * largest step given, and settles from the event time: the end of the ramp,

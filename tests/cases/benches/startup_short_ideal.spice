@@ -1,13 +1,12 @@
 * Supply current and device voltages driven by VCC, PD and the run length, for the short start-up cases
 .subckt lna_feedback RFIN RFOUT PD VCC GND
 
-* case markers: PD is high after 10 us only in pdramp10u; vcc_mid follows
-* 4 x (1 - x) of x = V(VCC) / vdd through a 1 ms lag, so it peaks at 1 in the
-* quasi-static DC sweep and stays below 1 % in every transient
+* case markers: PD is high after 10 us only in pdramp10u; slow_mid is
+* 4 x (1 - x) of x = V(VCC) / vdd after 20 us, which only the 100 us ramp
+* reaches, so it peaks at 1 halfway up that ramp and is 0 at its end
 Vmid mid GND pwl(0 0 10u 0 10.001u 1)
-Bwindow window GND V = 4 * (V(VCC) / {vdd}) * (1 - V(VCC) / {vdd})
-Rwindow window vcc_mid 1k
-Cwindow vcc_mid GND {tau_dc * 1e-3}
+Vlate late GND pwl(0 0 20u 0 20.001u 1)
+Bwindow slow_mid GND V = V(late) * 4 * (V(VCC) / {vdd}) * (1 - V(VCC) / {vdd})
 
 * PD and VCC through first-order lags; pd_slow follows PD with VCC up and
 * reaches its end only in the power-down operating point, never in the transients
@@ -22,18 +21,18 @@ Cpd_slow pd_slow GND {tau_dc * 1e-3}
 Bidd VCC GND I = V(VCC) / {r0} + {g_pd} * V(pd_lag) + {i_mid} * V(mid)
 
 * npn13G2 collector to emitter
-Bq1 c1 GND V = {q1_vcc} * V(VCC) / {vdd} + {q1_pd} * V(PD) / {vdd} + {q1_sweep} * V(vcc_mid) + {q1_mid} * V(mid) * V(PD) / {vdd} + {q1_dc} * V(pd_slow) / {vdd}
-Bq2 vc2 e2 V = {q2_vcc} * V(VCC) / {vdd} + {q2_pd} * V(PD) / {vdd} + {q2_sweep} * V(vcc_mid) + {q2_mid} * V(mid) * V(PD) / {vdd} + {q2_dc} * V(pd_slow) / {vdd}
-Bq3 b3 GND V = {q3_vcc} * V(VCC) / {vdd} + {q3_pd} * V(PD) / {vdd} + {q3_sweep} * V(vcc_mid) + {q3_mid} * V(mid) * V(PD) / {vdd} + {q3_dc} * V(pd_slow) / {vdd}
-Bqa na GND V = {qa_vcc} * V(VCC) / {vdd} + {qa_pd} * V(PD) / {vdd} + {qa_sweep} * V(vcc_mid) + {qa_mid} * V(mid) * V(PD) / {vdd} + {qa_dc} * V(pd_slow) / {vdd}
-Bqb nb eb V = {qb_vcc} * V(VCC) / {vdd} + {qb_pd} * V(PD) / {vdd} + {qb_sweep} * V(vcc_mid) + {qb_mid} * V(mid) * V(PD) / {vdd} + {qb_dc} * V(pd_slow) / {vdd}
-Bqs cs es V = {qs_vcc} * V(VCC) / {vdd} + {qs_pd} * V(PD) / {vdd} + {qs_sweep} * V(vcc_mid) + {qs_mid} * V(mid) * V(PD) / {vdd} + {qs_dc} * V(pd_slow) / {vdd}
+Bq1 c1 GND V = {q1_vcc} * V(VCC) / {vdd} + {q1_pd} * V(PD) / {vdd} + {q1_slow} * V(slow_mid) + {q1_mid} * V(mid) * V(PD) / {vdd} + {q1_dc} * V(pd_slow) / {vdd}
+Bq2 vc2 e2 V = {q2_vcc} * V(VCC) / {vdd} + {q2_pd} * V(PD) / {vdd} + {q2_slow} * V(slow_mid) + {q2_mid} * V(mid) * V(PD) / {vdd} + {q2_dc} * V(pd_slow) / {vdd}
+Bq3 b3 GND V = {q3_vcc} * V(VCC) / {vdd} + {q3_pd} * V(PD) / {vdd} + {q3_slow} * V(slow_mid) + {q3_mid} * V(mid) * V(PD) / {vdd} + {q3_dc} * V(pd_slow) / {vdd}
+Bqa na GND V = {qa_vcc} * V(VCC) / {vdd} + {qa_pd} * V(PD) / {vdd} + {qa_slow} * V(slow_mid) + {qa_mid} * V(mid) * V(PD) / {vdd} + {qa_dc} * V(pd_slow) / {vdd}
+Bqb nb eb V = {qb_vcc} * V(VCC) / {vdd} + {qb_pd} * V(PD) / {vdd} + {qb_slow} * V(slow_mid) + {qb_mid} * V(mid) * V(PD) / {vdd} + {qb_dc} * V(pd_slow) / {vdd}
+Bqs cs es V = {qs_vcc} * V(VCC) / {vdd} + {qs_pd} * V(PD) / {vdd} + {qs_slow} * V(slow_mid) + {qs_mid} * V(mid) * V(PD) / {vdd} + {qs_dc} * V(pd_slow) / {vdd}
 Veb eb GND 0.5
 Ves es GND 0.4
 
 * sg13_lv drain and gate
-Be2 e2 GND V = {e2_vcc} * V(VCC) / {vdd} + {e2_pd} * V(PD) / {vdd} + {e2_sweep} * V(vcc_mid) + {e2_mid} * V(mid) * V(PD) / {vdd} + {e2_dc} * V(pd_slow) / {vdd}
-Bgf gf GND V = {gf_vcc} * V(VCC) / {vdd} + {gf_pd} * V(PD) / {vdd} + {gf_sweep} * V(vcc_mid) + {gf_mid} * V(mid) * V(PD) / {vdd} + {gf_dc} * V(pd_slow) / {vdd}
+Be2 e2 GND V = {e2_vcc} * V(VCC) / {vdd} + {e2_pd} * V(PD) / {vdd} + {e2_slow} * V(slow_mid) + {e2_mid} * V(mid) * V(PD) / {vdd} + {e2_dc} * V(pd_slow) / {vdd}
+Bgf gf GND V = {gf_vcc} * V(VCC) / {vdd} + {gf_pd} * V(PD) / {vdd} + {gf_slow} * V(slow_mid) + {gf_mid} * V(mid) * V(PD) / {vdd} + {gf_dc} * V(pd_slow) / {vdd}
 
 Rin RFIN GND 50
 Rout RFOUT GND 50
