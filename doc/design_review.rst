@@ -56,7 +56,7 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - The RF core supply is soft-started from an internal enable that follows PD and the references, and
        rises only after Q1's base has settled (about 100 ns).
      - ``lna_feedback:spec:vce_max`` from the startup bench (10 ns and 10 us ramps, with PD held and
-       released, PD pulses and VCC dips, and the 10 ms ramp as a quasi-static sweep), every corner and
+       released, PD pulses and VCC dips, and a 100 us ramp in place of the 10 ms ramp), every corner and
        temperature, extracted; the 10 ms ramp itself in ``startup_full``, outside CI
    * - R5
      - The gain budget left out slow transistors with fast passives, where RL and RF are both low. S21 fell
@@ -135,7 +135,7 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        no current. The startup bench prints the least settled supply current after every ramp
        (10 ns, 10 us and 10 ms), PD release and VCC dip, over the operating-point current.
      - ``lna_feedback:spec:settled_current`` (at least 0.95, every corner and temperature; the 10 ms
-       ramp as a quasi-static sweep in CI, and in ``startup_full`` outside it)
+       ramp replaced by a 100 us ramp in CI, and in ``startup_full`` outside it)
    * - R14
      - A short PD pulse or VCC dip can restart the core while Q1's base is still discharged. With the
        first soft start, a 100 ns PD pulse left Q1 at VCE = 1.49 V at typical, 27 C, because the header
@@ -160,9 +160,9 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        its main node sits there, and RP, RB and the core mirror's sources are wired by hand
        (``layout/README.md``). After the re-route, S11 is -12.27 dB, S21 14.17 dB and NF 2.04 dB at
        typical, 27 C, and the worst corners give -10.31, 12.91 and 2.85 dB (``signoff run`` of
-       cb66a9b). The startup bench runs a short form at every corner in CI and the full form outside it
-       (``doc/startup.rst``), because the full form takes about 5 minutes a run on the R/C netlist and
-       would add about 30 minutes to CI on two cores.
+       fce3770). The startup bench runs a short form at every corner in CI and the full form outside it
+       (``doc/startup.rst``), because the full form takes about 10 minutes a run on the R/C netlist, so
+       its 15 runs alone would take about 75 minutes on two cores.
      - every spec row of ``signoff run`` on the R/C netlist; ``bin/pauro netres`` with
        ``tests/netres.test``, and its table of the RF nets in ``layout/README.md``
 

@@ -22,13 +22,16 @@ corner, 27 C, where the follower's current grows, and downwards at slow_devices_
 on the C-only extracted netlist. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``),
 and the drift stays when the npn13G2 self-heating is switched off, so its cause is still open. On the
 R/C netlist, whose transients use Gear integration, the drift no longer shows: the full form of the
-startup bench ends every case within 0.001 % of the operating-point current at every corner. Whether
-the trapezoidal rule made the drift was not tested.
+startup bench ends every case within 0.001 % of the operating-point current at every corner. In one
+case we ran both rules on the same R/C netlist (the 1 us VCC dip at slow_devices_fast_passives, -40 C,
+extracted in the CI run of 27c3e33): the trapezoidal rule ended 0.36 % above the operating point and
+read 1.02 us of settling, where Gear ended within 0.001 % and read 0.85 us. That points to the
+trapezoidal rule as the drift's cause, but the C-only netlist was not run again to show it.
 
-On the R/C-extracted netlist (``signoff run`` of cb66a9b in ``.ci/run``, short form of the startup
-bench) the row reads 0.60 us at its best (slow_devices_fast_passives, 125 C) and 1.54 us at
+On the R/C-extracted netlist (``signoff run`` of fce3770 in ``.ci/run``, short form of the startup
+bench) the row reads 0.60 us at its best (slow_devices_fast_passives, 125 C) and 1.53 us at
 its worst (fast_devices_slow_passives, -40 C), where the 10 us ramp with PD held and then released is
-the slowest case. The full form gives the same 1.538 us there (``doc/startup.rst``). With C-only
+the slowest case. The full form gives 1.535 us there (``doc/startup.rst``). With C-only
 extraction (commit 0031832) the row read 0.76 us at best and 1.76 us at worst.
 
 Attempts

@@ -8,8 +8,8 @@ any npn13G2 (row ``vce_max``), the largest voltage across an sg13_lv device (row
 the settling time of the supply current to within 1 % of its operating point (row ``settling_time``) and
 the supply current at the end of the run over the operating point (row ``settled_current``).
 
-We keep two forms of the bench, because on the R/C-extracted netlist the long runs would take about
-30 of CI's 60 minutes on two cores.
+We keep two forms of the bench, because on the R/C-extracted netlist the long runs of all 15 corner
+and temperature combinations would take about 75 minutes on two cores, more than CI's 60.
 
 .. list-table::
    :header-rows: 1
@@ -19,27 +19,34 @@ We keep two forms of the bench, because on the R/C-extracted netlist the long ru
      - Cases
      - Use
    * - ``startup``
-     - Every case above. Each transient ends about 3 us after its event, and the 10 ms ramp is taken as
-       a quasi-static DC sweep of VCC from 0 V in 10 mV steps, each point starting from the one before.
+     - Every case above. Each run ends about 3 us after its event, and the 10 ms ramp is replaced by a
+       100 us ramp with steps of at most 0.1 us, still slow against every settling time of the block.
        PD is held for 1 us and 11 us before its release.
-     - ``signoff run``, so CI, at every corner and temperature, about 1 minute a run
+     - ``signoff run``, so CI, at every corner and temperature, about 3 minutes a run
    * - ``startup_full``
      - Every case above with runs of 5 to 20 us, and the 10 ms ramp as a transient with 0.5 us steps.
        PD is held for 5 us and 15 us before its release.
      - ``signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125``, outside CI, about
-       5 minutes a run
+       10 minutes a run
 
 No row reads ``startup_full``, so ``signoff run`` leaves it out and says so in a note.
+
+A DC sweep of VCC stood in for the 10 ms ramp at first, but on two of the extractions we ran it
+failed at VCC = 1.32 V (slow_devices_fast_passives, 125 C), most likely where the enable's positive
+feedback folds the DC curve. Every extraction numbers the wire nodes afresh, and the numbering
+decides such marginal cases. The same holds for the operating points, which failed on some
+extractions with KLU, and for one VCC dip (slow_devices_fast_passives, -40 C), whose timestep
+collapsed until the truncation-error estimate was tightened (trtol 1 for ngspice's 7). Both benches
+therefore run the default solver with Gear integration and trtol 1.
 
 Last run of the full form
 -------------------------
 
-The full form was run on the R/C netlist of commit b6d7895 (the layout re-routed for R/C extraction)
-with ``signoff sim signoff/lna_feedback.toml startup_full -j 6 --at temp=-40,27,125``, at the five
-corners and three temperatures. The short form's figures are from ``signoff run`` in ``.ci/run`` on a
-clean clone of cb66a9b, which has the same layout and startup benches. Every one of the 30 runs
-converged. The table gives the worst value of each case over the 15 corner
-and temperature combinations.
+The full form was run at commit fce3770 (layout of b6d7895, benches of fce3770) with ``signoff sim
+signoff/lna_feedback.toml startup_full -j 4 --at temp=-40,27,125``, at the five corners and three
+temperatures. The short form's figures are from ``signoff run`` in ``.ci/run`` on a clean clone of
+the same commit, on an extraction of its own. Every one of the 30 runs converged. The table gives
+the worst value of each case over the 15 corner and temperature combinations.
 
 .. list-table::
    :header-rows: 1
@@ -51,72 +58,72 @@ and temperature combinations.
      - settle, full / short (us)
      - settled ratio, full / short
    * - ramp 10 ns
-     - 1.3289 / 1.3292 (slow, -40 C)
-     - 0.4628 / 0.4628
-     - 1.525 / 1.527
+     - 1.3285 / 1.3285 (slow, -40 C)
+     - 0.4662 / 0.4665
+     - 1.524 / 1.524
      - 0.99999 / 0.99999
    * - ramp 10 us
      - 1.2009 / 1.2009 (slow, -40 C)
      - 0.4431 / 0.4431
      - 0.415 / 0.430
      - 0.99999 / 0.99999
-   * - ramp 10 ms
+   * - ramp 10 ms (short form: 100 us)
      - 1.2009 / 1.2009 (slow, -40 C)
      - 0.4431 / 0.4431
-     - 0 / not measured
-     - 0.99999 / 0.99997
+     - 0 / 0
+     - 0.99999 / 0.99999
    * - PD held, ramp 10 ns
-     - 1.3291 / 1.3291 (slow_devices_fast_passives, -40 C)
-     - 0.4641 / 0.4641
-     - 1.529 / 1.529
+     - 1.3222 / 1.3222 (slow, -40 C)
+     - 0.4664 / 0.4663
+     - 1.527 / 1.530
      - 0.99999 / 0.99999
    * - PD held, ramp 10 us
-     - 1.3291 / 1.3291 (slow_devices_fast_passives, -40 C)
-     - 0.4641 / 0.4641
-     - 1.538 / 1.538
+     - 1.3223 / 1.3222 (slow, -40 C)
+     - 0.4663 / 0.4664
+     - 1.535 / 1.531
      - 0.99999 / 0.99999
    * - PD pulse 10 ns
-     - 1.2777 / 1.2767 (fast, -40 C)
-     - 0.4457 / 0.4458
-     - 1.249 / 1.249
+     - 1.2778 / 1.2779 (fast, -40 C)
+     - 0.4473 / 0.4472
+     - 1.248 / 1.248
      - 0.99999 / 0.99999
    * - PD pulse 100 ns
-     - 1.2777 / 1.2767 (fast, -40 C)
-     - 0.4457 / 0.4458
-     - 1.401 / 1.402
+     - 1.2778 / 1.2779 (fast, -40 C)
+     - 0.4473 / 0.4472
+     - 1.403 / 1.401
      - 0.99999 / 0.99999
    * - PD pulse 1 us
-     - 1.2777 / 1.2767 (fast, -40 C)
-     - 0.4583 / 0.4591
-     - 1.526 / 1.527
+     - 1.2779 / 1.2779 (fast, -40 C)
+     - 0.4641 / 0.4643
+     - 1.525 / 1.523
      - 0.99999 / 0.99999
    * - VCC dip 10 ns
-     - 1.2321 / 1.2326 (slow_devices_fast_passives, -40 C)
-     - 0.4441 / 0.4442
-     - 0.978 / 0.994
+     - 1.2315 / 1.2317 (slow_devices_fast_passives, -40 C)
+     - 0.4441 / 0.4441
+     - 0.909 / 0.912
      - 0.99999 / 0.99999
    * - VCC dip 100 ns
      - 1.2376 / 1.2378 (slow, -40 C)
-     - 0.4441 / 0.4441
-     - 1.306 / 1.307
+     - 0.4448 / 0.4449
+     - 1.306 / 1.306
      - 0.99999 / 0.99999
    * - VCC dip 1 us
      - 1.2378 / 1.2380 (slow, -40 C)
-     - 0.4556 / 0.4590
-     - 1.390 / 1.388
+     - 0.4624 / 0.4624
+     - 1.385 / 1.384
      - 0.99999 / 0.99999
 
 The corner in the second column is where vce_max is largest. Every settling maximum is at
-fast_devices_slow_passives, -40 C, and every lv_vmax maximum at slow_devices_fast_passives or fast,
--40 C. The two forms agree within 16 ns on settling, 1 mV on vce_max and 3.4 mV on lv_vmax, so the
-short form's cut at 3 us and its quasi-static sweep lose nothing that a row reads. The full form
-holds ``vce_max`` (1.3291 V against 1.4 V), ``lv_voltage_startup`` (0.4641 V against 1.32 V) and
-``settled_current`` (0.99999 against 0.95) at every corner. For ``settling_time`` it reads the same
-1.538 us as the short form, against a limit of 1 us (see ``doc/settling.rst``).
+fast_devices_slow_passives, -40 C, except that of the 10 ns VCC dip (typical, -40 C), and every
+lv_vmax maximum is at slow_devices_fast_passives or fast, -40 C. The two forms agree within 15 ns on
+settling and 0.3 mV on voltage, so cutting each run at 3 us and replacing the 10 ms ramp by a 100 us
+ramp lose nothing that a row reads. The full form holds ``vce_max`` (1.3285 V against 1.4 V),
+``lv_voltage_startup`` (0.4664 V against 1.32 V) and ``settled_current`` (0.99999 against 0.95) at
+every corner. For ``settling_time`` it reads 1.535 us and the short form 1.531 us, against a limit
+of 1 us (see ``doc/settling.rst``).
 
-Two extractions of the same GDS name the wire nodes differently, and two runs of the short form on
+Two extractions of the same GDS number the wire nodes differently, and two runs of the short form on
 them differed by up to 3 ns in settling and 0.1 mV in voltage. Differences of that size in the table
 say nothing about the two forms.
 
-The 10 ms ramp settles before its end in every run, so its settling time reads 0. The short form
-prints no settling time for it, because a DC sweep has none.
+Both slow ramps settle before their end in every run, so their settling time reads 0.
