@@ -183,10 +183,6 @@ proc draw_wire {layer net width args} {
     }
 }
 
-proc polyline {layer net width points} {
-    draw_wire $layer $net $width {*}$points
-}
-
 # One via between each pair of metals from lower to upper, centred on x y.
 proc via {net x y lower upper {size 0.3}} {
     for {set level $lower} {$level < $upper} {incr level} {
@@ -790,14 +786,12 @@ proc npn_collector {info x} {
     return [list $x $y]
 }
 
-proc npn_emitter {info x {upper 3}} {
+proc npn_emitter {info x} {
     set p [npn_pins $info]
     set y [dict get $p ey]
     rect m2 [dict get $p emitter] [expr {[dict get $p right] - 0.5}] [expr {$y - 0.7775}] $x [expr {$y + 0.7775}]
     net_label [dict get $p emitter] m2 [expr {[dict get $p right] + 0.3}] $y
-    if {$upper > 2} {
-        via [dict get $p emitter] $x $y 2 $upper
-    }
+    via [dict get $p emitter] $x $y 2 3
     return [list $x $y]
 }
 

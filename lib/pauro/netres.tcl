@@ -146,7 +146,6 @@ proc ::pauro::netres::read {path} {
             }
             x {
                 set nodes {}
-                set model ""
                 foreach word [lrange $words 1 end] {
                     if {[string match *=* $word]} break
                     lappend nodes $word
