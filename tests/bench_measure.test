@@ -477,21 +477,23 @@ test supply-3.1 {an enabled value just above 1.32 V stays above 1.32 V} -body {
 set startupNames {vce_max lv_vmax settle_us settled_ratio_min}
 set iop 1e-3
 
-proc startup_standin {overrides} {
-    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_vcc 0.3e-6 tau_dc 1e-3 \
-        g_pd 0.0 g_ramp 0.0 i_late 0.0 i_mid 0.0]
-    foreach node {q1 q2 q3 qa qb qs} {
-        foreach term {vcc pd late mid dc} {
+# Stand-in parameters: the given ones, every node term off, and each npn13G2
+# collector following VCC.
+proc standin_params {params terms overrides} {
+    foreach node {q1 q2 q3 qa qb qs e2 gf} {
+        foreach term $terms {
             dict set params ${node}_$term 0.0
         }
+    }
+    foreach node {q1 q2 q3 qa qb qs} {
         dict set params ${node}_vcc 1.0
     }
-    foreach node {e2 gf} {
-        foreach term {vcc pd late mid dc} {
-            dict set params ${node}_$term 0.0
-        }
-    }
     dict merge $params $overrides
+}
+
+proc startup_standin {overrides} {
+    standin_params {r0 1500.0 tau_pd 0.1e-6 tau_vcc 0.3e-6 tau_dc 1e-3 g_pd 0.0 g_ramp 0.0
+        i_late 0.0 i_mid 0.0} {vcc pd late mid dc} $overrides
 }
 
 proc startup_full {overrides} {
@@ -602,16 +604,8 @@ test startup_full-5.3 {a ratio just below 0.95 stays below 0.95} -body {
 # after 10 us (pdramp10u alone), and a window on VCC near vdd / 2 after 20 us,
 # which only the 100 us ramp reaches.
 proc startup_short_standin {overrides} {
-    set params [dict create r0 1500.0 tau_pd 0.1e-6 tau_dc 1e-3 g_pd 0.0 i_mid 0.0]
-    foreach node {q1 q2 q3 qa qb qs e2 gf} {
-        foreach term {vcc pd mid dc slow} {
-            dict set params ${node}_$term 0.0
-        }
-    }
-    foreach node {q1 q2 q3 qa qb qs} {
-        dict set params ${node}_vcc 1.0
-    }
-    dict merge $params $overrides
+    standin_params {r0 1500.0 tau_pd 0.1e-6 tau_dc 1e-3 g_pd 0.0 i_mid 0.0} \
+        {vcc pd mid dc slow} $overrides
 }
 
 proc startup {overrides} {
