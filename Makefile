@@ -20,7 +20,12 @@ layout: netlist
 layout-rule:
 	$(PYTHON_EXE) layout/rules.py build/layout/lna_feedback.gds
 
-signoff: netlist layout layout-rule
+# the kit's LU.b and wide-line spacing, measured by our own script
+.PHONY: kit-rules
+kit-rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py build/layout/lna_feedback.gds
+
+signoff: netlist layout layout-rule kit-rules
 	signoff run signoff/lna_feedback.toml
 
 test:

@@ -97,13 +97,51 @@ XRB3_30 rb3_29 b3x GND rppd w=1u l=11.14u m=1 b=0
 XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XMBD vbias PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
-* PTAT core, delta VBE across XRP, rppd like RL
-XQA na na GND GND npn13G2 Nx=1
-XQB nb na eb GND npn13G2 Nx=8
-XRP eb GND GND rppd w=1u l=15.015u m=1 b=0
+* PTAT core, delta VBE of 1 to 16 across XRP, rppd like RL; QA and QB as 2
+* and 8 devices, since the kit draws each npn13G2's area error afresh whatever
+* its Nx
+XQA_1 na na GND GND npn13G2 Nx=1
+XQA_2 na na GND GND npn13G2 Nx=1
+XQB_1 nb na eb GND npn13G2 Nx=4
+XQB_2 nb na eb GND npn13G2 Nx=4
+XQB_3 nb na eb GND npn13G2 Nx=4
+XQB_4 nb na eb GND npn13G2 Nx=4
+XQB_5 nb na eb GND npn13G2 Nx=4
+XQB_6 nb na eb GND npn13G2 Nx=4
+XQB_7 nb na eb GND npn13G2 Nx=4
+XQB_8 nb na eb GND npn13G2 Nx=4
+XRP eb GND GND rppd w=1u l=19.9u m=1 b=0
 XMPA na nb vbias vbias sg13_hv_pmos w=40u l=1u ng=4 m=1
 XMPB nb nb vbias vbias sg13_hv_pmos w=40u l=1u ng=4 m=1
 XMPC b3 nb vbias vbias sg13_hv_pmos w=200u l=1u ng=20 m=1
+
+* bias loop: Q1's drop on RL held to a copy of the PTAT current on RR, by a
+* pair that steers current into Q3's base
+XMPR nr nb vbias vbias sg13_hv_pmos w=30u l=1u ng=3 m=1
+XMNR nr nr GND GND sg13_hv_nmos w=20u l=2u ng=4 m=1
+XMNS vr nr GND GND sg13_hv_nmos w=20u l=2u ng=4 m=1
+XMNT st nr GND GND sg13_hv_nmos w=1.88u l=1u ng=1 m=1
+XRR_1 vcore rr_1 GND rppd w=1u l=7.9u m=1 b=0
+XRR_2 rr_1 rr_2 GND rppd w=1u l=7.9u m=1 b=0
+XRR_3 rr_2 rr_3 GND rppd w=1u l=7.9u m=1 b=0
+XRR_4 rr_3 rr_4 GND rppd w=1u l=7.9u m=1 b=0
+XRR_5 rr_4 rr_5 GND rppd w=1u l=7.9u m=1 b=0
+XRR_6 rr_5 rr_6 GND rppd w=1u l=7.9u m=1 b=0
+XRR_7 rr_6 rr_7 GND rppd w=1u l=7.9u m=1 b=0
+XRR_8 rr_7 rr_8 GND rppd w=1u l=7.9u m=1 b=0
+XRR_9 rr_8 rr_9 GND rppd w=1u l=7.9u m=1 b=0
+XRR_10 rr_9 rr_10 GND rppd w=1u l=7.9u m=1 b=0
+XRR_11 rr_10 rr_11 GND rppd w=1u l=7.9u m=1 b=0
+XRR_12 rr_11 rr_12 GND rppd w=1u l=7.9u m=1 b=0
+XRR_13 rr_12 rr_13 GND rppd w=1u l=7.9u m=1 b=0
+XRR_14 rr_13 rr_14 GND rppd w=1u l=7.9u m=1 b=0
+XRR_15 rr_14 rr_15 GND rppd w=1u l=7.9u m=1 b=0
+XRR_16 rr_15 vr GND rppd w=1u l=7.9u m=1 b=0
+XRSF c1 cs1 GND rhigh w=0.5u l=19u m=1 b=0
+XMA b3x cs1 st GND sg13_hv_nmos w=10u l=2u ng=2 m=1
+XMB db vr st GND sg13_hv_nmos w=10u l=2u ng=2 m=1
+XMLA b3x db vbias vbias sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLB db db vbias vbias sg13_hv_pmos w=8u l=2u ng=1 m=1
 
 * start-up, pulls nb down while the core mirror carries no current
 XMSU nb ksb GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1

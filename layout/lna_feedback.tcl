@@ -672,7 +672,9 @@ proc capacitor {key x y} {
     set cx [expr {$x + $size_x / 2.0}]
     set cy [expr {$y + $size_y / 2.0}]
     place_cell $cell $cx $cy
-    occupy m5 [lindex [dict get $::devices $key nodes] 1] $x $y [expr {$x + $size_x}] [expr {$y + $size_y}]
+    # a route beside a plate keeps the 0.6 um that M5.f asks beside wide lines
+    occupy m5 [lindex [dict get $::devices $key nodes] 1] [expr {$x - 0.4}] [expr {$y - 0.4}] \
+        [expr {$x + $size_x + 0.4}] [expr {$y + $size_y + 0.4}]
     occupy m4 * $x $y [expr {$x + $size_x}] [expr {$y + $size_y}]
     return [dict create key $key x1 $x y1 $y x2 [expr {$x + $size_x}] y2 [expr {$y + $size_y}] \
         cx $cx cy $cy top_x [expr {$width / 2.0 - 0.2}] top_y [expr {$length / 2.0 - 0.2}] \
@@ -1085,9 +1087,14 @@ proc main {} {
     # b1: Q1 bases to a column of via arrays beside the devices, up to
     # TopMetal2, and across on TopMetal2 to the capacitor top plates
     set b1_x1 69.0
-    set b1_x2 74.85
     set b1_y1 2.7
     set b1_y2 [expr {[dict get [lindex $q1 end] y] + 0.7}]
+
+    # Q1's emitter bars on Metal2 start 0.925 um left of the device's x, inside
+    # the kit's cell. The column stops 0.24 um short of them, the space M2.e
+    # asks beside a wide line.
+    set b1_x2 [expr {[dict get [lindex $q1 0] x] - 0.925 - 0.24}]
+
     foreach q $q1 {
         set y [dict get $q y]
         rect m1 b1 [expr {$b1_x2 - 0.25}] [expr {$y - 1.26}] [expr {[dict get $q x] - 0.7}] [expr {$y - 1.02}]
@@ -1180,10 +1187,13 @@ proc main {} {
     via_area GND 3 4 $gnd_x1 27.0 $gnd_x2 30.5
     rect m4 GND $gnd_x1 27.0 $gnd_x2 $y2
 
-    # Substrate tie under the right half of the sink row, for LU.b
+    # Substrate tie under the whole sink row, for LU.b, joined to Q1's
+    # GND bar where it crosses it
+    lassign [dict get [lindex $sink 0] box] tie_x1
     lassign [dict get $straps mfd2 S] - sy1 tie_x2 -
     set tie_y 29.5
-    substrate_tie 104.0 $tie_x2 $tie_y
+    substrate_tie $tie_x1 $tie_x2 $tie_y
+    via_area GND 1 2 $gnd_x1 [expr {$tie_y - 0.4}] $gnd_x2 [expr {$tie_y + 0.4}]
     set tie_x [fine_grid [expr {$tie_x2 - 0.4}]]
     via GND $tie_x $tie_y 1 3
     rect m3 GND [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] $sy1
@@ -1257,10 +1267,19 @@ proc main {} {
     res_pin [lindex $upper end] top
 
     # Bipolar devices beside the chain
-    foreach {key base_x y} {q3 110.6 109.0 qa 110.6 122.0 qb 76.3 135.0 qs 103.6 135.0} {
+    foreach {key base_x y} {q3 110.6 109.0 qs 103.6 135.0} {
         set info [npn $key [expr {$base_x + 3.75}] $y]
         npn_terminals $info
         dict set bipolar $key $info
+    }
+
+    # Substrate ties between Q3 and QA, and above QB and QS, for LU.b. The
+    # kit's npn13G2 rings have no contacts, so they do not count as ties.
+    foreach {x1 x2 y} {111.0 117.7 115.7 76.7 110.7 140.5} {
+        substrate_tie $x1 $x2 $y
+        set tie_x [fine_grid [expr {$x2 - 0.4}]]
+        via GND $tie_x $y 1 3
+        pin_point GND m3 $tie_x $y
     }
 
     # Bias, start-up and enable resistors
@@ -1281,14 +1300,67 @@ proc main {} {
         set x [expr {$x + $segments * $pitch + $::grid}]
     }
 
-    # RP sets the PTAT current, so it gets straps of its own: up from QB's
-    # emitter to its lower end, and from its upper end to the ring.
+    # PTAT core above the resistor row: QB as eight devices of Nx=4 and QA as
+    # two of Nx=1 in three rows, on a substrate tie for LU.b
+    set core_tie 168.6
+    foreach {row keys} {190.5 {qb_1 qb_2 qb_3} 181.8 {qb_4 qb_5 qb_6} 173.1 {qb_7 qb_8 qa_1 qa_2}} {
+        set x 78.2
+        foreach key $keys {
+            set info [npn $key $x $row]
+            npn_terminals $info
+            set x [expr {$x + ([dict get $info count] == 1 ? 10.6 : 16.2)}]
+        }
+    }
+    substrate_tie 72.6 131.0 $core_tie
+    via_area GND 1 2 72.8 [expr {$core_tie - 0.4}] 73.8 [expr {$core_tie + 0.4}]
+    rect m2 GND 72.8 [expr {$core_tie - 0.4}] 73.8 [expr {$size - 0.45}]
+    via_area GND 1 2 72.8 [expr {$size - 1.15}] 73.8 [expr {$size - 0.45}]
+
+    # RP sets the PTAT current, so its upper end reaches the tie and the ring
+    # on a strap of its own. QB's emitters are routed to its lower end.
     set rp [dict get $bias_resistors rp]
-    lassign [res_head $rp bottom] x1 y1 x2 y2
-    set qb_y [dict get $bipolar qb y]
-    rect m2 eb [expr {$x1 - 0.3}] [expr {$qb_y - 0.7}] [expr {$x2 + 0.3}] $y2
     lassign [res_head $rp top] x1 y1 x2 y2
-    rect m2 GND [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] [expr {$size - 0.45}]
+    rect m2 GND [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] [expr {$core_tie + 0.4}]
+    via_area GND 1 2 [expr {$x1 - 0.3}] [expr {$core_tie - 0.4}] [expr {$x2 + 0.3}] [expr {$core_tie + 0.4}]
+
+    # Bias loop: RR in two rows that fold back beside QS, the pair, its loads
+    # and the reference mirror between the bias rows and the decoupling
+    # capacitors, and RSF beside Q1's collector, so that c1 carries no long wire
+    set rr {}
+    for {set k 1} {$k <= 16} {incr k} {
+        set flip [expr {($k - 1) % 2}]
+        if {$k <= 8} {
+            lappend rr [resistor rr_$k 1 [expr {114.2 + ($k - 1) * $pitch}] 123.0 $pitch $flip]
+        } else {
+            lappend rr [resistor rr_$k 1 [expr {114.2 + (16 - $k) * $pitch}] 134.0 $pitch $flip]
+        }
+    }
+    res_series [lrange $rr 0 7] 0
+    res_series [lrange $rr 8 end] 8
+    foreach index {0 7 8 end} {
+        res_pin [lindex $rr $index] top
+    }
+
+    foreach {y x keys} {126.0 137.5 {ma mb mnt} 136.8 137.5 {mpr mla mlb} 134.5 77.0 {mnr mns}} {
+        foreach key $keys {
+            set width [mos_width $key]
+            set centre [on_grid [expr {$x + $width / 2.0}]]
+            set part [lindex [mos $key [list [list $centre $y]]] 0]
+            mos_pins $part
+            set x [expr {$centre + $width / 2.0 + 1.6}]
+            if {$x > 160.0} {
+                fail "the bias loop row at y = $y runs into the decoupling capacitors (x = $x)"
+            }
+            puts "bias loop: $key at ($centre, $y), [format %.2f $width] um wide"
+        }
+    }
+    set tie_y 120.6
+    substrate_tie 137.5 159.5 $tie_y
+    via GND 159.1 $tie_y 1 3
+    pin_point GND m3 159.1 $tie_y
+
+    set rsf [resistor rsf 1 128.5 24.0 $pitch]
+    res_pins $rsf
 
     # Header, four rows of one part each, with 2 um straps for the supply current
     set mh_x 172.2
@@ -1427,6 +1499,7 @@ proc main {} {
     pin vcore m4 $vcore_x1 $low $vcore_x2 [expr {$low + 2.0}]
     pin_rect gf m3 [list $gx1 $gy1 $gx2 $gy2]
     pin b1 m4 [expr {$b1_x1 + 0.5}] [expr {$b1_y2 - 0.6}] [expr {$b1_x2 - 0.5}] $b1_y2
+    pin c1 m3 $c1_x1 18.0 $c1_x2 20.0
     route_all
     bridge_gaps
 

@@ -6,6 +6,11 @@ VPD PD 0 0
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
+* The header's enable closes a loop through Q1's sensed base and the core
+* rail, and with the bias loop a cold operating-point search failed at
+* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+
 .control
 op
 let ic1 = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic]

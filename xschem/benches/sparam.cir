@@ -8,6 +8,11 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 * converge at every corner, with the planted faults too. KLU is not used: with
 * it the operating point failed at one corner with RF halved.
 .option rshunt=1e12
+* The header's enable closes a loop through Q1's sensed base and the core
+* rail, and with the bias loop a cold operating-point search failed at
+* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+
 .control
 * 0.5 MHz steps, so index 80 is 2.44 GHz
 sp lin 168 2.4e9 2.4835e9

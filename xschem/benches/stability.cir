@@ -9,6 +9,11 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 * it is about twice as fast, but its operating point failed on some
 * extractions, with the shunt or without it.
 .option rshunt=1e12
+* The header's enable closes a loop through Q1's sensed base and the core
+* rail, and with the bias loop a cold operating-point search failed at
+* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+
 .control
 * A decade sweep misses its stop frequency, so a second sweep ends exactly on
 * 50 GHz and both are searched.

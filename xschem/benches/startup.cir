@@ -18,6 +18,11 @@ Rload RFOUT 0 50
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
 
+* The header's enable closes a loop through Q1's sensed base and the core
+* rail, and with the bias loop a cold operating-point search failed at
+* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+
 .control
 * The cases of startup_full with each run cut to about 3 us after its event,
 * and the 10 ms ramp replaced by a 100 us ramp, which is still slow against

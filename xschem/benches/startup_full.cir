@@ -18,6 +18,11 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
+* The header's enable closes a loop through Q1's sensed base and the core
+* rail, and with the bias loop a cold operating-point search failed at
+* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+
 .control
 * Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
 * largest step given, and settles from the event time: the end of the ramp,

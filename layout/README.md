@@ -30,6 +30,12 @@ bias core PMOS, the start-up PMOS, the NMOS row with its substrate tie, the Q3 b
 rows that fold back, the bipolar devices, and the bias and enable resistors. The header control
 PMOS sit between the soft-start capacitor and the header.
 
+Besides the ring, four contacted substrate ties on GND keep every N+ point within 20 um of a tie,
+which is LU.b as `layout/kit_rules.py` measures it: a strip under the whole sink row, joined to
+Q1's GND bar where it crosses it, one above the NMOS row, one between Q3 and QA, and one above QB
+and QS. The last three reach GND through the router. The substrate rings of the kit's npn13G2
+cells have no contacts, so they do not count as ties.
+
 ## Wiring for current
 
 The cell is signed off with R/C extraction, and one Via1 to Via4 cut is 9 to 20 ohm, so every
