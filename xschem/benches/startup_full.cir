@@ -8,10 +8,13 @@ Rsource RFIN 0 50
 Rload RFOUT 0 50
 
 * A 1 Tohm shunt on every node lets the operating points of the R/C netlist
-* converge at every corner, and leaks at most 2 nA in all. KLU is not used:
-* it is about twice as fast, but its operating point failed on some
-* extractions, with the shunt or without it.
+* converge at every corner, and leaks at most 2 nA in all.
 .option rshunt=1e12
+* KLU once failed some operating points of the R/C netlist, before the
+* .nodeset below. With it, the bias loop's netlist solves with KLU at every
+* corner, about three times as fast as the default solver and with the same
+* figures to 5 ns (typical, 27 C, extraction of ecdc328).
+.option klu
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
 * Each extraction numbers the wire nodes afresh, and on some numberings the

@@ -48,7 +48,10 @@ whose output feeds the input back through RF and CF, which sets both the gain an
 The follower is sunk by an sg13_lv_nmos mirror of 20 to 1 with a dummy at each end. Q1 is biased from Q3
 through RB, with 30 RB in Q3's own base so that base currents do not shift the ratio. Q3's reference
 comes from a self-biased delta-VBE core across an rppd resistor like RL, so the collector current
-tracks RL and rises with temperature.
+tracks RL and rises with temperature. A bias loop then holds Q1's drop on RL to a copy of that
+reference on a matched rppd chain, by steering a small current into Q3's base, because the kit's
+mismatch model gives each npn13G2 its own 10 % area error whatever its Nx, and Q3 against Q1 alone
+spread by about 11 % (`doc/bias_mismatch.rst`).
 
 The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
 released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
@@ -67,7 +70,9 @@ Every net that carries RF or supply current is drawn with via arrays and wide tr
 block is signed off with R/C extraction and one via cut is 9 to 20 ohm.
 Our own layout rule, `make layout-rule` (`layout/rules.py`), checks that the substrate guard ring is
 one closed loop around every device and that the sink mirror is a common-centroid row with a dummy at
-each end. The kit's DRC and LVS are run by `signoff`. The build also writes the block's LEF
+each end. `make kit-rules` (`layout/kit_rules.py`) measures two of the kit's rules in a script of our
+own: LU.b (every N+ area outside a well within 20 um of a contacted substrate tie) and the space beside
+wide lines on Metal1 to Metal5 and TopMetal2. The kit's DRC and LVS are run by `signoff`. The build also writes the block's LEF
 (`build/layout/lna_feedback.lef`), with the port directions and uses, which `signoff` checks.
 
 ## Sign-off
@@ -83,7 +88,10 @@ our own binding rows and the planted faults. The cell is extracted with wire res
 | settling_time | startup.settle_us | at most 1 us to 1 % of the operating-point current |
 | settled_current | startup.settled_ratio_min | at least 0.95 of the operating-point current |
 | lv_voltage, lv_voltage_startup | supply.lv_vmax, startup.lv_vmax | at most 1.32 V across any sg13_lv device |
-| mirror_ratio | supply.mirror_ratio | IC1 / (30 Iref) from 0.9 to 1.1 |
+| mirror_ratio | mirror.mirror_ratio | IC1 / (30 Iref) from 0.9 to 1.1 |
+| supply_current_mismatch_fast_hot | supply.idd_ma, 30 seeds at fast, 125 C | at most 5 mA |
+| s11_mismatch_slow_hot | sparam.s11_max_db, 30 seeds at slow, 125 C | at most -10 dB |
+| s21_mismatch_sdfp_hot, nf_mismatch_sdfp_hot | sparam.s21_db, noise.nf_max_db, 30 seeds at slow_devices_fast_passives, 125 C | at least 12 dB, at most 3.5 dB |
 | stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
@@ -105,5 +113,6 @@ fitted to the schematic at typical, 27 C, and `tests/model.test` compares it wit
 the sparam, noise and supply benches (see `model/README.md` for what it leaves out).
 
 After a sign-off run, `tclsh scripts/datasheet.tcl` writes `doc/lna_feedback_datasheet.md` from the
-run's values, naming the commit it was run on. `doc/settling.rst` records the attempts on the
-settling row, and `doc/design_review.rst` keeps the review of the plan.
+run's values, naming the commit it was run on. `doc/settling.rst` explains the settling time,
+`doc/bias_mismatch.rst` the bias loop and its spread under mismatch, `doc/crossings.rst` the runs at
+the supply and corner crossings, and `doc/design_review.rst` keeps the review of the plan.
