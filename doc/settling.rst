@@ -3,39 +3,54 @@ Settling after power-up
 
 Our own row ``settling_time`` asks the supply current to stay within 1 % of its operating point no
 later than 1 us after the end of a VCC ramp, a PD release or a VCC dip. The startup bench measures it
-for every case and prints the largest value. The row is not met yet and stands in ``signoff/pending``.
+for every case and prints the largest value.
 
 Where the time goes
 -------------------
 
-After a long power-down, Q1's base (b1) starts near 0 V. The reference current (about 68 uA) charges
-Cin and CF through RB, which takes 200 to 300 ns. The sense transistor QS then raises the enable, and
-the header's gate falls through the soft-start resistor, so the core rail comes up in another 100 to
-200 ns. As the rail rises, the follower output e2 goes from 0 to about 0.33 V and pushes about 1.3 pC
-through CF into b1. That lifts Q1's current by 10 to 25 % for a moment, and the excess decays with
-RB times Cin plus CF's Miller capacitance (about 70 pF, so roughly 110 ns at typical and longer when
-cold). Reaching 1 % takes four to five of these time constants.
+After a long power-down, Q1's base (b1) starts near 0 V. The reference charges Cin and CF through RB,
+the sense transistor QS then raises the enable, and the header's gate falls through the soft-start
+resistor, so the core rail comes up 100 to 200 ns later. As the rail rises, the follower output e2
+goes from 0 to about 0.35 V and pushes about 1.6 pC through CF into b1. That lifts b1 by about 10 mV
+and Q1's current by up to 30 %, and the excess has to leave b1 again.
 
-A second, slower effect shows after a long power-down. The supply current drifts by about 1 % over
-several microseconds while every node voltage of the core stays within 0.3 mV: upwards at the fast
-corner, 27 C, where the follower's current grows, and downwards at slow_devices_fast_passives, -40 C,
-on the C-only extracted netlist. The resistors' self-heating is off in the kit's rppd model (``sw_et=0``),
-and the drift stays when the npn13G2 self-heating is switched off, so its cause is still open. On the
-R/C netlist, whose transients use Gear integration, the drift no longer shows: the full form of the
-startup bench ends every case within 0.001 % of the operating-point current at every corner. In one
-case we ran both rules on the same R/C netlist (the 1 us VCC dip at slow_devices_fast_passives, -40 C,
-extracted in the CI run of 27c3e33): the trapezoidal rule ended 0.36 % above the operating point and
-read 1.02 us of settling, where Gear ended within 0.001 % and read 0.85 us. That points to the
-trapezoidal rule as the drift's cause, but the C-only netlist was not run again to show it.
+Without the bias loop (``doc/bias_mismatch.rst``), b1 saw RB and Q3's node, about 3.0 kohm, against
+Cin and CF, and the amplifier multiplies CF by about 13, so the node held 76 pF. Its time constant
+was 0.23 us at fast_devices_slow_passives, -40 C (0.17 us at typical, 27 C), and reaching 1 % took
+3.5 to 4 of them: 1.53 us on the R/C netlist in the 10 us ramp with PD held and then released
+(``signoff run`` of fce3770). Every branch that still moved by more than 0.1 % of the supply current
+after the first microsecond followed that one pole (0.25 us in the transient, where Q1 runs 16 %
+high), and only the header's gate, at 0.31 us and 0.11 %, had a time constant of its own. These
+figures come from ``sh design/settling/settle.sh NETLIST fast_devices_slow_passives -40``, which runs
+that case for 100 us past its event and tabulates every branch current, on the netlists of 6b54476.
 
-On the R/C-extracted netlist (``signoff run`` of fce3770 in ``.ci/run``, short form of the startup
-bench) the row reads 0.60 us at its best (slow_devices_fast_passives, 125 C) and 1.53 us at
-its worst (fast_devices_slow_passives, -40 C), where the 10 us ramp with PD held and then released is
-the slowest case. The full form gives 1.535 us there (``doc/startup.rst``). With C-only
-extraction (commit 0031832) the row read 0.76 us at best and 1.76 us at worst.
+The bias loop holds b1 through Q3's base with a loop gain of 20 to 30, so b1's resistance at low
+frequency fell from 3.0 kohm to 153 ohm and its pole from 0.23 us to 7 ns (same run on the schematic
+netlist of the loop). The charge that CF couples in now leaves within a few tens of ns, and the
+slowest case settles in 0.61 us on the schematic netlist, limited by the soft start of the header's
+gate.
 
-Attempts
---------
+On the R/C-extracted netlist (``signoff run`` on the tree of ecdc328, short form of the startup
+bench) the row reads 0.25 us at its best (fast, 125 C) and 0.66 us at its worst (slow, -40 C). The
+10 us ramp with PD held and then released, the slowest case before, now takes 0.60 us at
+fast_devices_slow_passives, -40 C. The full form of the bench (``doc/startup.rst``) was not run
+again on this netlist.
+
+The slower drift
+----------------
+
+Earlier runs saw the supply current drift by about 1 % over several microseconds after a long
+power-down, while every node voltage of the core stayed within 0.3 mV. It was the trapezoidal rule.
+Run 100 us past the event with trapezoidal integration, the supply current alternates between two
+values from one time point to the next (2.5069 and 2.5013 mA on the schematic netlist, in the
+currents of the capacitors and device charges on VCC and PD), and the ringing does not die out. Its
+mean is Gear's value to seven digits, and a tighter reltol (1e-4 for 1e-3) shrinks it from 2.77 uA to
+0.35 uA. Under Gear the current is flat, and both netlists end within 0.0006 % of the ``.op``
+solution, with every core node within 0.0033 mV of it, so the self-biased core returns to the same
+operating point in a transient as in ``.op``. The benches use Gear.
+
+Attempts before the bias loop
+-----------------------------
 
 Each attempt was run with ``sh design/corners.sh startup`` on the schematic netlist. Figures are the
 largest ``settle_us`` of the run.
@@ -60,5 +75,8 @@ largest ``settle_us`` of the run.
        10 us ramp with PD held) and 1.61 us with 30 kohm (fast_devices_slow_passives, -40 C)
      - 30 kohm is kept.
 
-What is left to try is a way to charge b1 faster after a long power-down, or to hold RB's time
-constant short only during the start, without a new load on the RF input.
+The analysis of the slowest case also tried, with ideal switches on copies of the schematic, a faster
+charge of b1 (it only moves the waveform earlier), a switch across RB alone (1.27 to 1.82 us, since
+opening it leaves Q1's base-current drop to settle at the same pole) and switches across RB and the
+RB3 chain together, released by the header's gate (0.67 us). The bias loop reaches the same figure
+without a switch on the RF input.

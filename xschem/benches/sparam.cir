@@ -6,7 +6,8 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
 * A 1 Tohm shunt on every node lets the operating point of the R/C netlist
 * converge at every corner, with the planted faults too. KLU is not used: with
-* it the operating point failed at one corner with RF halved.
+* it the operating points at typical and slow_devices_fast_passives, 125 C
+* failed on the bias loop's netlist.
 .option rshunt=1e12
 * The header's enable closes a loop through Q1's sensed base and the core
 * rail, and with the bias loop a cold operating-point search failed at

@@ -6,8 +6,8 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
 * A 1 Tohm shunt on every node lets the operating points of the R/C netlist
 * converge at every corner, and leaks at most 2 nA in all. KLU is not used:
-* it is about twice as fast, but its operating point failed on some
-* extractions, with the shunt or without it.
+* with it the operating points at typical and slow_devices_fast_passives,
+* 125 C failed on the bias loop's netlist.
 .option rshunt=1e12
 * The header's enable closes a loop through Q1's sensed base and the core
 * rail, and with the bias loop a cold operating-point search failed at

@@ -9,6 +9,11 @@ Rload RFOUT 0 50
 * rail, and with the bias loop a cold operating-point search failed at
 * fast_devices_slow_passives, -40 C. The search starts from the enabled state.
 .nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+* Without a shunt the power-down operating point at typical, 125 C and VCC
+* 1.575 V failed every stepping method and hung in its transient search.
+* The 1 Tohm shunt on every node of the R/C netlist adds at most 2 nA to the
+* power-down current.
+.option rshunt=1e12
 
 .control
 * enabled

@@ -27,14 +27,20 @@ the bases to the left and the collectors and emitters to the right. Q2 is beside
 and RF are just above. The sink mirror is one row of 23 devices with a dummy at each end and the
 mirror's own device in the middle. Above it the middle column holds, from the bottom up, the
 bias core PMOS, the start-up PMOS, the NMOS row with its substrate tie, the Q3 base chain in two
-rows that fold back, the bipolar devices, and the bias and enable resistors. The header control
-PMOS sit between the soft-start capacitor and the header.
+rows that fold back, Q3 and QS with the reference mirror of the bias loop (MNR, MNS) beside them,
+the bias and enable resistors, and at the top the PTAT core, eight QB and two QA in three rows on a
+substrate tie. RR folds back in two rows of eight beside QS, the pair, its tail and loads sit
+between the bias rows and the decoupling capacitors, and RSF stands beside Q2, just right of the
+e2 column, so that the wire from c1 to it is short. The header control PMOS sit between the
+soft-start capacitor and the header.
 
-Besides the ring, four contacted substrate ties on GND keep every N+ point within 20 um of a tie,
-which is LU.b as `layout/kit_rules.py` measures it: a strip under the whole sink row, joined to
-Q1's GND bar where it crosses it, one above the NMOS row, one between Q3 and QA, and one above QB
-and QS. The last three reach GND through the router. The substrate rings of the kit's npn13G2
-cells have no contacts, so they do not count as ties.
+Besides the ring, six contacted substrate ties on GND keep every N+ point within 20 um of a tie
+(13.9 um at worst), which is LU.b as `layout/kit_rules.py` measures it: a strip under the whole
+sink row, joined to Q1's GND bar where it crosses it, one above the NMOS row, one beside Q3, one
+above QS, one under the bias loop's NMOS row and one under the PTAT core. The core's tie reaches the
+ring on a Metal2 strap at the left, and the others reach GND through the router. The substrate rings
+of the kit's npn13G2 cells have no contacts, so they do not count as ties. The router keeps 0.6 um
+from every capacitor plate on Metal5, the space that M5.f asks beside lines wider than 5 um.
 
 ## Wiring for current
 
@@ -43,7 +49,7 @@ net that carries RF or supply current is drawn by hand with via arrays, never si
 
 | Net | Path |
 |---|---|
-| b1 | Q1's bases join a 5.9 um wide column of via arrays from Metal1 to TopMetal2 at the left of Q1, and a TopMetal2 bar takes it to the capacitor plates |
+| b1 | Q1's bases join a 5.8 um wide column of via arrays from Metal1 to TopMetal2 at the left of Q1, and a TopMetal2 bar takes it to the capacitor plates |
 | c1 | Q1's collectors and Q2's base have Metal1 pads with Via1 arrays, joined by a column on Metal2 and Metal3 that meets RL's lower end |
 | e2 | Q2's emitter goes up a 4 um Metal4 column beside Q2 that lands on the sink drains and on RSER's upper end, and a 6 um Metal5 trunk runs over to RF |
 | o2, fb | RSER's and RF's lower ends go down to Metal5 bars into the output and feedback capacitors' bottom plates |
@@ -54,8 +60,8 @@ net that carries RF or supply current is drawn by hand with via arrays, never si
 
 Each resistor that carries RF or supply current (RL, RC2, RF, RSER) has its Metal1 head carried
 out past the kit's single row of Via1, so that Via1 and Via2 arrays can take the current. A few bias
-connections are drawn by hand as well, because wire resistance there would shift the bias: RP's two
-ends (QB's emitter and a strap to the ring), RB's lower end to the b1 column, RB and the first RB3
+connections are drawn by hand as well, because wire resistance there would shift the bias: RP's
+upper end (a strap to the core's tie and the ring), RB's lower end to the b1 column, RB and the first RB3
 joined at b3, and the core mirror's sources on one Metal3 bar. The MOS straps are on Metal3, 2 um
 wide on the header.
 
