@@ -153,7 +153,12 @@ proc model_dut {{override {}}} {
     return $text
 }
 
+# Every bench puts a 1 Tohm shunt on each node so that the R/C netlist
+# converges. Its leakage (55 pA over the schematic's nodes at typical, 27 C)
+# is more than half the power-down current there (90 pA without it), and the
+# model has fewer nodes, so both sides run without it.
 proc deck {bench dut {replacements {}}} {
+    lappend replacements ".option rshunt=1e12" "* no rshunt in the model comparison"
     return [join [list "$bench bench on lna_feedback" \
         ".param vdd=1.5" \
         ".temp 27" \
