@@ -10,11 +10,15 @@ Rload RFOUT 0 50
 * A 1 Tohm shunt on every node lets the operating points of the R/C netlist
 * converge at every corner, and leaks at most 2 nA in all.
 .option rshunt=1e12
-* KLU once failed some operating points of the R/C netlist, before the
-* .nodeset below. With it, the bias loop's netlist solves with KLU at every
-* corner, about three times as fast as the default solver and with the same
-* figures to 5 ns (typical, 27 C, extraction of ecdc328).
-.option klu
+* KLU solves the bias loop's R/C netlist about three times as fast as the
+* default solver, with the same figures to 5 ns (typical, 27 C, extraction of
+* ecdc328). With its default pivot threshold (pivrel 1e-3) it reported a
+* singular matrix at the thermal node of an rppd and failed the operating
+* point at 2 to 3 of 45 points (five corners, three temperatures, VCC 1.425,
+* 1.5 and 1.575 V), among them slow, 125 C, 1.575 V; with 1e-2 at 3. With
+* pivrel 0.1 all 45 converge, to the default solver's supply current within
+* 1e-6 (extraction of 06c91ba).
+.option klu pivrel=0.1
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
 * Each extraction numbers the wire nodes afresh, and on some numberings the
