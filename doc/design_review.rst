@@ -165,6 +165,64 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        its 15 runs alone would take about 75 minutes on two cores.
      - every spec row of ``signoff run`` on the R/C netlist; ``bin/pauro netres`` with
        ``tests/netres.test``, and its table of the RF nets in ``layout/README.md``
+   * - R16
+     - ``signoff/pending`` did not name every part of the requirements that is not built: the two kit
+       rules measured in a script of our own, the crossings study, and the next release's degenerated
+       cascode with a modelled spiral and the mixer beside it. Once written, our script found the
+       block failing both rules as the requirements word them: an npn13G2 collector 39.6 um from a
+       contacted substrate tie (the kit's npn13G2 rings carry no contacts), and 0.225 um between the
+       b1 column and Q1's emitter bars, both wider than 0.39 um over 1.6 um.
+     - medium
+     - ``layout/kit_rules.py`` measures LU.b and the space beside wide lines on Metal1 to Metal5 and
+       TopMetal2, and CI runs it (``make kit-rules``). Contacted ties were added beside the sink row,
+       the bias devices and the PTAT core, and the b1 column was narrowed by 15 nm; the worst N+
+       point is now 13.9 um from a tie. The router keeps 0.6 um beside capacitor plates on Metal5,
+       which the script caught when the new bias devices moved a route. The crossings study is
+       recorded in ``doc/crossings.rst`` (R19), and the next release has pending rows.
+     - ``make kit-rules`` with ``tests/kit_rules.test``; ``pauro:next:cascode`` and
+       ``pauro:next:mixer`` (pending)
+   * - R17
+     - The mismatch rows ran only at typical, 27 C. At the corners that bind, the supply current
+       reached 5.17 mA at fast, 125 C (3 of 30 seeds above 5 mA) and S11 -9.45 dB at slow, 125 C (6
+       of 30 above -10 dB), R/C extracted, because the kit gives each npn13G2 instance its own 10 %
+       area error whatever its Nx, so Q3 as one device against Q1 as three spread by about 11 %.
+       More emitters in Q3 cannot help, and three attempts with more Q3 and Q1 instances
+       (``doc/bias_mismatch.rst``) did not bring every seed inside the limit.
+     - high
+     - A bias loop holds Q1's drop on RL to a PTAT copy on a matched rppd chain, steering a current
+       into Q3's base (loop gain 22 to 31 dB, phase margin 77 to 83 degrees at every corner), and the
+       PTAT core has two QA and eight QB devices at 1:16. Our own rows run 30 seeds at fast, 125 C
+       (supply current), slow, 125 C (S11) and slow_devices_fast_passives, 125 C (S21 and NF). All
+       four hold on the R/C netlist, two of them with little margin (the worst seed of the supply current 8 uA under 5 mA, and of S11 0.04 dB inside -10 dB).
+     - ``lna_feedback:spec:supply_current_mismatch_fast_hot``, ``s11_mismatch_slow_hot``,
+       ``s21_mismatch_sdfp_hot`` and ``nf_mismatch_sdfp_hot``; ``design/mismatch/loop_gain.sh`` and
+       ``tests/mismatch_tools.test``
+   * - R18
+     - The settling row stood at 1.53 us with a drift of its cause unknown. A run of the slowest
+       case for 100 us past its event showed a single pole at Q1's base: RB and Q3's node (3.0 kohm)
+       against Cin and CF multiplied by the amplifier's gain (76 pF), 0.23 us, which the charge that CF
+       couples in when the rail rises has to leave through. The slow drift was the trapezoidal rule,
+       whose supply current alternates from one time point to the next and does not die out; under
+       Gear both netlists end on the ``.op`` solution.
+     - high
+     - The bias loop of R17 holds b1 at 153 ohm, so its pole fell to 7 ns. The settling row now reads
+       0.66 us (slow, -40 C) at its worst on the R/C netlist.
+     - ``lna_feedback:spec:settling_time``; ``design/settling/settle.sh`` with
+       ``tests/settling.test``
+   * - R19
+     - The crossings study had run only on the C-extracted netlist of 2419a4b, before the bias
+       loop. Redone on the R/C netlist, every row held at VCC 1.425 and 1.575 V over the five corners
+       at -40 and 125 C (S11 -10.23 dB at slow, 125 C, 1.425 V, supply current 4.775 mA at fast,
+       125 C, 1.575 V), but the startup bench failed its operating point at slow, 125 C, 1.575 V, and
+       under mismatch the supply current reached 5.122 mA at fast, 125 C, 1.575 V (1 of 30 seeds) and
+       S11 -9.67 dB at slow, 125 C, 1.425 V (5 of 30).
+     - medium
+     - KLU runs at pivot threshold 0.1 in the startup benches, with which the operating point converges
+       at all 45 points of the corners, temperatures and supplies. Start-up at 1.575 V then holds at
+       fast and slow, -40 and 125 C (VCE at most 1.331 V). The two mismatch cases need a follower
+       current that does not follow VCC and more S11 margin at the slow hot corner, and stay listed.
+     - ``doc/crossings.rst``; ``pauro:crossings:supply_mismatch_fast_hot_1v575`` and
+       ``pauro:crossings:s11_mismatch_slow_hot_1v425`` (pending)
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.
