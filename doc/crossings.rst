@@ -148,12 +148,15 @@ the limit. Run times are for one ngspice run on one core.
 
 The first run of this bench, with KLU at its default pivot threshold (1e-3), failed at slow, 125 C,
 1.575 V. Its operating points failed after gmin and source stepping, with singular-matrix warnings at
-the thermal node of an rppd, and the transient operating point ended in "timestep too small". We then solved the enabled and power-down operating points alone at all 45
-points of five corners, three temperatures and VCC 1.425, 1.5 and 1.575 V. With pivrel 1e-3, two to
-three points failed whichever ``.nodeset`` we gave (including none), with pivrel 1e-2 three failed,
-and with the default solver or KLU at pivrel 0.1 none did. The supply currents of KLU at 0.1 agree
-with the default solver's to the seventh digit. The startup benches now use ``.option klu
-pivrel=0.1``, at almost no cost in run time (1.95 against 1.93 minutes at fast, -40 C, 1.575 V).
+the thermal node of an rppd, and the transient operating point ended in "timestep too small". We then
+solved the enabled and power-down operating points alone at all 45 points of five corners, three
+temperatures and VCC 1.425, 1.5 and 1.575 V, from copies of that run's deck with only the corner,
+temperature, supply and options changed. The script that wrote the copies was a one-off and is not
+kept. With pivrel 1e-3, one to three points failed with each of the three ``.nodeset`` lines we tried
+(the bench's, none, and one that follows VCC), with pivrel 1e-2 three failed, and with the default
+solver or KLU at pivrel 0.1 none did. The supply currents of KLU at 0.1 agree with the default
+solver's to the seventh digit. The startup benches now use ``.option klu pivrel=0.1``, at almost no
+cost in run time (1.95 against 1.93 minutes at fast, -40 C, 1.575 V).
 
 Under mismatch
 --------------

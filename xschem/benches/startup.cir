@@ -13,8 +13,8 @@ Rload RFOUT 0 50
 * default solver, with the same figures to 5 ns (typical, 27 C, extraction of
 * ecdc328). With its default pivot threshold (pivrel 1e-3) it reported a
 * singular matrix at the thermal node of an rppd and failed the operating
-* point at 2 to 3 of 45 points (five corners, three temperatures, VCC 1.425,
-* 1.5 and 1.575 V), among them slow, 125 C, 1.575 V; with 1e-2 at 3. With
+* point at 2 of 45 points (five corners, three temperatures, VCC 1.425, 1.5
+* and 1.575 V), among them slow, 125 C, 1.575 V; with 1e-2 at 3. With
 * pivrel 0.1 all 45 converge, to the default solver's supply current within
 * 1e-6 (extraction of 06c91ba).
 .option klu pivrel=0.1
