@@ -25,6 +25,12 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
+* In the 10 ms ramp at fast_devices_slow_passives, 125 C, the timestep
+* collapsed at VCC = 0.98 V, where the header turns on and the core rail rises
+* within 20 us, with either solver, trtol 1 or 7 and the trapezoidal rule. A
+* tighter reltol (1e-4 for 1e-3) carries it through, at about a fifth more run
+* time (extraction of 06c91ba).
+.option reltol=1e-4
 * The header's enable closes a loop through Q1's sensed base and the core
 * rail, and with the bias loop a cold operating-point search failed at
 * fast_devices_slow_passives, -40 C. The search starts from the enabled state.
