@@ -90,8 +90,8 @@ Results
 -------
 
 The table compares the R/C-extracted block before the loop (``signoff sim`` on 6b54476 with the
-four rows added) with the loop (``signoff run`` on the tree of ecdc328). Each range is over the 30
-fixed seeds of the row.
+four rows added) with the loop (``signoff run`` on the tree of ecdc328, and the same figures from
+``.ci/run`` on a clean clone of fa8cc08). Each range is over the 30 fixed seeds of the row.
 
 .. list-table::
    :header-rows: 1

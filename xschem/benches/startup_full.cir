@@ -25,12 +25,6 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
-* In the 10 ms ramp at fast_devices_slow_passives, 125 C, the timestep
-* collapsed at VCC = 0.98 V, where the header turns on and the core rail rises
-* within 20 us, with either solver, trtol 1 or 7 and the trapezoidal rule. A
-* tighter reltol (1e-4 for 1e-3) carries it through, at about a fifth more run
-* time (extraction of 06c91ba).
-.option reltol=1e-4
 * The header's enable closes a loop through Q1's sensed base and the core
 * rail, and with the bias loop a cold operating-point search failed at
 * fast_devices_slow_passives, -40 C. The search starts from the enabled state.
@@ -52,6 +46,13 @@ set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n
 set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
 set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
 set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
+* In the 10 ms ramp at fast_devices_slow_passives, 125 C, the timestep
+* collapsed at VCC = 0.98 V, where the header turns on and the core rail rises
+* within 20 us, with either solver, trtol 1 or 7 and the trapezoidal rule.
+* reltol 1e-4 carries it through, but set for the whole deck it failed the
+* operating point at typical, 27 C, so only that case runs with it
+* (extraction of 06c91ba).
+set reltol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  )
 
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
@@ -94,6 +95,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
     reset
+    option reltol = $reltol[$i]
     tran 1n $stop[$i] 0 $step[$i]
 
     * every npn13G2 collector to emitter
