@@ -156,7 +156,8 @@ kept. With pivrel 1e-3, one to three points failed with each of the three ``.nod
 (the bench's, none, and one that follows VCC), with pivrel 1e-2 three failed, and with the default
 solver or KLU at pivrel 0.1 none did. The supply currents of KLU at 0.1 agree with the default
 solver's to the seventh digit. The startup benches now use ``.option klu pivrel=0.1``, at almost no
-cost in run time (1.95 against 1.93 minutes at fast, -40 C, 1.575 V).
+cost in run time (1.95 against 1.93 minutes at fast, -40 C, 1.575 V). The row ``vce_max_high_supply``
+keeps the case in CI: it runs the startup bench at slow, 125 C, 1.575 V and reads vce_max there.
 
 Under mismatch
 --------------

@@ -93,6 +93,7 @@ our own binding rows and the planted faults. The cell is extracted with wire res
 | s11_mismatch_slow_hot | sparam.s11_max_db, 30 seeds at slow, 125 C | at most -10 dB |
 | s21_mismatch_sdfp_hot, nf_mismatch_sdfp_hot | sparam.s21_db, noise.nf_max_db, 30 seeds at slow_devices_fast_passives, 125 C | at least 12 dB, at most 3.5 dB |
 | stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
+| vce_max_high_supply | startup.vce_max at slow, 125 C, VCC 1.575 V (see `doc/crossings.rst`) | at most 1.4 V |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
