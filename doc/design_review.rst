@@ -221,7 +221,8 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        at all 45 points of the corners, temperatures and supplies. Start-up at 1.575 V then holds at
        fast and slow, -40 and 125 C (VCE at most 1.331 V). The two mismatch cases need a follower
        current that does not follow VCC and more S11 margin at the slow hot corner, and stay listed.
-     - ``doc/crossings.rst``; ``pauro:crossings:supply_mismatch_fast_hot_1v575`` and
+     - ``doc/crossings.rst``; ``lna_feedback:spec:vce_max_high_supply``;
+       ``pauro:crossings:supply_mismatch_fast_hot_1v575`` and
        ``pauro:crossings:s11_mismatch_slow_hot_1v425`` (pending)
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
