@@ -95,7 +95,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
     reset
-    option reltol = $reltol[$i]
+    option reltol=$reltol[$i]
     tran 1n $stop[$i] 0 $step[$i]
 
     * every npn13G2 collector to emitter
