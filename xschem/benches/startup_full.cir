@@ -52,7 +52,7 @@ set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 
 * reltol 1e-4 carries it through, but set for the whole deck it failed the
 * operating point at typical, 27 C, so only that case runs with it
 * (extraction of 06c91ba).
-set reltol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  )
+set casetol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  )
 
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
@@ -95,7 +95,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
     reset
-    option reltol=$reltol[$i]
+    option reltol=$casetol[$i]
     tran 1n $stop[$i] 0 $step[$i]
 
     * every npn13G2 collector to emitter
