@@ -154,9 +154,13 @@ temperatures and VCC 1.425, 1.5 and 1.575 V, from copies of that run's deck with
 temperature, supply and options changed. The script that wrote the copies was a one-off and is not
 kept. With pivrel 1e-3, one to three points failed with each of the three ``.nodeset`` lines we tried
 (the bench's, none, and one that follows VCC), with pivrel 1e-2 three failed, and with the default
-solver or KLU at pivrel 0.1 none did. The supply currents of KLU at 0.1 agree with the default
-solver's to the seventh digit. The startup benches now use ``.option klu pivrel=0.1``, at almost no
-cost in run time (1.95 against 1.93 minutes at fast, -40 C, 1.575 V). The row ``vce_max_high_supply``
+solver or KLU at pivrel 0.1 none did. The benches took pivrel 0.1, and the next ``.ci/run`` (clean
+clone of 3b7edbd) failed the operating point at fast, 125 C, 1.5 V on its own extraction, whose
+nodes were numbered differently. Over the same 45 points on both extractions, pivrel 0.1 failed at
+0 and 1, 0.5 at 2 and 0, and 1 at none, with the default solver's supply current to the seventh
+digit. pivrel 1 makes a transient about 70 % slower (181 against 105 s for the whole bench at slow,
+-40 C), so the startup benches solve the operating points and the six cases that start enabled at
+pivrel 1 and the five that start from VCC = 0 at 0.1. The row ``vce_max_high_supply``
 keeps the case in CI: it runs the startup bench at slow, 125 C, 1.575 V and reads vce_max there.
 
 Under mismatch

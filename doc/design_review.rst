@@ -217,9 +217,10 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        under mismatch the supply current reached 5.122 mA at fast, 125 C, 1.575 V (1 of 30 seeds) and
        S11 -9.67 dB at slow, 125 C, 1.425 V (5 of 30).
      - medium
-     - KLU runs at pivot threshold 0.1 in the startup benches, with which the operating point converges
-       at all 45 points of the corners, temperatures and supplies. Start-up at 1.575 V then holds at
-       fast and slow, -40 and 125 C (VCE at most 1.331 V). The two mismatch cases need a follower
+     - KLU solves the startup benches' operating points, and the cases that start enabled, at pivot
+       threshold 1, with which they converge at all 45 points of the corners, temperatures and
+       supplies on two extractions (0.1 still failed one point on the second). Start-up at 1.575 V
+       holds at fast and slow, -40 and 125 C (VCE at most 1.331 V). The two mismatch cases need a follower
        current that does not follow VCC and more S11 margin at the slow hot corner, and stay listed.
      - ``doc/crossings.rst``; ``lna_feedback:spec:vce_max_high_supply``;
        ``pauro:crossings:supply_mismatch_fast_hot_1v575`` and

@@ -11,13 +11,14 @@ Rload RFOUT 0 50
 .option rshunt=1e12
 * KLU solves the bias loop's R/C netlist about three times as fast as the
 * default solver, with the same figures to 5 ns (typical, 27 C, extraction of
-* ecdc328). With its default pivot threshold (pivrel 1e-3) it reported a
-* singular matrix at the thermal node of an rppd and failed the operating
-* point at 2 of 45 points (five corners, three temperatures, VCC 1.425, 1.5
-* and 1.575 V), among them slow, 125 C, 1.575 V; with 1e-2 at 3. With
-* pivrel 0.1 all 45 converge, to the default solver's supply current within
-* 1e-6 (extraction of 06c91ba).
-.option klu pivrel=0.1
+* ecdc328). Its operating points depend on the pivot threshold and on how the
+* extraction numbered the nodes. Over 45 points (five corners, three
+* temperatures, VCC 1.425, 1.5 and 1.575 V) they failed at 2 with pivrel
+* 1e-3, at 0 and 1 on two extractions with 0.1, at 2 and 0 with 0.5, and at
+* none on either with 1, which also matches the default solver's supply
+* current within 1e-6. pivrel 1 costs about 70 % more time in a transient, so
+* only the operating points and the cases that start enabled use it.
+.option klu pivrel=1
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
 * Each extraction numbers the wire nodes afresh, and on some numberings the
@@ -48,6 +49,7 @@ set wdip   = ( 1n      1n      1n       1n        1n        1n     1n     1n    
 set stop   = ( 3u      13u     103u     4u        14u       3.2u   3.3u   4.2u   3.2u   3.3u    4.2u   )
 set step   = ( 5n      20n     0.1u     5n        10n       5n     5n     5n     5n     5n      5n     )
 set event  = ( 10n     10u     100u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
+set casepiv = ( 0.1    0.1     0.1      0.1       0.1       1      1      1      1      1       1      )
 
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
@@ -90,6 +92,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
     reset
+    option pivrel=$casepiv[$i]
     tran 1n $stop[$i] 0 $step[$i]
 
     * every npn13G2 collector to emitter
