@@ -93,14 +93,15 @@ as it does at 1.5 V. The table gives each row's worst point and the least and gr
 Low supply is the worse side for every RF row. Q1's current hardly moves with VCC, because the bias
 loop holds its drop on RL (0.509 V at 1.425 V and 0.514 V at 1.575 V, fast, 125 C), but its
 collector and the follower both sit lower. The follower's sink mirror has its drain on e2, which is
-at 0.18 V at 1.425 V and 0.32 V at 1.575 V, and its reference comes from the rail through RFR, so
-Q2's current rises by 19 % over the range. That is most of the 5.5 % rise of the supply current at
-fast, 125 C (4.525 to 4.775 mA). S11 at slow, 125 C moves from -10.99 dB at 1.575 V to -10.23 dB at
-1.425 V. These node voltages are from operating points of the R/C netlist.
+at 0.18 V at 1.425 V and 0.32 V at 1.575 V, and its reference comes from the rail through RFR. On
+the schematic at fast, 125 C, Q2's current rises from 1.19 to 1.39 mA over the range, which is 86 %
+of the rise of the supply current there (4.52 to 4.76 mA, and 4.525 to 4.775 mA on the R/C
+netlist). S11 at slow, 125 C moves from -10.99 dB at 1.575 V to -10.23 dB at 1.425 V. The node
+voltages above are from operating points of the R/C netlist.
 
 The review of the block had run fast, 125 C, 1.425 V on the C-extracted netlist of 2419a4b, before
-the bias loop (S11 -13.02 dB, S21 14.32 dB, NF 2.40 dB, mu 1.0072, 4.50 mA). The R/C netlist of the loop reads
--12.40 dB, 13.94 dB, 2.46 dB, 1.0060 and 4.525 mA there.
+the bias loop (S11 -13.02 dB, S21 14.32 dB, NF 2.40 dB, mu 1.0072, 4.50 mA). The R/C netlist of
+the loop reads -12.40 dB, 13.94 dB, 2.46 dB, 1.0060 and 4.525 mA there.
 
 Start-up at high supply
 -----------------------
