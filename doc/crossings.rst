@@ -161,7 +161,17 @@ nodes were numbered differently. Over the same 45 points on both extractions, pi
 0 and 1, 0.5 at 2 and 0, and 1 at none, with the default solver's supply current to the seventh
 digit. pivrel 1 makes a transient about 70 % slower (181 against 105 s for the whole bench at slow,
 -40 C), so the startup benches solve the operating points and the six cases that start enabled at
-pivrel 1 and the five that start from VCC = 0 at 0.1. The row ``vce_max_high_supply``
+pivrel 1 and the five that start from VCC = 0 at 0.1. With that bench (6301263), on a third
+extraction, every one of the 45 points ran through:
+
+.. code-block:: sh
+
+   signoff sim signoff/lna_feedback.toml startup \
+       --corner typical,fast,slow,fast_devices_slow_passives,slow_devices_fast_passives \
+       --at temp=-40,27,125 --at vdd=1.425,1.5,1.575 --samples 0 -j 6 --out build/startup_45
+
+vce_max is at most 1.331 V (fast, 125 C, 1.575 V), the settling time at most 0.673 us (slow, -40 C,
+1.425 V), lv_vmax at most 0.488 V and the settled ratio at least 0.99999. The row ``vce_max_high_supply``
 keeps the case in CI: it runs the startup bench at slow, 125 C, 1.575 V and reads vce_max there.
 
 Under mismatch

@@ -9,7 +9,8 @@ the settling time of the supply current to within 1 % of its operating point (ro
 the supply current at the end of the run over the operating point (row ``settled_current``).
 
 We keep two forms of the bench, because on the R/C-extracted netlist the long runs of all 15 corner
-and temperature combinations would take about 75 minutes on two cores, more than CI's 60.
+and temperature combinations take about 55 minutes on two cores, on top of the 47 minutes that
+``.ci/run`` already takes.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +23,29 @@ and temperature combinations would take about 75 minutes on two cores, more than
      - Every case above. Each run ends about 3 us after its event, and the 10 ms ramp is replaced by a
        100 us ramp with steps of at most 0.1 us, still slow against every settling time of the block.
        PD is held for 1 us and 11 us before its release.
-     - ``signoff run``, so CI, at every corner and temperature, about 3 minutes a run
+     - ``signoff run``, so CI, at every corner and temperature, about 2.3 minutes a run
    * - ``startup_full``
      - Every case above with runs of 5 to 20 us, and the 10 ms ramp as a transient with 0.5 us steps.
        PD is held for 5 us and 15 us before its release.
      - ``signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125``, outside CI, about
-       10 minutes a run
+       7.5 minutes a run
 
 No row reads ``startup_full``, so ``signoff run`` leaves it out and says so in a note.
 
 A DC sweep of VCC stood in for the 10 ms ramp at first, but on two of the extractions we ran it
 failed at VCC = 1.32 V (slow_devices_fast_passives, 125 C), most likely where the enable's positive
 feedback folds the DC curve. Every extraction numbers the wire nodes afresh, and the numbering
-decides such marginal cases. The same holds for the operating points, which failed on some
-extractions with KLU, and for one VCC dip (slow_devices_fast_passives, -40 C), whose timestep
-collapsed until the truncation-error estimate was tightened (trtol 1 for ngspice's 7). Both benches
-therefore run the default solver with Gear integration and trtol 1.
+decides such marginal cases. The same holds for one VCC dip (slow_devices_fast_passives, -40 C),
+whose timestep collapsed until the truncation-error estimate was tightened (trtol 1 for ngspice's
+7), so both benches integrate with Gear at trtol 1. They solve with KLU, about three times as fast
+as the default solver. Its operating points failed at some points of the corners, temperatures and
+supplies with pivot thresholds up to 0.5, depending on the extraction, and at none with 1
+(``doc/crossings.rst``). The operating points and the cases that start enabled run at pivrel 1, and
+the cases that start from VCC = 0 at 0.1, which is about 70 % faster.
+In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
+0.98 V, where the header turns on and the core rail rises within 20 us, with either solver, either
+trtol and the trapezoidal rule. That case alone runs at reltol 1e-4, since the same setting for the
+whole deck failed the operating point at typical, 27 C.
 
 Last run of the full form
 -------------------------
