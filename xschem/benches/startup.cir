@@ -32,12 +32,12 @@ Rload RFOUT 0 50
 .nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
 
 .control
-* The cases of startup_full with each run cut to about 3 us after its event,
-* and the 10 ms ramp replaced by a 100 us ramp, which is still slow against
-* every settling time of the block. A DC sweep of VCC stood in for it first,
-* but on some extractions it failed at VCC = 1.32 V, most likely where the
-* enable's positive feedback folds the DC curve. startup_full keeps the 10 ms
-* ramp.
+* The cases of startup_full with each run cut to 2 us after its event, three
+* times the slowest settling time, and the 10 ms ramp replaced by a 100 us
+* ramp, which is still slow against every settling time of the block. A DC
+* sweep of VCC stood in for it first, but on some extractions it failed at
+* VCC = 1.32 V, most likely where the enable's positive feedback folds the DC
+* curve. startup_full keeps the 10 ms ramp.
 set names  = ( ramp10n ramp10u ramp100u pdramp10n pdramp10u pd10n  pd100n pd1u   dip10n dip100n dip1u  )
 set vstart = ( 0       0       0        0         0         1      1      1      1      1       1      )
 set tramp  = ( 10n     10u     100u     10n       10u       1n     1n     1n     1n     1n      1n     )
@@ -46,7 +46,7 @@ set tpd    = ( 1       1       1        1n        1n        0.2u   0.2u   0.2u  
 set wpd    = ( 1n      1n      1n       1u        11u       10n    100n   1u     1n     1n      1n     )
 set tdip   = ( 1       1       1        1         1         1      1      1      0.2u   0.2u    0.2u   )
 set wdip   = ( 1n      1n      1n       1n        1n        1n     1n     1n     10n    100n    1u     )
-set stop   = ( 3u      13u     103u     4u        14u       3.2u   3.3u   4.2u   3.2u   3.3u    4.2u   )
+set stop   = ( 2u      12u     102u     3u        13u       2.2u   2.3u   3.2u   2.2u   2.3u    3.2u   )
 set step   = ( 5n      20n     0.1u     5n        10n       5n     5n     5n     5n     5n      5n     )
 set event  = ( 10n     10u     100u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
 set casepiv = ( 0.1    0.1     0.1      0.1       0.1       1      1      1      1      1       1      )
