@@ -30,11 +30,11 @@ netlist of the loop). The charge that CF couples in now leaves within a few tens
 slowest case settles in 0.61 us on the schematic netlist, limited by the soft start of the header's
 gate.
 
-On the R/C-extracted netlist (``signoff run`` on the tree of ecdc328, short form of the startup
-bench) the row reads 0.25 us at its best (fast, 125 C) and 0.66 us at its worst (slow, -40 C). The
-10 us ramp with PD held and then released, the slowest case before, now takes 0.60 us at
-fast_devices_slow_passives, -40 C. The full form of the bench (``doc/startup.rst``) was not run
-again on this netlist.
+On the R/C-extracted netlist (``signoff run`` in ``.ci/run`` on a clean clone of 10e7c7b, short
+form of the startup bench, the same as on the tree of ecdc328) the row reads 0.25 us at its best
+(fast, 125 C) and 0.66 us at its worst (slow, -40 C). The 10 us ramp with PD held and then released,
+the slowest case before, now takes 0.60 us at fast_devices_slow_passives, -40 C. The full form of
+the bench (``doc/startup.rst``) reads 0.651 us at its worst (slow, -40 C).
 
 The slower drift
 ----------------

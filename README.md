@@ -98,10 +98,10 @@ our own binding rows and the planted faults. The cell is extracted with wire res
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
 The startup bench that `signoff run` uses is a short form that fits CI at every corner: each case
-ends 3 us after its event, and the 10 ms ramp is replaced by a 100 us ramp, still slow against every
+ends 2 us after its event, and the 10 ms ramp is replaced by a 100 us ramp, still slow against every
 settling time of the block. The full form, with runs of 5 to 20 us and the 10 ms ramp itself, is the
-bench `startup_full`, which takes about 10 minutes a run on the R/C netlist against 3 minutes for the
-short form, so its 15 runs alone would take about 75 minutes on two cores. It is run outside CI with
+bench `startup_full`, which takes about 6.3 minutes a run on the R/C netlist against about 2.6
+minutes for the short form, so its 15 runs alone would take about 48 minutes on two cores. It is run outside CI with
 `signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125` (without `--at` each
 corner runs only at its own temperature), and `doc/startup.rst` records its last run.
 
