@@ -652,14 +652,14 @@ test startup-3.1 {short form: settle_us after PD release through a 0.1 us lag} -
         [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.022]
 } -result {0.2308 ok}
 
-# i_mid flows after 10 us, in ramp10u (event 10 us, end 13 us) and pdramp10u
-# (event 11.003 us, end 14 us): outside the band it never settles, so settle_us
-# reads the longer window, 3 us; inside, 0.
+# i_mid flows after 10 us, in ramp10u (event 10 us, end 12 us) and pdramp10u
+# (event 11.003 us, end 13 us): outside the band it never settles, so settle_us
+# reads the longer window, 2 us; inside, 0.
 set number 0
 foreach {label offset settle ratio} {
-    {1.005 % high, outside} 0.01005 3.0 1.0
+    {1.005 % high, outside} 0.01005 2.0 1.0
     {0.995 % high, inside} 0.00995 0.0 1.0
-    {1.005 % low, outside} -0.01005 3.0 0.98995
+    {1.005 % low, outside} -0.01005 2.0 0.98995
     {0.995 % low, inside} -0.00995 0.0 0.99005
 } {
     incr number
