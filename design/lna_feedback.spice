@@ -2,12 +2,17 @@
 
 .subckt lna_feedback RFIN RFOUT PD VCC GND
 
-* core header and power-down pull-down
+* PD input, two inverters, so the block switches near VCC/2 and the current
+* holds until then
 XMIP pdb PD VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMIN pdb PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMIPB pdi pdb VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XMINB pdi pdb GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* core header and power-down pull-down
 XMHP hg pdb VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
 XMH vcore hg VCC VCC sg13_hv_pmos w=2000u l=0.45u ng=200 m=1
-XMCD vcore PD GND GND sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+XMCD vcore pdi GND GND sg13_hv_nmos w=20u l=0.45u ng=2 m=1
 XCDEC_1 vcore GND cap_cmim w=35.355u l=35.355u m=1
 XCDEC_2 vcore GND cap_cmim w=35.355u l=35.355u m=1
 
@@ -94,8 +99,8 @@ XRB3_29 rb3_28 rb3_29 GND rppd w=1u l=11.14u m=1 b=0
 XRB3_30 rb3_29 b3x GND rppd w=1u l=11.14u m=1 b=0
 
 * bias rail, switched by PD
-XMBH vbias PD VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
-XMBD vbias PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMBH vbias pdi VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2 m=1
+XMBD vbias pdi GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * PTAT core, delta VBE of 1 to 16 across XRP, rppd like RL; QA and QB as 2
 * and 8 devices, since the kit draws each npn13G2's area error afresh whatever

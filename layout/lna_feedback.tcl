@@ -1205,7 +1205,7 @@ proc main {} {
     set rows {
         61.5 72.0 {mpa mpb mpc}
         76.0 72.0 {mpf msd mso mki mks}
-        92.0 73.5 {mbd ms1 min mcd msu mkj mcl men mce}
+        92.0 73.5 {mbd ms1 min mcd msu mkj mcl men mce minb}
         105.0 135.5 {mbh mhp mhu mip mep}
         116.0 136.5 {mhl}
     }
@@ -1221,6 +1221,12 @@ proc main {} {
             set nmos_right [lindex [dict get $part box] 2]
         }
     }
+
+    # PD buffer's p-side, right of the NMOS row
+    set width [mos_width mipb]
+    set centre [on_grid [expr {$nmos_right + 2.0 + $width / 2.0}]]
+    set part [lindex [mos mipb [list [list $centre 92.0]]] 0]
+    dict set small_straps mipb [mos_pins $part]
 
     # The core mirror's sources share one Metal3 bar, so that routing
     # resistance cannot unbalance the mirror.
@@ -1486,8 +1492,8 @@ proc main {} {
     via_area GND 1 2 0.45 [expr {$size - 1.15}] $frame_x2 $frame_x2
     via_area GND 2 4 0.45 $frame_y1 $frame_x2 $frame_x2
 
-    # PD label on the bias switch's gate
-    port_label PD m3 {*}[dict get $small_straps mbh G]
+    # PD label on the input inverter's gate
+    port_label PD m3 {*}[dict get $small_straps mip G]
 
     # Routed nets, joined to what is already drawn
     pin GND m4 [expr {90.3 - 0.2}] [expr {$edge - 0.2}] [expr {90.3 + 0.2}] [expr {$edge + 0.2}]
