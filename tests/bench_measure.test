@@ -710,6 +710,62 @@ test input-2.1 {a deck that no longer prints a figure fails} -body {failing {
     run_ngspice [standin_deck $text stability_ports.spice $params] $stabilityNames
 }} -returnCodes error -match glob -result {*run.log:*: no line gives f_last_ghz}
 
+# cw_input
+
+set cwNames {vce_max c1_max}
+
+proc cw_standin {overrides} {
+    set params {}
+    foreach device {q1 q2 q3 qa qb qs} {
+        dict set params ${device}_dc 1.0
+        dict set params ${device}_swing 0.0
+    }
+    dict merge $params $overrides
+}
+
+proc cw_input {overrides} {
+    measure cw_input cw_ideal.spice [cw_standin $overrides] $::cwNames
+}
+
+set number 0
+foreach device {q1 q2 q3 qa qb qs} level {1.31 1.32 1.33 1.34 1.35 1.36} {
+    incr number
+    test cw_input-1.$number "vce_max is held by $device" -body {
+        check_figures [cw_input [dict create ${device}_dc $level]] [dict create vce_max $level]
+    } -result ok
+}
+
+test cw_input-2.1 {Q1 above Q2} -body {
+    check_figures [cw_input {q1_dc 1.45 q2_dc 1.43}] {vce_max 1.45 c1_max 1.45}
+} -result ok
+
+test cw_input-2.2 {Q2 above Q1} -body {
+    check_figures [cw_input {q1_dc 1.43 q2_dc 1.45}] {vce_max 1.45 c1_max 1.43}
+} -result ok
+
+test cw_input-2.3 {just past the 1.4 V limit} -body {
+    check_figures [cw_input {q1_dc 1.401}] {vce_max 1.401}
+} -result ok
+
+test cw_input-2.4 {just inside the 1.4 V limit} -body {
+    check_figures [cw_input {q1_dc 1.399}] {vce_max 1.399}
+} -result ok
+
+# -10 dBm available from 50 ohm is 0.1 V peak across a matched input, so a
+# swing of 0.25 per unit puts Q1's peak at 1.45 V. 41 points a cycle find the
+# peak within 0.3 % of the swing.
+test cw_input-3.1 {the source gives -10 dBm, seen in Q1's peak} -body {
+    check_figures [cw_input {q1_dc 1.2 q1_swing 0.25}] {vce_max 1.45} 6e-4
+} -result ok
+
+test cw_input-3.2 {a larger swing on QB than on Q1} -body {
+    check_figures [cw_input {q1_dc 1.2 q1_swing 0.1 qb_dc 1.0 qb_swing 0.4}] {vce_max 1.4 c1_max 1.3} 6e-4
+} -result ok
+
+test cw_input-4.1 {a DUT without QS's collector node fails} -body {
+    measure cw_input cw_no_qs.spice {} $::cwNames
+} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error: *xdut.cs*}
+
 test input-2.2 {a deck that prints a figure twice fails} -body {failing {
     set text [bench_text sparam]
     if {![regsub -line {^print s11_max_db .*$} $text "&\nprint s21_db" text]} {
