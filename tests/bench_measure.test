@@ -308,6 +308,69 @@ test stability-2.4 {both least values inside the sweep, at 2.51 and 10 GHz} -bod
         mu_prime_min [port_mu 10e9 $input] mu_prime_min_ghz 10.0]
 } -result ok
 
+# stability below 100 MHz
+
+# The same ports with notches of 1 uH, so that each dip is sharp on the 20 per
+# decade grid of the low sweep. The notches sit on grid points.
+set lowNames {mu_low_min mu_prime_low_min f_mu_low_mhz}
+set gridHz [lmap k {0 20 30 40} {expr {1e6 * 10.0 ** ($k / 20.0)}}]
+lassign $gridHz oneMHz tenMHz lowDipHz hundredMHz
+
+proc low_notch {frequency resistance} {
+    notch $frequency $resistance 1e-6
+}
+
+# least mu of a port over the 41 points of the low sweep
+proc grid_least {port} {
+    tcl::mathfunc::min {*}[lmap k [lsearch -all [lrepeat 41 x] x] {
+        port_mu [expr {1e6 * 10.0 ** ($k / 20.0)}] $port
+    }]
+}
+
+proc stability_low {input output} {
+    set params [dict merge [port_params p1 $input] [port_params p2 $output]]
+    measure stability stability_ports.spice $params $::lowNames
+}
+
+test stability-3.1 {a 10 MHz notch with Rb = 10 ohm gives mu = 1.5, a shallow one 2.57} -body {
+    lmap resistance {1e-3 15.0} {format %.4f [port_mu $tenMHz [port 10.0 [low_notch $tenMHz $resistance]]]}
+} -result {1.5001 2.5714}
+
+test stability-3.2 {the deeper dip at 10 MHz is taken over a shallower one at 31.6 MHz} -body {
+    set output [port 10.0 [low_notch $tenMHz 1e-3] [low_notch $lowDipHz 15.0]]
+    set input [port 20.0 [low_notch $lowDipHz 1e-3]]
+    check_figures [stability_low $input $output] [dict create \
+        mu_low_min [port_mu $tenMHz $output] f_mu_low_mhz 10.0 \
+        mu_prime_low_min [port_mu $lowDipHz $input]]
+} -result ok
+
+test stability-3.3 {the deeper dip at 31.6 MHz is taken over a shallower one at 10 MHz} -body {
+    set output [port 10.0 [low_notch $tenMHz 15.0] [low_notch $lowDipHz 1e-3]]
+    set input [port 20.0 [low_notch $tenMHz 1e-3]]
+    check_figures [stability_low $input $output] [dict create \
+        mu_low_min [port_mu $lowDipHz $output] f_mu_low_mhz [expr {$lowDipHz / 1e6}] \
+        mu_prime_low_min [port_mu $tenMHz $input]]
+} -result ok
+
+test stability-3.4 {dips at 100 MHz and at 1 MHz, the ends of the low sweep} -body {
+    set output [port 10.0 [low_notch $hundredMHz 1e-3]]
+    set input [port 20.0 [low_notch $oneMHz 1e-3]]
+    check_figures [stability_low $input $output] [dict create \
+        mu_low_min [port_mu $hundredMHz $output] f_mu_low_mhz 100.0 \
+        mu_prime_low_min [port_mu $oneMHz $input]]
+} -result ok
+
+# The low sweep must leave the figures of the main sweep as they were.
+test stability-3.5 {a dip at 1 GHz still gives the main figures with the low sweep after them} -body {
+    set input [port 20.0 [notch 50e9 1e-3]]
+    set output [port 10.0 [notch 1e9 1e-3]]
+    set params [dict merge [port_params p1 $input] [port_params p2 $output]]
+    check_figures [measure stability stability_ports.spice $params [concat $stabilityNames $lowNames]] \
+        [dict create mu_min [port_mu 1e9 $output] mu_min_ghz 1.0 \
+            mu_prime_min [port_mu 50e9 $input] mu_prime_min_ghz 50.0 \
+            mu_low_min [grid_least $output] mu_prime_low_min [grid_least $input]]
+} -result ok
+
 # sparam
 
 # Each port is Ra shunted by a series RLC notch. Notches below the band make the
@@ -402,6 +465,43 @@ test sparam-2.3 {a gain dip at 2.44 GHz is both s21_db and s21_min_db} -body {
     }
     check_figures [measure sparam sparam_ports.spice $params $sparamNames] \
         [dict create s21_db $centre s21_min_db $centre]
+} -result ok
+
+# output impedance
+
+# The stability stand-in is unilateral, so RFOUT sees its output port alone,
+# whatever terminates RFIN. A notch below 2.44 GHz leaves the port inductive
+# there, one above it capacitive.
+set zoutNames {zout_re_ohm zout_im_ohm}
+
+proc zout {output} {
+    set params [dict merge [port_params p1 [port 20.0]] [port_params p2 $output]]
+    measure sparam zout_ports.spice $params $::zoutNames
+}
+
+test zout-1.1 {hand values of the two output ports at 2.44 GHz} -body {
+    lmap {hz rb} {2.0e9 10.0 3.0e9 30.0} {
+        lmap part [port_impedance 2.44e9 [port $rb [notch $hz 5.0]]] {format %.3f $part}
+    }
+} -result {{21.829 18.641} {49.400 -24.499}}
+
+test zout-1.2 {2.44 GHz differs from its neighbours by more than the tolerance} -body {
+    set centre [port_impedance 2.44e9 [port 10.0 [notch 2.0e9 5.0]]]
+    lmap frequency {2.4395e9 2.4405e9} {
+        format %.1e [expr {[c_abs [c_sub [port_impedance $frequency [port 10.0 [notch 2.0e9 5.0]]] $centre]] / [c_abs $centre]}]
+    }
+} -result {6.8e-04 6.8e-04}
+
+test zout-2.1 {an inductive output port} -body {
+    set output [port 10.0 [notch 2.0e9 5.0]]
+    lassign [port_impedance 2.44e9 $output] re im
+    check_figures [zout $output] [dict create zout_re_ohm $re zout_im_ohm $im]
+} -result ok
+
+test zout-2.2 {a capacitive output port with a larger series resistor} -body {
+    set output [port 30.0 [notch 3.0e9 5.0]]
+    lassign [port_impedance 2.44e9 $output] re im
+    check_figures [zout $output] [dict create zout_re_ohm $re zout_im_ohm $im]
 } -result ok
 
 # supply
@@ -717,6 +817,35 @@ test input-2.2 {a deck that prints a figure twice fails} -body {failing {
     }
     run_ngspice [standin_deck $text sparam_ports.spice $below] $sparamNames
 }} -returnCodes error -match glob -result {*run.log:*: s21_db is printed again, first on line *}
+
+test input-2.3 {a stability deck that no longer prints f_mu_low_mhz fails} -body {failing {
+    set text [bench_text stability]
+    if {![regsub -line {^(print mu_low_min .*) f_mu_low_mhz$} $text {\1} text]} {
+        error "the stability deck's low-frequency print line has changed"
+    }
+    set params [dict merge [port_params p1 [port 20.0]] [port_params p2 [port 10.0 [low_notch $tenMHz 1e-3]]]]
+    run_ngspice [standin_deck $text stability_ports.spice $params] $lowNames
+}} -returnCodes error -match glob -result {*run.log:*: no line gives f_mu_low_mhz}
+
+# A failed second sweep leaves the 50 GHz point as the current plot, and the
+# low figures must not be read from it.
+test input-2.4 {a low-frequency sweep that fails fails the run} -body {failing {
+    set text [bench_text stability]
+    if {![regsub -line {^sp dec 20 1e6 100e6$} $text {sp dec 20 1e6 -100e6} text]} {
+        error "the stability deck's low-frequency sweep has changed"
+    }
+    set params [dict merge [port_params p1 [port 20.0]] [port_params p2 [port 10.0 [low_notch $tenMHz 1e-3]]]]
+    run_ngspice [standin_deck $text stability_ports.spice $params] $lowNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
+
+test input-2.5 {a sparam deck that no longer prints zout_im_ohm fails} -body {failing {
+    set text [bench_text sparam]
+    if {![regsub -line {^(print zout_re_ohm) zout_im_ohm$} $text {\1} text]} {
+        error "the sparam deck's impedance print line has changed"
+    }
+    set params [dict merge [port_params p1 [port 20.0]] [port_params p2 [port 10.0 [notch 2.0e9 5.0]]]]
+    run_ngspice [standin_deck $text zout_ports.spice $params] $zoutNames
+}} -returnCodes error -match glob -result {*run.log:*: no line gives zout_im_ohm}
 
 test input-3.1 {a bench that was not netlisted fails} -body {
     measure nobench supply_ideal.spice [supply_standin {}] $supplyNames

@@ -23,4 +23,10 @@ let s21_min_db = vecmin(db(s_2_1))
 let s12_max_db = vecmax(db(s_1_2))
 let s22_max_db = vecmax(db(s_2_2))
 print s11_max_db s21_db s21_min_db s12_max_db s22_max_db
+
+* output impedance at 2.44 GHz, with RFIN in 50 ohm
+let zout = 50 * (1 + s_2_2) / (1 - s_2_2)
+let zout_re_ohm = real(zout[80])
+let zout_im_ohm = imag(zout[80])
+print zout_re_ohm zout_im_ohm
 .endc

@@ -45,4 +45,14 @@ let mu_prime_min = end_wins * mu_prime_end + (1 - end_wins) * {$sweep}.mu_prime_
 let mu_prime_min_ghz = end_wins * f_last_ghz + (1 - end_wins) * {$sweep}.mu_prime_sweep_ghz
 let f_first_ghz = {$sweep}.f_first_ghz
 print mu_min mu_min_ghz mu_prime_min mu_prime_min_ghz f_first_ghz f_last_ghz
+
+* below the specified range, 1 to 100 MHz, where the coupling capacitors set mu
+sp dec 20 1e6 100e6
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
+let mu_prime = (1 - mag(s_2_2)^2) / (mag(s_1_1 - delta * conj(s_2_2)) + mag(s_1_2 * s_2_1))
+let mu_low_min = vecmin(mu)
+let mu_prime_low_min = vecmin(mu_prime)
+let f_mu_low_mhz = vecmax(real(frequency) * (mu eq mu_low_min)) / 1e6
+print mu_low_min mu_prime_low_min f_mu_low_mhz
 .endc
