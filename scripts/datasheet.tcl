@@ -4,7 +4,9 @@
 #
 # The defaults are the files of the last `signoff run signoff/lna_feedback.toml`,
 # doc/lna_feedback_datasheet.md and the checked-out commit. Give the commit that
-# the run was made on when it differs.
+# the run was made on when it differs. The output impedance and the stability
+# below 0.1 GHz are read from the sparam and stability logs beside VALUES.csv,
+# because no row uses those figures and signoff leaves them out of values.csv.
 
 package require Tcl 8.6
 package require csv
@@ -13,7 +15,13 @@ package require json
 namespace eval ::datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable specFiles {signoff/lna_feedback.limits.toml signoff/lna_feedback.toml}
+    variable temperatures {-40 27 125}
+    variable outputNames {s22_max_db zout_re_ohm zout_im_ohm}
+    variable lowNames {mu_low_min mu_prime_low_min f_mu_low_mhz}
 }
+
+lappend auto_path [file join $::datasheet::root lib]
+package require pauro::spiceout
 
 proc ::datasheet::fail {path line message} {
     if {$line eq ""} {
@@ -199,7 +207,131 @@ proc ::datasheet::verdict {row summary} {
     return missed
 }
 
-proc ::datasheet::render {rows values units version commit parasitics} {
+# Corner names of the specification, in file order.
+proc ::datasheet::corner_names {path} {
+    set names {}
+    set inCorner 0
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set text [string trim $line]
+        if {[string match {\[*\]} $text]} {
+            set inCorner [expr {$text eq {[[corner]]}}]
+            continue
+        }
+        if {$inCorner && [regexp {^name\s*=\s*(.*)$} $text -> quoted]} {
+            if {![regexp {^"([a-z_]+)"$} $quoted -> name]} {
+                fail $path $number "a corner name must be quoted lower case, not $quoted"
+            }
+            lappend names $name
+        }
+    }
+    if {![llength $names]} {
+        fail $path "" "no corners"
+    }
+    return $names
+}
+
+# Figures of one bench at every corner and temperature, read from the logs that
+# the sign-off run left in its folders BENCH/CORNER_temp_T. A missing log or
+# figure fails.
+proc ::datasheet::bench_points {specDir bench corners names} {
+    variable temperatures
+    set points {}
+    foreach corner $corners {
+        foreach temp $temperatures {
+            set log [file join $specDir $bench ${corner}_temp_$temp run.log]
+            lappend points [list $corner $temp [::pauro::spiceout::figures $log $names]]
+        }
+    }
+    return $points
+}
+
+# abs(S22) in dB of an impedance in a 50 ohm system
+proc ::datasheet::s22_db {re im} {
+    set gamma [expr {hypot($re - 50.0, $im) / hypot($re + 50.0, $im)}]
+    if {$gamma == 0.0} {
+        return -inf
+    }
+    return [expr {20.0 * log10($gamma)}]
+}
+
+proc ::datasheet::ohms {re im} {
+    set sign [expr {$im < 0 ? "-" : "+"}]
+    format "%.1f %s j%.1f" $re $sign [expr {abs($im)}]
+}
+
+proc ::datasheet::output_section {points} {
+    set out {}
+    set worst ""
+    foreach point $points {
+        lassign $point corner temp figures
+        set band [dict get $figures s22_max_db]
+        if {$worst eq "" || $band > [lindex $worst 2]} {
+            set worst [list $corner $temp $band]
+        }
+    }
+    lappend out "## Output impedance" ""
+    lappend out "RFOUT is driven by the emitter follower through RSER and COUT. Zout is the impedance\
+        into RFOUT at 2.44 GHz with RFIN in 50 ohm, S22 at 2.44 GHz follows from it, and the last\
+        column is the greatest abs(S22) over 2.400 to 2.4835 GHz. The greatest is\
+        [format %.2f [lindex $worst 2]] dB, at [lindex $worst 0], [lindex $worst 1] C. No row of\
+        the specification judges S22." ""
+    lappend out "| Corner | Temperature (C) | Zout (ohm) | S22 at 2.44 GHz (dB) | Greatest S22 over the band (dB) |"
+    lappend out "|---|---|---|---|---|"
+    foreach point $points {
+        lassign $point corner temp figures
+        set re [dict get $figures zout_re_ohm]
+        set im [dict get $figures zout_im_ohm]
+        set centre [s22_db $re $im]
+        set band [dict get $figures s22_max_db]
+        # 2.44 GHz lies in the band, so a greater S22 there means a wrong sign or index
+        if {$centre > $band + 0.01} {
+            error [format "sparam at %s, %s C: S22 at 2.44 GHz from Zout (%.3f dB) is above the\
+                greatest over the band (%.3f dB)" $corner $temp $centre $band]
+        }
+        lappend out [format "| %s | %s | %s | %.2f | %.2f |" $corner $temp [ohms $re $im] $centre $band]
+    }
+    return [list $out [lindex $worst 2]]
+}
+
+# least value of a figure over the points, with its place
+proc ::datasheet::least_point {points name} {
+    set least ""
+    foreach point $points {
+        lassign $point corner temp figures
+        set value [dict get $figures $name]
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value $corner $temp $figures]
+        }
+    }
+    return $least
+}
+
+proc ::datasheet::low_stability_text {points} {
+    lassign [least_point $points mu_low_min] mu muCorner muTemp muFigures
+    lassign [least_point $points mu_prime_low_min] muPrime primeCorner primeTemp
+    set below 0
+    foreach point $points {
+        set figures [lindex $point 2]
+        if {[dict get $figures mu_low_min] < 1 || [dict get $figures mu_prime_low_min] < 1} {
+            incr below
+        }
+    }
+    set text "Below the specified range, the stability bench sweeps 1 to 100 MHz at 20 points a\
+        decade. There the least mu is [format %.5f $mu] (at $muCorner, $muTemp C, near\
+        [format %.3g [dict get $muFigures f_mu_low_mhz]] MHz) and the least mu' is\
+        [format %.5f $muPrime] (at $primeCorner, $primeTemp C)."
+    if {$below} {
+        append text " mu or mu' falls below 1 at $below of the [llength $points] corner and temperature\
+            points, so the block is not unconditionally stable there. No row judges this range."
+    } else {
+        append text " Both stay above 1 at every corner and temperature. No row judges this range."
+    }
+    return $text
+}
+
+proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}}} {
     set extraction [dict get {
         rc {with the resistance and capacitance of its wires (parasitics = "rc")}
         c {with the capacitance of its wires only (parasitics = "c")}
@@ -211,19 +343,34 @@ proc ::datasheet::render {rows values units version commit parasitics} {
         from the netlist extracted from the layout $extraction, at the five corners of the specification\
         and at -40, 27 and 125 C, or on 30 mismatch samples at the corner and temperature that the row\
         names (the typical corner at 27 C where it names none)." ""
+    if {[llength $outputPoints] || [llength $lowPoints]} {
+        lappend out "No row uses the output impedance or the stability below 0.1 GHz, so these are read\
+            from the logs of the same run's sparam and stability benches at each corner and\
+            temperature (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\`)." ""
+    }
     lappend out "\`lna_feedback\` is a resistive shunt-feedback LNA for 2.4 GHz in IHP SG13G2, with no\
         inductors. Q1 (three npn13G2 with Nx=10) drives an emitter follower whose output feeds the input\
         back through RF and CF, and a bias loop holds Q1's collector current to a PTAT reference. The\
         block runs from 1.5 V, and PD (active high) turns it off to below 1 uA." ""
+    set outputLines {}
+    set output {RF output, AC-coupled}
+    if {[llength $outputPoints]} {
+        lassign [output_section $outputPoints] outputLines worstS22
+        # 50 ohm only where S22 holds -10 dB over the band at every point
+        if {$worstS22 <= -10.0} {
+            set output {RF output, 50 ohm, AC-coupled}
+        } else {
+            set output {RF output, AC-coupled, low impedance (see Output impedance)}
+        }
+    }
     lappend out "## Pins" ""
     lappend out "| Pin | Function |" "|---|---|"
-    foreach {pin function} {
-        RFIN {RF input, 50 ohm, AC-coupled}
-        RFOUT {RF output, 50 ohm, AC-coupled}
-        PD {power-down, active high, 0 V or VCC}
-        VCC {supply, 1.5 V}
-        GND {ground and substrate}
-    } {
+    foreach {pin function} [list \
+        RFIN {RF input, 50 ohm, AC-coupled} \
+        RFOUT $output \
+        PD {power-down, active high, 0 V or VCC} \
+        VCC {supply, 1.5 V} \
+        GND {ground and substrate}] {
         lappend out "| $pin | $function |"
     }
     lappend out "" "## Characteristics" ""
@@ -252,12 +399,20 @@ proc ::datasheet::render {rows values units version commit parasitics} {
         lappend out "" "Rows without a value in this run: [join $missing {, }]. Their reasons are in\
             \`signoff/pending\`."
     }
+    if {[llength $lowPoints]} {
+        lappend out "" [low_stability_text $lowPoints]
+    }
+    if {[llength $outputLines]} {
+        lappend out "" {*}$outputLines
+    }
     return [join $out \n]\n
 }
 
 proc ::datasheet::main {argv} {
     variable root
     variable specFiles
+    variable outputNames
+    variable lowNames
     switch -- [llength $argv] {
         0 {
             set valuesPath [file join $root build signoff lna_feedback spec values.csv]
@@ -289,7 +444,12 @@ proc ::datasheet::main {argv} {
     }
 
     set parasitics [parasitics [file join $root [lindex $specFiles end]]]
-    set text [render $rows $values $units [dict get $report version] $commit $parasitics]
+    set corners [corner_names [file join $root [lindex $specFiles 0]]]
+    set specDir [file dirname $valuesPath]
+    set outputPoints [bench_points $specDir sparam $corners $outputNames]
+    set lowPoints [bench_points $specDir stability $corners $lowNames]
+    set text [render $rows $values $units [dict get $report version] $commit $parasitics \
+        $outputPoints $lowPoints]
     set temporary $outputPath.tmp
     set channel [open $temporary w]
     try {

@@ -83,8 +83,8 @@ test datasheet-2.7 {an unquoted value fails with its line} -body {
 
 test datasheet-3.1 {the generated table names the run and holds each row} -body {
     set output [file join [temporaryDirectory] datasheet.md]
-    exec tclsh [file join $root scripts datasheet.tcl] [file join $cases order_up.csv] \
-        [file join $cases report.json] $output 0123abc
+    exec tclsh [file join $root scripts datasheet.tcl] [file join $cases run values.csv] \
+        [file join $cases run report.json] $output 0123abc
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -95,6 +95,104 @@ test datasheet-3.1 {the generated table names the run and holds each row} -body 
             [line_of $text s21_center]] \
         [string match "*| not measured |" [line_of $text vce_max]]
 } -result {1 1 1 1}
+
+test datasheet-3.2 {the output table and the low-frequency mu come from the run's logs} -body {
+    set output [file join [temporaryDirectory] datasheet.md]
+    exec tclsh [file join $root scripts datasheet.tcl] [file join $cases run values.csv] \
+        [file join $cases run report.json] $output 0123abc
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    file delete $output
+    list [string match "*| RFOUT | RF output, AC-coupled, low impedance (see Output impedance) |*" $text] \
+        [string match "*| fast | -40 | 26.9 - j7.7 | -10.03 | -9.96 |*" $text] \
+        [string match "*The greatest is -9.96 dB, at fast, -40 C.*" $text] \
+        [string match "*least mu is 0.99979 (at slow, -40 C, near 35.5 MHz)*" $text] \
+        [string match "*least mu' is 0.99621 (at slow_devices_fast_passives, -40 C)*" $text] \
+        [string match "*falls below 1 at 2 of the 15 corner and temperature points*" $text]
+} -result {1 1 1 1 1 1}
+
+# output impedance and stability below 0.1 GHz
+
+proc output_point {corner temp band re im} {
+    list $corner $temp [dict create s22_max_db $band zout_re_ohm $re zout_im_ohm $im]
+}
+
+proc low_point {corner temp mu muPrime mhz} {
+    list $corner $temp [dict create mu_low_min $mu mu_prime_low_min $muPrime f_mu_low_mhz $mhz]
+}
+
+proc rfout_line {points} {
+    set text [::datasheet::render {} {} {} 1.6c 0123abc rc $points]
+    foreach line [split $text \n] {
+        if {[string match "| RFOUT |*" $line]} {
+            return $line
+        }
+    }
+    error "no RFOUT line"
+}
+
+# 25 ohm reflects 1/3, and 26.9 - j7.7 ohm reflects 24.35 / 77.28 = 0.3151
+test datasheet-5.1 {S22 from the output impedance by hand} -body {
+    lmap {re im} {25.0 0.0 26.9 -7.7 26.9 7.7} {format %.3f [::datasheet::s22_db $re $im]}
+} -result {-9.542 -10.032 -10.032}
+
+test datasheet-5.2 {a matched output has no finite S22} -body {
+    ::datasheet::s22_db 50.0 0.0
+} -result -inf
+
+test datasheet-5.3 {the greatest S22 over the band is taken in either order} -body {
+    set first [output_point fast -40 -9.5 27.0 -7.0]
+    set second [output_point slow 125 -20.0 44.0 -4.0]
+    lmap points [list [list $first $second] [list $second $first]] {
+        lindex [::datasheet::output_section $points] 1
+    }
+} -result {-9.5 -9.5}
+
+test datasheet-5.4 {RFOUT is 50 ohm only where S22 holds -10 dB at every point} -body {
+    list [rfout_line [list [output_point fast -40 -10.0 27.0 -7.0] [output_point slow 125 -20.0 44.0 -4.0]]] \
+        [rfout_line [list [output_point fast -40 -9.99 27.0 -7.0] [output_point slow 125 -20.0 44.0 -4.0]]]
+} -result {{| RFOUT | RF output, 50 ohm, AC-coupled |} {| RFOUT | RF output, AC-coupled, low impedance (see Output impedance) |}}
+
+test datasheet-5.5 {the least mu and mu' are taken in either order, each with its own place} -body {
+    set first [low_point slow -40 0.9998 1.0002 35.5]
+    set second [low_point typical 27 1.0001 0.9990 1.0]
+    lmap points [list [list $first $second] [list $second $first]] {
+        lindex [regexp -inline {least mu is .*?\)} [::datasheet::low_stability_text $points]] 0
+    }
+} -result {{least mu is 0.99980 (at slow, -40 C, near 35.5 MHz)} {least mu is 0.99980 (at slow, -40 C, near 35.5 MHz)}}
+
+test datasheet-5.6 {mu' just below 1 counts, mu of exactly 1 does not} -body {
+    list [string match "*falls below 1 at 1 of the 2 *" [::datasheet::low_stability_text \
+            [list [low_point slow -40 1.0 1.0 1.0] [low_point typical 27 1.0001 0.99999 1.0]]]] \
+        [string match "*Both stay above 1 *" [::datasheet::low_stability_text \
+            [list [low_point slow -40 1.0 1.0 1.0] [low_point typical 27 1.0001 1.00001 1.0]]]]
+} -result {1 1}
+
+# 26.9 - j7.7 ohm gives -10.032 dB at 2.44 GHz
+test datasheet-5.11 {S22 at 2.44 GHz just above the band's greatest fails} -body {
+    ::datasheet::output_section [list [output_point fast -40 -10.045 26.9 -7.7]]
+} -returnCodes error -match glob -result {sparam at fast, -40 C: S22 at 2.44 GHz from Zout (-10.032 dB) is above*}
+
+test datasheet-5.12 {S22 at 2.44 GHz just below the band's greatest passes} -body {
+    lindex [::datasheet::output_section [list [output_point fast -40 -10.02 26.9 -7.7]]] 1
+} -result -10.02
+
+test datasheet-5.7 {a missing bench log fails with its path} -body {
+    ::datasheet::bench_points [file join $cases run] noise {typical} {nf_max_db}
+} -returnCodes error -match glob -result {*run/noise/typical_temp_-40/run.log: no such file}
+
+test datasheet-5.8 {a log without a figure fails} -body {
+    ::datasheet::bench_points [file join $cases run] sparam {typical} {s22_max_db s11_max_db}
+} -returnCodes error -match glob -result {*typical_temp_-40/run.log:*: no line gives s11_max_db}
+
+test datasheet-5.9 {a figure that is no number fails} -body {
+    ::datasheet::bench_points [file join $cases garbled_log] sparam {typical} {s22_max_db zout_re_ohm zout_im_ohm}
+} -returnCodes error -match glob -result {*run.log:3: zout_im_ohm is not a number: "j5.0"}
+
+test datasheet-5.10 {the corners are read from the limits file in order} -body {
+    ::datasheet::corner_names [file join $root signoff lna_feedback.limits.toml]
+} -result {typical slow fast slow_devices_fast_passives fast_devices_slow_passives}
 
 # bad input
 
