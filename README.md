@@ -41,7 +41,7 @@ the startup bench's 16 runs and the 30-seed mismatch rows at four corners.
 | Port | Direction | Function |
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, AC-coupled |
-| RFOUT | out | RF output, 50 ohm, AC-coupled |
+| RFOUT | out | RF output, AC-coupled, 26.9 - j7.7 to 44.2 - j4.5 ohm at 2.44 GHz |
 | PD | in | power-down, active high, 0 or VCC |
 | VCC | supply | 1.5 V |
 | GND | supply | ground and substrate |
@@ -55,6 +55,15 @@ tracks RL and rises with temperature. A bias loop then holds Q1's drop on RL to 
 reference on a matched rppd chain, by steering a small current into Q3's base, because the kit's
 mismatch model gives each npn13G2 its own 10 % area error whatever its Nx, and Q3 against Q1 alone
 spread by about 11 % (`doc/bias_mismatch.rst`).
+
+The follower drives RFOUT through RSER and COUT, and nothing holds the output to 50 ohm. On the R/C
+netlist of 2ed2f55 Zout at 2.44 GHz runs from 26.9 - j7.7 ohm (fast, -40 C) to 44.2 - j4.5 ohm (slow,
+125 C), and S22 over the band reaches -9.96 dB at fast, -40 C, so we call RFOUT a low-impedance output.
+An RSER of l = 1.0 um would hold S22 under -10 dB at every corner for about 0.5 dB of S21, which is
+for the lead to decide (Output match of lna_feedback, section "What a 50 ohm output costs"). Below
+the specified range, mu and mu' dip just under 1 between 35 and 50 MHz at four of the 15 corner and
+temperature points, mu' to 0.9962 at slow_devices_fast_passives, -40 C. No row judges either, and the
+datasheet gives both.
 
 The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
 released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
@@ -117,6 +126,10 @@ fitted to the schematic at typical, 27 C, and `tests/model.test` compares it wit
 the sparam, noise and supply benches (see `model/README.md` for what it leaves out).
 
 After a sign-off run, `tclsh scripts/datasheet.tcl` writes `doc/lna_feedback_datasheet.md` from the
-run's values, naming the commit it was run on. `doc/settling.rst` explains the settling time,
+run's values, naming the commit it was run on. The output impedance table and the stability below
+0.1 GHz come from the same run's sparam and stability logs, because signoff writes only the figures
+that rows use into its values. The note Output match of lna_feedback, in `doc/`, gives the output
+impedance, the cost of a 50 ohm output and the stability below 0.1 GHz, with the runs that made
+them. `doc/settling.rst` explains the settling time,
 `doc/bias_mismatch.rst` the bias loop and its spread under mismatch, `doc/crossings.rst` the runs at
 the supply and corner crossings, and `doc/design_review.rst` keeps the review of the plan.
