@@ -125,8 +125,9 @@ wiring is that of the present layout, not of a new one.
      - 13.09 (slow_devices_fast_passives, 125 C)
 
 S21 loses 0.48 to 0.54 dB at the hot corners, so it stays above the 12 dB limit at every point. The
-mismatch row at slow_devices_fast_passives, 125 C (12.87 dB at its worst seed now) would fall to
-about 12.39 dB if it loses the same. That is an estimate, not a run. The design is not changed here.
+mismatch row at slow_devices_fast_passives, 125 C was run as well, with signoff's 30 seeds and the
+same copy of the cells: its worst seed (12) falls from 12.87 to 12.39 dB, and every seed loses 0.48
+to 0.49 dB. The design is not changed here.
 RSER at l = 1.0 um goes to the lead, who decides between that and an own S22 row, or a low-impedance
 RFOUT. Until then the README and the datasheet give Zout and do not call RFOUT a 50 ohm output.
 
@@ -165,7 +166,8 @@ fall just below 1. The low sweep of the stability bench on the same R/C netlist 
      - 1 (the sweep's end)
      - 1.00007 to 1.00016
 
-No row judges this range, and the datasheet states it beside the stability rows. The review's C-only
+At slow_devices_fast_passives, -40 C both are below 1 at the grid points from 39.8 to 56.2 MHz. No
+row judges this range, and the datasheet states it beside the stability rows. The review's C-only
 netlist gave 0.998 at 35 MHz at fast, 125 C; on the R/C netlist that point stays above 1. A finer
 sweep at slow_devices_fast_passives, -40 C (400 points a decade, 30 to 70 MHz) finds 0.999603 at
 48.9 MHz for mu and 0.996006 at 47.5 MHz for mu', so the 20 point grid reads mu' about 2e-4 high. The
