@@ -674,6 +674,157 @@ test startup-5.1 {short form: a ratio just below 0.95 stays below 0.95} -body {
     expr {$figure < 0.95 ? "below" : "$figure"}
 } -result below
 
+# linearity
+
+# A stand-in near the -5 dBm row compresses by 1 dB near -15 dBm, above the
+# last level of the single tone, so those cases leave p1db_dbm out.
+set iip3Names {iip3_lower_dbm iip3_upper_dbm iip3_dbm}
+
+# The stand-ins' output is a1 x + a3 x^3 of the voltage x at RFIN, through
+# 50 ohm into the 50 ohm load, and in linearity_delay.spice also b3 xd^3 of its
+# copy xd delayed by tau. With a tone of available power P (dBm) each, x has
+# the amplitude A, A^2 = 0.1 * 10^(P / 10) V^2. Two tones give a1 A + 9/4 A^3
+# (a3 + b3 exp(-j w1 tau)) at w1 and 3/4 A^3 (a3 + b3 exp(-j (2 w1 - w2) tau))
+# at 2 w1 - w2, and the same with w1 and w2 swapped on the upper side. With
+# tau = 2.08 ns the b3 term turns by about half a turn more at 2.56 GHz than
+# at 2.32 GHz, so it adds on one side and takes away on the other. The line
+# breaks the 10 ps steps, which costs some 0.3 dB on an IM3 80 dB down, so only
+# the cases that need the delay use it.
+set linearityNames {iip3_lower_dbm iip3_upper_dbm iip3_dbm gain_db p1db_dbm}
+
+proc amplitude_squared {dbm} {
+    expr {0.1 * 10.0 ** ($dbm / 10.0)}
+}
+
+# a3 + b3 exp(-j w tau)
+proc cubic_term {params frequency} {
+    if {![dict exists $params b3]} {
+        return [list [dict get $params a3] 0.0]
+    }
+    set angle [expr {-2.0 * $::pi * $frequency * [dict get $params delay]}]
+    set b3 [dict get $params b3]
+    list [expr {[dict get $params a3] + $b3 * cos($angle)}] [expr {$b3 * sin($angle)}]
+}
+
+proc iip3_hand {params {level -45.0}} {
+    set square [amplitude_squared $level]
+    set result {}
+    foreach side {lower upper} tone {2.40e9 2.48e9} product {2.32e9 2.56e9} {
+        set fundamental [c_abs [c_add [list [dict get $params a1] 0.0] \
+            [c_mul [list [expr {2.25 * $square}] 0.0] [cubic_term $params $tone]]]]
+        set im3 [expr {0.75 * $square * [c_abs [cubic_term $params $product]]}]
+        dict set result iip3_${side}_dbm [expr {$level + 10.0 * log10($fundamental / $im3)}]
+    }
+    dict set result iip3_dbm [tcl::mathfunc::min {*}[dict values $result]]
+    return $result
+}
+
+# Without the delayed term the gain ratio against the first level, -50 dBm,
+# is linear in input power, so the bench's interpolation gives the exact point.
+proc p1db_hand {params {reference -50.0}} {
+    set c [expr {0.75 * abs([dict get $params a3]) / [dict get $params a1]}]
+    set limit [expr {10.0 ** (-1.0 / 20.0)}]
+    set square [expr {(1.0 - $limit * (1.0 - $c * [amplitude_squared $reference])) / $c}]
+    expr {10.0 * log10($square / 0.1)}
+}
+
+# 2 V(RFOUT) over the source voltage, which is a1 / 2 less the compression
+proc gain_hand {params} {
+    set c [expr {0.75 * abs([dict get $params a3]) / [dict get $params a1]}]
+    expr {20.0 * log10([dict get $params a1] / 2.0 * (1.0 - $c * [amplitude_squared -50.0]))}
+}
+
+# a3 for an IIP3 of target dBm at -45 dBm a tone, without the delayed term
+proc cubic_for {target {a1 10.0}} {
+    set ratio [expr {10.0 ** (($target + 45.0) / 10.0)}]
+    dict create a1 $a1 a3 [expr {-$a1 / (0.75 * $ratio + 2.25) / [amplitude_squared -45.0]}]
+}
+
+proc linearity {params {names ""}} {
+    if {$names eq ""} {
+        set names $::linearityNames
+    }
+    set standin [expr {[dict exists $params b3] ? "linearity_delay.spice" : "linearity_cubic.spice"}]
+    measure linearity $standin $params $names
+}
+
+# The linearized samples sit between the simulated ones, which lowers every
+# amplitude by 0.02 dB at 10 ps steps, so 0.05 dB is allowed on dBm figures.
+proc near_db {figures hands {tolerance 0.05}} {
+    set report {}
+    dict for {name hand} $hands {
+        set figure [dict get $figures $name]
+        if {abs($figure - $hand) > $tolerance} {
+            lappend report [format "%s: %.4f where the hand value is %.4f" $name $figure $hand]
+        }
+    }
+    if {[llength $report]} {
+        error [join $report "; "]
+    }
+    return ok
+}
+
+test linearity-1.1 {the hand IIP3 of cubic_for is its target} -body {
+    format %.6f [dict get [iip3_hand [cubic_for -22.0]] iip3_dbm]
+} -result -22.000000
+
+# The textbook figures of a cubic, both against small signals: A^2 = 4/3 a1 /
+# |a3| at the intercept and 0.145 a1 / |a3| at the 1 dB point, 9.64 dB apart.
+# The bench's reference level of -50 dBm raises the 1 dB point by 0.06 dB here.
+test linearity-1.2 {the hand P1dB of a cubic lies 9.64 dB below its small-signal IIP3} -body {
+    set params [cubic_for -22.0]
+    set intercept [expr {10.0 * log10(4.0 / 3.0 * [dict get $params a1] / abs([dict get $params a3]) / 0.1)}]
+    list [format %.2f [expr {[p1db_hand $params -400.0] - $intercept}]] \
+        [format %.2f [expr {[p1db_hand $params] - [p1db_hand $params -400.0]}]]
+} -result {-9.64 0.06}
+
+test linearity-2.1 {IIP3 near -22 dBm and P1dB near -32 dBm, flat output} -body {
+    set params [cubic_for -22.0]
+    near_db [linearity $params] [dict merge [iip3_hand $params] \
+        [dict create gain_db [gain_hand $params] p1db_dbm [p1db_hand $params]]]
+} -result ok
+
+# The delayed term adds to the IM3 on one side and takes from it on the
+# other, by the sign of b3.
+foreach {number b3 side} {2 0.5 lower 3 -0.5 upper} {
+    test linearity-2.$number "b3 = $b3 a3: the $side side holds iip3_dbm" -body {
+        set params [cubic_for -22.0]
+        dict set params b3 [expr {$b3 * [dict get $params a3]}]
+        dict set params delay 2.08e-9
+        set hands [iip3_hand $params]
+        set other [expr {$side eq "upper" ? "lower" : "upper"}]
+        if {[dict get $hands iip3_${other}_dbm] < [dict get $hands iip3_dbm] + 1.0} {
+            error "the two sides are too close to tell apart"
+        }
+        set figures [linearity $params $iip3Names]
+        list [near_db $figures $hands] \
+            [expr {[dict get $figures iip3_dbm] == [dict get $figures iip3_${side}_dbm]}]
+    } -result {ok 1}
+}
+
+test linearity-3.1 {an IIP3 0.1 dB below the -5 dBm row reads below it} -body {
+    set params [cubic_for -5.1]
+    set figure [dict get [linearity $params $iip3Names] iip3_dbm]
+    list [near_db [dict create iip3_dbm $figure] [dict create iip3_dbm -5.1]] [expr {$figure < -5.0}]
+} -result {ok 1}
+
+test linearity-3.2 {an IIP3 0.1 dB above the -5 dBm row reads above it} -body {
+    set params [cubic_for -4.9]
+    set figure [dict get [linearity $params $iip3Names] iip3_dbm]
+    list [near_db [dict create iip3_dbm $figure] [dict create iip3_dbm -4.9]] [expr {$figure > -5.0}]
+} -result {ok 1}
+
+# With an IIP3 of -30 dBm the gain falls by 1 dB before -36 dBm, so the
+# interpolation runs from the first level.
+test linearity-4.1 {a 1 dB point between the first level and the second} -body {
+    set params [cubic_for -30.0]
+    set hand [p1db_hand $params]
+    if {$hand > -36.0 || $hand < -50.0} {
+        error "the hand P1dB $hand dBm is not between -50 and -36 dBm"
+    }
+    near_db [linearity $params] [dict create p1db_dbm $hand]
+} -result ok
+
 # missing and garbled input
 
 # A failed run leaves its folder for reading; these runs fail on purpose, so we
@@ -725,5 +876,22 @@ test input-3.1 {a bench that was not netlisted fails} -body {
 test input-3.2 {a deck without the DUT instance is refused} -body {
     standin_deck "supply bench\nVCC VCC 0 1.5\n.end" supply_ideal.spice {}
 } -returnCodes error -result {deck: expected one instance "xdut RFIN RFOUT PD VCC GND lna_feedback", found 0}
+
+test input-4.1 {a 1 dB point above the last level of the single tone fails} -body {failing {
+    measure linearity linearity_cubic.spice [cubic_for -10.0] $linearityNames
+}} -returnCodes error -match glob -result {*run.log:*: no line gives p1db_dbm}
+
+test input-4.2 {a stand-in whose operating point cannot be solved fails the linearity run} -body {failing {
+    measure linearity linearity_failing.spice {} $linearityNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
+
+test input-4.3 {a linearity deck that reads a vector the run does not have fails} -body {failing {
+    set text [bench_text linearity]
+    if {[regsub -all -line {^linearize v\(src\) v\(rfout\)$} $text {linearize v(src) v(rfoutx)} text] != 2} {
+        error "the linearity deck's linearize lines have changed"
+    }
+    run_ngspice [standin_deck $text linearity_cubic.spice [cubic_for -22.0]] \
+        $linearityNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
 
 cleanupTests
