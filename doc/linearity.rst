@@ -1,0 +1,356 @@
+Linearity
+=========
+
+lna_feedback has two stages inside one shunt-feedback loop. Q1 (three npn13G2, Nx=10) is a common
+emitter stage with RL to the core rail, and Q2 (npn13G2, Nx=8) follows its collector c1 to e2. RF and
+CF close the loop from e2 to Q1's base b1, and RSER and COUT take e2 to RFOUT. The follower's emitter
+is held by a 20:1 sg13_lv mirror (MF1_1 to MF1_20), which sinks about 1 mA.
+
+For small signals both stages are weak sources of distortion. Q1's collector current is exponential
+in its base voltage and expands, while the follower's base-emitter voltage grows with the log of its
+emitter current and compresses. The follower is class A, so once the signal current it must drive
+into 50 ohm and into RF reaches its sink current, it cuts off on the negative half wave. That sets
+both the 1 dB compression point and, well below it, most of the third-order intermodulation.
+
+The specification asks, as a stretch row, for an input third-order intercept (IIP3) of at least
+-5 dBm with two tones near 2.44 GHz. The design misses it by 15 to 19 dB at every corner, and the
+rest of this note explains why that cannot be closed within the 5 mA supply limit.
+
+Testbench
+---------
+
+The ``linearity`` bench drives RFIN from a 50 ohm source and loads RFOUT with 50 ohm. Input levels
+are available power from the source, so a tone of P dBm has an EMF amplitude of
+sqrt(0.4 * 10^(P/10)) V. The bench runs two transients, each from the operating point.
+
+Two tones of -45 dBm each at 2.40 and 2.48 GHz (both inside the 2.400 to 2.4835 GHz band, centred on
+2.44 GHz) put IM3 at 2.32 and 2.56 GHz. After 2.5 ns of settling, a window of exactly 12.5 ns, one
+period of the 80 MHz spacing, holds a whole number of periods of every tone and product, so a
+rectangular DFT at each of the four frequencies has no leakage. The run uses steps of at most 10 ps,
+and the output and the source EMF are resampled onto a 10 ps grid with ``linearize``. For each side,
+
+   IIP3 = Pin + (P1 - P3) / 2
+
+with Pin the measured tone level, P1 the output power of the nearer tone and P3 that of the IM3
+product. The bench reports the lower of the two sides.
+
+A single tone at 2.44 GHz then steps through -50, -36, -33, -30, -27 and -24 dBm, 5 periods at each
+level. Each step falls on a zero crossing of the sine, and the gain is read from the last 2 periods
+of each level. The 1 dB point is where the gain has fallen 1 dB below its value at -50 dBm,
+interpolated linearly in input power (mW) between the two levels around it. For a cubic term the
+gain ratio is linear in input power, so the interpolation is exact there. If the gain never falls
+by 1 dB up to -24 dBm, the bench says so in its log and prints no ``p1db_dbm``.
+
+.. list-table:: Figures printed by the bench
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - iip3_dbm
+     - lower of iip3_lower_dbm and iip3_upper_dbm, read by the stretch row ``iip3``
+   * - iip3_lower_dbm, iip3_upper_dbm
+     - IIP3 from the 2.32 GHz and the 2.56 GHz product
+   * - tone_dbm, im3_lower_dbm, im3_upper_dbm
+     - measured tone level at the input and the two IM3 output powers
+   * - p1db_dbm
+     - input 1 dB compression point, our own figure with no limit
+   * - gain_db
+     - single-tone transducer gain at -50 dBm, to compare with S21
+   * - level_dbm, compression_db
+     - a table in the log, the gain drop at each level of the single tone
+
+We print ``p1db_dbm`` without a row. The specification has no limit for it, and a row would only
+add a second bar of our own for the same cut-off.
+
+Choice of level, step and window
+--------------------------------
+
+The tone level must sit in the 3:1 region. On the R/C netlist at typical, 27 C the IM3 products rose
+from -92.80 and -92.39 dBm at -50 dBm a tone to -77.34 and -77.03 dBm at -45 dBm, a slope of 3.09
+and 3.07, and to -61.15 and -60.87 dBm at -40 dBm, a slope of 3.24 over the second 5 dB. At -40 dBm
+the follower is near cut-off and the intercept reads 0.7 dB low (-22.64 dBm against -21.91 dBm at
+-45 dBm and -21.69 dBm at -50 dBm). We use -45 dBm.
+
+Halving the step to 5 ps (and the resampling grid with it) on the same netlist moved the IM3
+products by 0.001 and 0.010 dB, iip3_dbm from -21.908 to -21.889 dBm, and p1db_dbm from -31.722 to
+-31.708 dBm. At -40 dBm a tone, halving the step moved iip3_dbm by 0.010 dB, and tightening reltol
+from 1e-3 to 1e-5 (with trtol raised so that the steps stay at 10 ps) moved it by 0.002 dB. The
+trapezoidal rule is kept, since at these steps it has settled and, unlike Gear, it does not damp
+the tones.
+
+Segments of 10 periods in place of 5 moved p1db_dbm by 0.04 dB (typical, 27 C), so 3 periods are
+enough to settle after each step. The input coupling (CIN, about 13 pF, into some 100 ohm) has a
+time constant near 1.3 ns, and the two-tone window starts after about two of them. Note that the
+whole single-tone run lasts 12.3 ns, while b1's bias has a pole near 7 ns (Settling after power-up,
+Where the time goes). A shift of Q1's bias by rectified current at the higher levels is therefore
+only partly in p1db_dbm. At -45 dBm a tone the rectified current is negligible.
+
+Because the simulated points are offset from the resampling grid by a fixed fraction of a step,
+``linearize`` acts as a two-tap filter and lowers every amplitude by about 0.02 dB at 10 ps. It
+cancels in every gain and in P1 - P3, but reads Pin, iip3_dbm and p1db_dbm 0.02 dB low
+(tone_dbm reads -45.02 dBm).
+
+On the R/C netlist one run takes 50 s of one core on a quiet machine and 52 to 61 s with the shared
+machine under load (wall time, ngspice-45, one thread, KLU). ``signoff sim ... linearity --corner
+fast_devices_slow_passives --samples 0`` took 64 s, extraction included. The bench adds five such
+runs to ``signoff run``, about 2.5 minutes on two cores. On the schematic netlist a run takes about
+3 s.
+
+Results
+-------
+
+The R/C-extracted netlist of 2ed2f55 as signoff builds it (the corner lines and ``cells.spice`` of
+the sparam bench's folders of that run) was run with ``build/benches/linearity.spice`` at each
+corner's own temperature. ``signoff sim`` at fast_devices_slow_passives gave the same figures to
+the last digit printed.
+
+.. list-table:: R/C netlist, -45 dBm a tone
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - iip3_lower_dbm
+     - iip3_upper_dbm
+     - iip3_dbm
+     - p1db_dbm
+     - gain_db
+     - S21 (sparam)
+   * - typical, 27 C
+     - -21.73
+     - -21.91
+     - -21.91
+     - -31.72
+     - 14.33
+     - 14.35
+   * - slow, 125 C
+     - -21.14
+     - -21.31
+     - -21.31
+     - -30.79
+     - 13.23
+     - 13.26
+   * - fast, -40 C
+     - -21.46
+     - -21.63
+     - -21.63
+     - -31.95
+     - 14.99
+     - 15.01
+   * - slow_devices_fast_passives, 125 C
+     - -19.80
+     - -19.96
+     - -19.96
+     - -29.59
+     - 13.19
+     - 13.21
+   * - fast_devices_slow_passives, -40 C
+     - -23.56
+     - -23.74
+     - -23.74
+     - -33.58
+     - 15.25
+     - 15.27
+
+The single-tone gain at -50 dBm agrees with S21 at 2.44 GHz from the sparam bench (values of the
+same signoff run) to 0.02 to 0.03 dB, which is the resampling loss above. That checks the power
+scale of the bench against a second simulation. At typical, 27 C the gain falls by 0.29, 0.68,
+1.62, 3.26 and 5.31 dB at -36, -33, -30, -27 and -24 dBm.
+
+The IIP3 follows the follower's sink current, which comes from the PTAT core. It is lowest at
+fast_devices_slow_passives, -40 C (0.86 mA on the schematic netlist), and highest at
+slow_devices_fast_passives, 125 C (1.14 mA). The high-gain corners also need a larger swing at e2
+for a given input.
+
+The upper product is 0.25 to 0.31 dB stronger than the lower at every corner, so iip3_dbm always
+comes from the upper side here.
+
+Hand calculation
+----------------
+
+The operating point and small-signal figures below come from the schematic netlist at typical,
+27 C (``.op`` and ``.ac`` at 2.44 GHz with probes in series with Q2's emitter and RL, on a copy).
+They are: the follower current I_E = 0.982 mA, Q1's collector current 2.10 mA, RL = 174 ohm,
+RF = 455 ohm, RSER = 11.2 ohm, VT = 25.9 mV. Per volt of source EMF, b1 moves by 0.496 V, c1 by
+5.64 V and e2 by 3.37 V. The load on e2 is (RSER + 50) in parallel with RF and b1, about 54.6 ohm.
+The loop gain, with RF's e2 end driven from a separate source and a replica of RF loading e2, is
+0.52 at -50 degrees, so |1 + T| = 1.39.
+
+Feedback divides the IM3 that each stage makes by |1 + T| and leaves the fundamental at a given
+input alone (the input stays matched), so each intercept moves up by 10 log10(1.39) = 1.4 dB.
+
+* Q1. Its collector current is Ic exp(vb / VT), whose cubic term gives an intercept at a base
+  amplitude of sqrt(8) VT. With feedback that is sqrt(8 * 1.39) * 25.9 mV = 86 mV at b1, 174 mV of
+  EMF, or -11.2 dBm. The term expands.
+* The follower. Its emitter voltage loses VT ln(1 + i / I_E). With two tones of emitter current
+  amplitude x I_E each, the cubic term puts VT x^3 / 4 at each IM3 frequency, of which 54.6 / (54.6
+  + 26.3) = 0.675 reaches e2 (26.3 ohm is VT / I_E), against a fundamental of x I_E 54.6 ohm. They
+  are equal, after the feedback, at x^2 = 4 * 1.39 * 0.982 mA * 54.6 ohm / (0.675 * 25.9 mV) = 17.1,
+  an emitter current of 4.06 mA, 0.222 V at e2, 65.8 mV of EMF, or -19.7 dBm. The term compresses.
+
+The two terms have opposite signs, so in power 1 / IIP3 = 1 / IIP3(follower) - 1 / IIP3(Q1), which
+gives -19.0 dBm (-20.2 dBm if they added). The schematic netlist reads -21.04 dBm at typical, 27 C,
+and the R/C netlist -21.91 dBm. The hand figure is about 2 dB optimistic. It leaves out the
+second-order terms of both stages, which mix with the fundamental around the loop, and the
+follower's base drive from RL. It does show that the follower sets the figure, and that the
+figure is compressive, as the single-tone run confirms.
+
+The 1 dB point can be checked the same way. The follower cuts off when its signal current reaches
+I_E, at 0.982 mA * 54.6 ohm = 53.6 mV at e2, 15.9 mV of EMF, or -32.0 dBm. The bench reads
+-31.72 dBm (R/C) and -31.26 dBm (schematic). At fast_devices_slow_passives, -40 C the same estimate
+gives -34.1 dBm for -33.58 dBm (R/C), and at slow_devices_fast_passives, 125 C -29.5 dBm for
+-29.59 dBm.
+
+The stretch row
+---------------
+
+An IIP3 of -5 dBm with 13.2 to 15.3 dB of gain means an output intercept of +8.2 to +10.3 dBm, an
+amplitude of 0.8 to 1.0 V and 16 to 21 mA in 50 ohm. The follower can deliver at most its sink current
+before it cuts off. With about 1 mA that is 44 mV at RFOUT, -17.2 dBm, and the output intercept
+today is about -5 dBm (-19.7 dBm plus 14.7 dB on the schematic at typical, 27 C).
+
+In the hand model the follower's output intercept grows as I_E cubed, so the missing 14 dB needs
+about three times the sink current, 3 mA at typical, 27 C. The supply already draws 4.66 mA at
+fast, 125 C (R/C), where the sink is largest (about 1.25 mA on the schematic), so three times the
+sink there would take the supply to about 7 mA. If the 0.34 mA left under the 5 mA limit at that
+corner went to the sink, the follower's class-A swing would reach about 1.6 mA, 71 mV at RFOUT or
+-13 dBm, still 21 dB below the output intercept that the row needs.
+
+Q1 caps the figure as well. With the present loop gain its own intercept is near -11 dBm, so even an
+ideal follower would leave the block 6 dB short. Raising Q1's intercept to -5 dBm needs |1 + T|
+near 6, or emitter degeneration, and both cost gain, current or noise figure that the binding rows
+(S21 at least 12 dB, NF at most 3.5 dB) do not leave. The row stays pending.
+
+Attempts
+--------
+
+Each attempt was run on a copy of the schematic netlist with the sparam, noise and supply benches
+and the linearity bench, at the corners that bind each row. design/lna_feedback.spice is unchanged.
+The rows on the schematic read slightly better than on the R/C netlist (for the base design, S21 at
+slow_devices_fast_passives, 125 C is 13.59 dB against 13.21 dB, and IIP3 at typical, 27 C is
+-21.04 dBm against -21.91 dBm).
+
+.. list-table:: Schematic netlist, design of 2ed2f55 and copies
+   :header-rows: 1
+   :widths: 26 11 11 11 11 10 10 11
+
+   * - Netlist
+     - IIP3 typical, 27 C (dBm)
+     - IIP3 fast_devices_slow_passives, -40 C (dBm)
+     - S11 slow, 125 C (dB)
+     - S21 slow_devices_fast_passives, 125 C (dB)
+     - NF slow_devices_fast_passives, 125 C (dB)
+     - Supply fast, 125 C (mA)
+     - P1dB typical, 27 C (dBm)
+   * - As designed
+     - -21.04
+     - -22.92
+     - -12.27
+     - 13.59
+     - 2.83
+     - 4.643
+     - -31.26
+   * - 1. Sink of 26 MF1 devices for 20
+     - -18.94
+     - -20.71
+     - -13.11
+     - 13.99
+     - 2.81
+     - 5.019
+     - -29.57
+   * - 2. RF 2.75 um long for 3.25 um
+     - -20.47
+     - -22.30
+     - -13.94
+     - 13.03
+     - 2.96
+     - 4.643
+     - -30.79
+   * - 3. Sink of 24 MF1 devices and RF 2.4 um
+     - -18.46
+     - -20.16
+     - -15.77
+     - 12.81
+     - 3.06
+     - 4.894
+     - -29.17
+   * - Sink of 24 MF1 devices
+     - -19.57
+     - -21.38
+     - -12.86
+     - 13.88
+     - 2.81
+     - 4.894
+     - -30.10
+   * - Sink of 24 MF1 devices and RF 2.75 um
+     - -18.98
+     - -20.72
+     - -14.60
+     - 13.31
+     - 2.94
+     - 4.894
+     - -29.58
+   * - RSER 0.3 um long for 0.59 um
+     - -21.45
+     - -23.41
+     - -12.05
+     - 13.96
+     - 2.82
+     - 4.643
+     - -31.57
+
+Attempt 1 gave 2.1 dB for 30 % more sink current (3 log10 of 1.3 would be 3.4 dB, but Q1's
+opposite term grows in weight), and it takes the supply over its 5 mA limit at fast, 125 C. Attempt
+2 raises the loop gain and buys 0.6 dB for 0.56 dB of S21 and 0.13 dB of NF. Attempt 3, the best
+that keeps every binding row on the schematic, gains 2.8 dB at the worst corner. Its S21 of 12.81 dB
+would be near 12.4 dB on the R/C netlist (0.38 dB lower for the base design), so it spends most of
+the S21 margin, and half of the NF margin, for a figure still 15 dB short of the stretch row at the
+worst corner on the schematic. A lower RSER loses 0.4 dB, since more of
+e2's swing reaches the load and the follower carries more current for the same input. None of these
+is taken into the design.
+
+Tests
+-----
+
+``tests/bench_measure.test`` runs the netlisted bench on stand-in DUTs with the cases in
+``tests/cases/benches``. ``linearity_cubic.spice`` is y = a1 x + a3 x^3 of the voltage x at RFIN
+behind a 50 ohm input, driving the load through 50 ohm. Its IIP3 and 1 dB point are known in closed
+form (the tests compute them with the same fit as the bench, including the compression of the
+fundamental by the other tone). ``linearity_delay.spice`` adds b3 xd^3 of x delayed by 2.08 ns
+through a lossless line, which adds to the IM3 on one side and takes from it on the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - linearity-1.1, 1.2
+     - the hand formulas: the fitted IIP3 of the chosen a3 is its target, and the 1 dB point lies
+       9.64 dB below the small-signal intercept
+   * - linearity-2.1
+     - IIP3 of -22 dBm and its 1 dB point, with gain_db, within 0.05 dB
+   * - linearity-2.2, 2.3
+     - b3 = +a3/2 and -a3/2: the lower and then the upper side holds iip3_dbm, within 0.05 dB
+   * - linearity-3.1, 3.2
+     - IIP3 of -5.1 and -4.9 dBm read below and above the row's -5 dBm, within 0.05 dB
+   * - linearity-4.1
+     - a 1 dB point between the first two levels, within 0.05 dB
+   * - input-4.1
+     - no 1 dB compression up to -24 dBm: the run fails for want of p1db_dbm
+   * - input-4.2
+     - an operating point that cannot be solved fails the run
+   * - input-4.3
+     - a deck that resamples a vector the run does not have fails
+
+The stand-ins run with reltol 1e-7 and a loose trtol. At the default reltol, Newton stops within
+some 5 uV of the cubic output, while a stand-in near -5 dBm has an IM3 of 1.6 uV at -45 dBm a tone.
+The lossless line breaks the 10 ps steps at its own breakpoints, and with irregular steps the
+linear resampling misreads an IM3 80 dB down by about 0.3 dB, so only the two cases that need the
+delay use it. On the amplifier the steps stay at 10 ps and its IM3 is 32 to 38 dB below the tones.
+
+A netlist with the clamp on c1 and the PD input buffer was not available for this note, so the
+bench has not been run on one. At -45 dBm a tone, c1 swings by about 40 mV peak around 1.12 V
+(5.64 V per volt of EMF, typical, 27 C, small-signal), and by about 71 mV at -40 dBm, which a clamp
+must leave alone. The single tone reaches some 0.2 V at c1 at -24 dBm, where a clamp may act and
+move p1db_dbm.
