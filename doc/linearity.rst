@@ -157,6 +157,10 @@ same signoff run) to 0.02 to 0.03 dB, which is the resampling loss above. That c
 scale of the bench against a second simulation. At typical, 27 C the gain falls by 0.29, 0.68,
 1.62, 3.26 and 5.31 dB at -36, -33, -30, -27 and -24 dBm.
 
+The second design review (Design review of the Pauro plan, B4) found an IIP3 of about -22 dBm and
+an input P1dB of about -31 dBm at typical, 27 C. With tones of -40 dBm, as in that review, the bench
+reads -22.64 dBm, and p1db_dbm is -31.72 dBm.
+
 The IIP3 follows the follower's sink current, which comes from the PTAT core. It is lowest at
 fast_devices_slow_passives, -40 C (0.86 mA on the schematic netlist), and highest at
 slow_devices_fast_passives, 125 C (1.14 mA). The high-gain corners also need a larger swing at e2
@@ -224,8 +228,10 @@ near 6, or emitter degeneration, and both cost gain, current or noise figure tha
 Attempts
 --------
 
-Each attempt was run on a copy of the schematic netlist with the sparam, noise and supply benches
-and the linearity bench, at the corners that bind each row. design/lna_feedback.spice is unchanged.
+Each attempt was run on a copy of ``build/netlist/lna_feedback.spice`` of this branch, with the
+netlisted sparam, noise, supply and linearity decks of this branch and the corner lines that signoff
+wrote for the run of 2ed2f55 (ngspice-45, one thread), at the corners that bind each row. The first
+line of the table is the same run on the netlist as drawn. design/lna_feedback.spice is unchanged.
 The rows on the schematic read slightly better than on the R/C netlist (for the base design, S21 at
 slow_devices_fast_passives, 125 C is 13.59 dB against 13.21 dB, and IIP3 at typical, 27 C is
 -21.04 dBm against -21.91 dBm).
