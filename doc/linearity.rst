@@ -9,8 +9,9 @@ is held by a 20:1 sg13_lv mirror (MF1_1 to MF1_20), which sinks about 1 mA.
 For small signals both stages are weak sources of distortion. Q1's collector current is exponential
 in its base voltage and expands, while the follower's base-emitter voltage grows with the log of its
 emitter current and compresses. The follower is class A, so once the signal current it must drive
-into 50 ohm and into RF reaches its sink current, it cuts off on the negative half wave. That sets
-both the 1 dB compression point and, well below it, most of the third-order intermodulation.
+into 50 ohm and into RF reaches its sink current, it cuts off on the negative half wave. The
+follower sets the 1 dB compression point by that cut-off and, well below it, most of the
+third-order intermodulation by its log law.
 
 The specification asks, as a stretch row, for an input third-order intercept (IIP3) of at least
 -5 dBm with two tones near 2.44 GHz. The design misses it by 15 to 19 dB at every corner, and the
@@ -157,9 +158,9 @@ same signoff run) to 0.02 to 0.03 dB, which is the resampling loss above. That c
 scale of the bench against a second simulation. At typical, 27 C the gain falls by 0.29, 0.68,
 1.62, 3.26 and 5.31 dB at -36, -33, -30, -27 and -24 dBm.
 
-The second design review (Design review of the Pauro plan, B4) found an IIP3 of about -22 dBm and
-an input P1dB of about -31 dBm at typical, 27 C. With tones of -40 dBm, as in that review, the bench
-reads -22.64 dBm, and p1db_dbm is -31.72 dBm.
+The second review (Design review of the Pauro plan, Review of the block as built, B4) found an IIP3
+of about -22 dBm and an input P1dB of about -31 dBm at typical, 27 C. With tones of -40 dBm, as in
+that review, the bench reads -22.64 dBm, and p1db_dbm is -31.72 dBm.
 
 The IIP3 follows the follower's sink current, which comes from the PTAT core. It is lowest at
 fast_devices_slow_passives, -40 C (0.86 mA on the schematic netlist), and highest at
@@ -178,9 +179,9 @@ They are: the follower current I_E = 0.982 mA, Q1's collector current 2.10 mA, R
 RF = 455 ohm, RSER = 11.2 ohm, VT = 25.9 mV. Per volt of source EMF, b1 moves by 0.496 V, c1 by
 5.64 V and e2 by 3.37 V. The load on e2 is (RSER + 50) in parallel with RF and b1, about 54.6 ohm.
 The loop gain, with RF's e2 end driven from a separate source and a replica of RF loading e2, is
-0.52 at -50 degrees, so |1 + T| = 1.39.
+0.52 at -50 degrees, so ``|1 + T|`` = 1.39.
 
-Feedback divides the IM3 that each stage makes by |1 + T| and leaves the fundamental at a given
+Feedback divides the IM3 that each stage makes by ``|1 + T|`` and leaves the fundamental at a given
 input alone (the input stays matched), so each intercept moves up by 10 log10(1.39) = 1.4 dB.
 
 * Q1. Its collector current is Ic exp(vb / VT), whose cubic term gives an intercept at a base
@@ -209,9 +210,10 @@ The stretch row
 ---------------
 
 An IIP3 of -5 dBm with 13.2 to 15.3 dB of gain means an output intercept of +8.2 to +10.3 dBm, an
-amplitude of 0.8 to 1.0 V and 16 to 21 mA in 50 ohm. The follower can deliver at most its sink current
-before it cuts off. With about 1 mA that is 44 mV at RFOUT, -17.2 dBm, and the output intercept
-today is about -5 dBm (-19.7 dBm plus 14.7 dB on the schematic at typical, 27 C).
+amplitude of 0.8 to 1.0 V and 16 to 21 mA in 50 ohm. The follower can deliver at most its sink
+current before it cuts off. With about 1 mA that is 44 mV at RFOUT, -17.2 dBm, and the follower's
+output intercept in the hand model is about -5 dBm (-19.7 dBm plus 14.7 dB of gain on the schematic
+at typical, 27 C).
 
 In the hand model the follower's output intercept grows as I_E cubed, so the missing 14 dB needs
 about three times the sink current, 3 mA at typical, 27 C. The supply already draws 4.66 mA at
@@ -221,7 +223,7 @@ corner went to the sink, the follower's class-A swing would reach about 1.6 mA, 
 -13 dBm, still 21 dB below the output intercept that the row needs.
 
 Q1 caps the figure as well. With the present loop gain its own intercept is near -11 dBm, so even an
-ideal follower would leave the block 6 dB short. Raising Q1's intercept to -5 dBm needs |1 + T|
+ideal follower would leave the block 6 dB short. Raising Q1's intercept to -5 dBm needs ``|1 + T|``
 near 6, or emitter degeneration, and both cost gain, current or noise figure that the binding rows
 (S21 at least 12 dB, NF at most 3.5 dB) do not leave. The row stays pending.
 
@@ -305,15 +307,15 @@ slow_devices_fast_passives, 125 C is 13.59 dB against 13.21 dB, and IIP3 at typi
      - 4.643
      - -31.57
 
-Attempt 1 gave 2.1 dB for 30 % more sink current (3 log10 of 1.3 would be 3.4 dB, but Q1's
+Attempt 1 gave 2.1 dB for 30 % more sink current (30 log10(1.3) would be 3.4 dB, but Q1's
 opposite term grows in weight), and it takes the supply over its 5 mA limit at fast, 125 C. Attempt
 2 raises the loop gain and buys 0.6 dB for 0.56 dB of S21 and 0.13 dB of NF. Attempt 3, the best
 that keeps every binding row on the schematic, gains 2.8 dB at the worst corner. Its S21 of 12.81 dB
 would be near 12.4 dB on the R/C netlist (0.38 dB lower for the base design), so it spends most of
-the S21 margin, and half of the NF margin, for a figure still 15 dB short of the stretch row at the
-worst corner on the schematic. A lower RSER loses 0.4 dB, since more of
-e2's swing reaches the load and the follower carries more current for the same input. None of these
-is taken into the design.
+the S21 margin, and a third of the NF margin, for a figure still 15 dB short of the stretch row at
+the worst corner on the schematic. A lower RSER loses 0.4 dB, since more of e2's swing reaches the
+load and the follower carries more current for the same input. None of these is taken into the
+design.
 
 Tests
 -----
@@ -349,11 +351,14 @@ through a lossless line, which adds to the IM3 on one side and takes from it on 
    * - input-4.3
      - a deck that resamples a vector the run does not have fails
 
+All of them pass, and ``make test`` passes its 341 cases on this branch.
+
 The stand-ins run with reltol 1e-7 and a loose trtol. At the default reltol, Newton stops within
-some 5 uV of the cubic output, while a stand-in near -5 dBm has an IM3 of 1.6 uV at -45 dBm a tone.
+some 5 uV of the cubic output, while a stand-in near -5 dBm has an IM3 of about 1 uV at -45 dBm a
+tone.
 The lossless line breaks the 10 ps steps at its own breakpoints, and with irregular steps the
 linear resampling misreads an IM3 80 dB down by about 0.3 dB, so only the two cases that need the
-delay use it. On the amplifier the steps stay at 10 ps and its IM3 is 32 to 38 dB below the tones.
+delay use it. On the amplifier the steps stay at 10 ps and its IM3 is 43 to 50 dB below the tones.
 
 A netlist with the clamp on c1 and the PD input buffer was not available for this note, so the
 bench has not been run on one. At -45 dBm a tone, c1 swings by about 40 mV peak around 1.12 V

@@ -8,6 +8,6 @@ Rvcc VCC GND 1meg
 .ends
 
 * Newton stops within reltol of the output, some 5 uV at the default, while the
-* IM3 of a stand-in near -5 dBm is about 1.6 uV at -45 dBm a tone. A tight
+* IM3 of a stand-in near -5 dBm is about 1 uV at -45 dBm a tone. A tight
 * reltol brings that error down, and a loose trtol keeps the steps at 10 ps.
 .option reltol=1e-7 trtol=1e6

@@ -15,7 +15,7 @@ Rvcc VCC GND 1meg
 .ends
 
 * Newton stops within reltol of the output, some 5 uV at the default, while the
-* IM3 here is some 100 uV at -45 dBm a tone. A tight reltol brings that error
+* IM3 here is some 50 uV at -45 dBm a tone. A tight reltol brings that error
 * down, and a loose trtol keeps the steps at 10 ps between the line's own
 * breakpoints.
 .option reltol=1e-7 trtol=1e6
