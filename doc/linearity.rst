@@ -93,18 +93,18 @@ cancels in every gain and in P1 - P3, but reads Pin, iip3_dbm and p1db_dbm 0.02 
 (tone_dbm reads -45.02 dBm).
 
 On the R/C netlist one run takes 50 s of one core on a quiet machine and 52 to 61 s with the shared
-machine under load (wall time, ngspice-45, one thread, KLU). ``signoff sim ... linearity --corner
-fast_devices_slow_passives --samples 0`` took 64 s, extraction included. The bench adds five such
-runs to ``signoff run``, about 2.5 minutes on two cores. On the schematic netlist a run takes about
-3 s.
+machine under load (wall time, ngspice-45, one thread, KLU). ``signoff sim signoff/lna_feedback.toml
+linearity --corner CORNER --samples 0`` took 53 to 65 s a corner, extraction included. The bench adds
+five such runs to ``signoff run``, about 2.5 minutes on two cores. On the schematic netlist a run
+takes about 3 s.
 
 Results
 -------
 
 The R/C-extracted netlist of 2ed2f55 as signoff builds it (the corner lines and ``cells.spice`` of
 the sparam bench's folders of that run) was run with ``build/benches/linearity.spice`` at each
-corner's own temperature. ``signoff sim`` at fast_devices_slow_passives gave the same figures to
-the last digit printed.
+corner's own temperature. ``signoff sim`` of this branch at each of the five corners gave the same
+figures to the last digit it prints.
 
 .. list-table:: R/C netlist, -45 dBm a tone
    :header-rows: 1

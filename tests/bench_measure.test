@@ -778,7 +778,7 @@ test linearity-1.2 {the hand P1dB of a cubic lies 9.64 dB below its small-signal
         [format %.2f [expr {[p1db_hand $params] - [p1db_hand $params -400.0]}]]
 } -result {-9.64 0.06}
 
-test linearity-2.1 {IIP3 near -22 dBm and P1dB near -32 dBm, flat output} -body {
+test linearity-2.1 {IIP3 near -22 dBm and P1dB near -32 dBm, without the delayed term} -body {
     set params [cubic_for -22.0]
     near_db [linearity $params] [dict merge [iip3_hand $params] \
         [dict create gain_db [gain_hand $params] p1db_dbm [p1db_hand $params]]]
