@@ -29,7 +29,7 @@ XQ2 vc2 c1 e2 GND npn13G2 Nx=8
 XRC2 vcore vc2 GND rppd w=4u l=1.565u m=1 b=0
 XRF e2 fb GND rppd w=2u l=3.25u m=1 b=0
 XCF b1 fb cap_cmim w=51.64u l=51.64u m=1
-XRSER e2 o2 GND rppd w=20u l=0.59u m=1 b=0
+XRSER e2 o2 GND rppd w=20u l=0.75u m=1 b=0
 XCOUT RFOUT o2 cap_cmim w=63.245u l=63.245u m=1
 
 * follower sink, sg13_lv mirror 20:1 with a dummy at each end

@@ -41,6 +41,7 @@ proc standin_deck {deckText standin params} {
     set inside 0
     set usesVdd 0
     set definesVdd 0
+    set nodeset 0
     set number 0
     foreach line [split $deckText \n] {
         incr number
@@ -58,6 +59,17 @@ proc standin_deck {deckText standin params} {
         if {[regexp {^\.(include|inc|lib)\M.*lna_feedback} $card] || [regexp {^\.temp\M} $card]} {
             continue
         }
+
+        # The deck's starting values name the block's nets, which a stand-in
+        # does not have, and ngspice refuses a substituted value on a missing node.
+        if {[regexp {^\.nodeset\M} $card]} {
+            set nodeset 1
+            continue
+        }
+        if {$nodeset && [string index $card 0] eq "+"} {
+            continue
+        }
+        set nodeset 0
         if {[regexp {^\.options?\M.*\mtemp\s*=} $card]} {
             error "deck line $number sets its own temperature"
         }
