@@ -1,11 +1,12 @@
 Output match of lna_feedback
 ============================
 
-RFOUT is driven by Q2, the emitter follower, through RSER (rppd, w = 20 um, l = 0.59 um, whose body
-is about 8 ohm at 260 ohm a square) and COUT. The impedance into RFOUT is roughly the follower's
+RFOUT is driven by Q2, the emitter follower, through RSER (rppd, w = 20 um, now l = 0.75 um, whose
+body is about 10 ohm at 260 ohm a square) and COUT. The impedance into RFOUT is roughly the follower's
 emitter impedance plus RSER, so it lies below 50 ohm, and it is lowest where the follower's gm is
-high and the rppd low, at the fast corner when cold. The input is matched by the shunt feedback, but
-nothing holds the output to 50 ohm, and no row of the specification judges S22.
+high and the rppd low, at the fast corner when cold. The input is matched by the shunt feedback, and
+RSER makes up the rest of the output's 50 ohm. The specification has no S22 row, so our own row
+``s22_band`` holds abs(S22) at most -10 dB over the band at every corner and temperature.
 
 The sparam bench prints ``zout_re_ohm`` and ``zout_im_ohm``, the impedance into RFOUT at 2.44 GHz
 with RFIN in 50 ohm, taken from S22 at that point as 50 (1 + S22) / (1 - S22). It already printed
@@ -17,8 +18,9 @@ sweep and figures are unchanged.
 Output impedance over the corners
 ---------------------------------
 
-The figures below are from the sparam bench of this change on the R/C netlist that ``signoff run``
-extracted for commit 2ed2f55. Each run used signoff's own deck header for the point (corner
+The figures below are from the sparam bench on the R/C netlist that ``signoff run`` extracted for
+commit 2ed2f55, with RSER at l = 0.59 um, before the change described under "What a 50 ohm output
+costs". Each run used signoff's own deck header for the point (corner
 libraries, temperature, cells) with the netlisted bench, one ngspice thread a run. S22 at 2.44 GHz is
 computed from Zout.
 
@@ -127,9 +129,14 @@ wiring is that of the present layout, not of a new one.
 S21 loses 0.48 to 0.54 dB at the hot corners, so it stays above the 12 dB limit at every point. The
 mismatch row at slow_devices_fast_passives, 125 C was run as well, with signoff's 30 seeds and the
 same copy of the cells: its worst seed (12) falls from 12.87 to 12.39 dB, and every seed loses 0.48
-to 0.49 dB. The design is not changed here.
-RSER at l = 1.0 um goes to the lead, who decides between that and an own S22 row, or a low-impedance
-RFOUT. Until then the README and the datasheet give Zout and do not call RFOUT a 50 ohm output.
+to 0.49 dB.
+
+The R/C netlist misses -10 dB by only 0.04 dB, so a smaller step is enough there. We took l = 0.75 um
+(commit 08fb9b7, layout redrawn) and added the row ``s22_band``. ``signoff sim`` of the sparam bench
+on that commit's R/C netlist gives the greatest S22 of -10.81 dB at fast, -40 C (Zout 28.8 - j7.8 ohm
+at 2.44 GHz), the least S21 of 13.01 dB at slow_devices_fast_passives, 125 C (13.21 dB before) and
+S11 at slow, 125 C of -10.77 dB (-10.67 dB before). The datasheet gives Zout over the corners from
+the sign-off run.
 
 Stability below 0.1 GHz
 -----------------------
@@ -176,6 +183,9 @@ through the Edwards-Sinsky formulas in a separate script, as the bench does.
 
 Cost in CI
 ----------
+
+These times are from before the operating-point starts that every op bench now has (README), which
+take the operating points at -40 and 27 C from about 8 s to about 1.5 s.
 
 The sparam bench adds no analysis. The stability bench adds one sp analysis, and with it a second
 operating point, which dominates its time on the R/C netlist (an operating point alone took 12 s, the
