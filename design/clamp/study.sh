@@ -12,7 +12,7 @@ netlist=$root/build/netlist/lna_feedback.spice
 [ -r "$netlist" ] || { echo "study.sh: $netlist: run make netlist first" >&2; exit 1; }
 run=$root/build/clamp/${variant}_${corner}_${temp}_$tstop
 mkdir -p "$run"
-python3 "$root/design/clamp/variants.py" "$variant" "$netlist" "$run/block.spice"
+"${PYTHON_EXE:-python3}" "$root/design/clamp/variants.py" "$variant" "$netlist" "$run/block.spice"
 { cat "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"; echo "set num_threads=1"; } > "$run/.spiceinit"
 tclsh "$root/design/clamp/corner.tcl" "$corner" "$temp" > "$run/corner.inc"
 
