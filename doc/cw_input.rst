@@ -77,7 +77,7 @@ that keeps every npn13G2 within 1.4 V:
      - 1.447
      - 1.402
 
-So the block holds the limit up to about -21 dBm at -40 C and -15 dBm at 27 C, which the datasheet
+So the block holds the limit up to about -21 dBm at -40 C and about -15 dBm at typical, 27 C, which the datasheet
 states.
 
 Clamping c1

@@ -70,6 +70,12 @@ a resistor, which gives a soft start of a few hundred ns. PD turns the bias and 
 pulls the core rail to GND, so no npn13G2 sees more than 1.4 V across it in power-down or on the way
 in and out of it. Every switch that sees the full supply is an sg13_hv device.
 
+PD drives the block through two sg13_hv inverters, so the block switches near VCC/2 and takes CMOS
+levels. A large input is the block's weak point: with more than about -21 dBm at RFIN at -40 C
+(about -15 dBm at typical, 27 C), Q1 cuts off on the input's negative peaks, its collector rises towards the core
+rail, and Q1's VCE passes 1.4 V. At -10 dBm, the largest input a Bluetooth Low Energy receiver must
+survive, it reaches 1.48 V (`doc/cw_input.rst`); the row is open.
+
 `design/lna_feedback.spice` is the circuit as drawn by hand. `xschem/generate.tcl` types out the
 schematic `xschem/lna_feedback.sch` from it, and `make netlist` writes the netlists that the layout
 and `signoff` read. The testbench bodies are `xschem/benches/*.cir`. For design work,
@@ -105,6 +111,8 @@ our own binding rows and the planted faults. The cell is extracted with wire res
 | s21_mismatch_sdfp_hot, nf_mismatch_sdfp_hot | sparam.s21_db, noise.nf_max_db, 30 seeds at slow_devices_fast_passives, 125 C | at least 12 dB, at most 3.5 dB |
 | stability_sweep_start, stability_sweep_end | stability.f_first_ghz, f_last_ghz | 0.1 and 50 GHz |
 | vce_max_high_supply | startup.vce_max at slow, 125 C, VCC 1.575 V (see `doc/crossings.rst`) | at most 1.4 V |
+| vce_max_cw | cw_input.vce_max, -10 dBm CW at 2.44 GHz | at most 1.4 V |
+| s22_band | sparam.s22_max_db | at most -10 dB |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
@@ -115,6 +123,13 @@ bench `startup_full`, which takes about 6.3 minutes a run on the R/C netlist aga
 minutes for the short form, so its 15 runs alone would take about 48 minutes on two cores. It is run outside CI with
 `signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125` (without `--at` each
 corner runs only at its own temperature), and `doc/startup.rst` records its last run.
+
+The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz and the input
+1 dB compression point from one tone at 2.44 GHz (`doc/linearity.rst`); the stretch row iip3 is out
+of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
+the named nets' operating point as its start, at 27 C or at -40 C, because on the R/C netlist a cold
+search needs some 650 iterations of gmin stepping. At 125 C the kit's HICUM models report a NaN
+temperature on the first iteration from any start, so the search runs there as before.
 
 `bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
 terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
