@@ -111,11 +111,23 @@ proc bench_body {bench {replacements {}}} {
     set lines [lrange [split [read_text [file join $::root build benches $bench.spice]] \n] 1 end]
     set kept {}
     set instances 0
+    set nodeset 0
     foreach line $lines {
         if {[regexp -nocase {^xdut\s} $line]} {
             incr instances
             continue
         }
+
+        # The bench's starting values name nets that the model does not
+        # have, and ngspice refuses a substituted value on a missing node.
+        if {[regexp -nocase {^\.nodeset\M} $line]} {
+            set nodeset 1
+            continue
+        }
+        if {$nodeset && [string index $line 0] eq "+"} {
+            continue
+        }
+        set nodeset 0
         lappend kept $line
     }
     if {$instances != 1} {

@@ -61,6 +61,7 @@ proc standin_deck {path lossDb tempC} {
     set inside 0
     set usesVdd 0
     set definesVdd 0
+    set nodeset 0
     set number 0
     foreach line $lines {
         incr number
@@ -81,6 +82,17 @@ proc standin_deck {path lossDb tempC} {
         if {[regexp {^\.temp\M} $card]} {
             continue
         }
+
+        # The bench's starting values name the block's nets, which the pad
+        # does not have, and ngspice refuses a substituted value on a missing node.
+        if {[regexp {^\.nodeset\M} $card]} {
+            set nodeset 1
+            continue
+        }
+        if {$nodeset && [string index $card 0] eq "+"} {
+            continue
+        }
+        set nodeset 0
         if {[regexp {^\.options?\M.*\mtemp\s*=} $card]} {
             error "$path:$number: the deck sets its own temperature"
         }
