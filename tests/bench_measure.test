@@ -674,6 +674,92 @@ test startup-5.1 {short form: a ratio just below 0.95 stays below 0.95} -body {
     expr {$figure < 0.95 ? "below" : "$figure"}
 } -result below
 
+# pd_threshold
+
+# The stand-in's supply current is i_on times a tanh step in PD over VCC, half
+# on exactly at th_up while PD rises and at th_down while it falls, passed
+# through a lag of tau, plus two flat steps of relative size step1 and step2.
+# Each threshold must come back within 5 mV at VCC 1.5 V.
+set pdNames {threshold_rise threshold_fall idd_ratio_worst}
+set pdTolerance [expr {5e-3 / 1.5}]
+
+proc pd_standin {overrides} {
+    dict merge [dict create \
+        i_on 3e-3 th_up 0.48 th_down 0.46 width 0.01 tau 1e-9 \
+        step1 0.0 from1 0.05 to1 0.1 step2 0.0 from2 0.15 to2 0.2] $overrides
+}
+
+proc pd_measure {overrides} {
+    measure pd_threshold pd_threshold_ideal.spice [pd_standin $overrides] $::pdNames
+}
+
+proc pd_thresholds {figures rise fall} {
+    set report {}
+    foreach name {threshold_rise threshold_fall} hand [list $rise $fall] {
+        set figure [dict get $figures $name]
+        if {abs($figure - $hand) > $::pdTolerance} {
+            lappend report [format "%s: %.5f where the stand-in switches at %.5f" $name $figure $hand]
+        }
+    }
+    if {[llength $report]} {
+        error [join $report "; "]
+    }
+    return ok
+}
+
+test pd-1.1 {switching at 0.48 VCC up and 0.46 VCC down, a flat current below} -body {
+    set figures [pd_measure {}]
+    list [pd_thresholds $figures 0.48 0.46] [check_figures $figures {idd_ratio_worst 1.0} 1e-6]
+} -result {ok ok}
+
+test pd-1.2 {hysteresis the other way round, 0.44 VCC up and 0.52 VCC down} -body {
+    pd_thresholds [pd_measure {th_up 0.44 th_down 0.52}] 0.44 0.52
+} -result ok
+
+test pd-1.3 {one threshold both ways at 0.5 VCC} -body {
+    pd_thresholds [pd_measure {th_up 0.5 th_down 0.5}] 0.5 0.5
+} -result ok
+
+# A 0.4 us lag, about the block's own when it turns back on, delays each
+# crossing by 0.001 VCC on the 400 us ramps.
+test pd-1.4 {a 0.4 us lag in the current moves neither threshold by 5 mV} -body {
+    pd_thresholds [pd_measure {tau 0.4e-6}] 0.48 0.46
+} -result ok
+
+set number 0
+foreach {label up down name side} {
+    {0.298 VCC up} 0.298 0.46 threshold_rise below
+    {0.298 VCC down} 0.48 0.298 threshold_fall below
+    {0.702 VCC up} 0.702 0.46 threshold_rise above
+    {0.702 VCC down} 0.48 0.702 threshold_fall above
+} {
+    incr number
+    test pd-2.$number "a threshold just past its limit, $label" -body {
+        set figure [dict get [pd_measure [dict create th_up $up th_down $down]] $name]
+        if {$side eq "below"} {
+            expr {$figure < 0.3 ? "below" : $figure}
+        } else {
+            expr {$figure > 0.7 ? "above" : $figure}
+        }
+    } -result $side
+}
+
+set number 0
+foreach {label overrides hand} {
+    {a 1.2 % sag at 0.25 VCC} {step1 -0.012 from1 0.22 to1 0.27} 0.988
+    {a sag of 0.8 % and a rise of 0.6 %, the sag the larger} {step1 -0.008 step2 0.006} 0.992
+    {a sag of 0.6 % and a rise of 0.8 %, the rise the larger} {step1 -0.006 step2 0.008} 1.008
+    {a sag of 1.02 %, just past 0.99} {step1 -0.0102} 0.9898
+    {a rise of 1.02 %, just past 1.01} {step2 0.0102} 1.0102
+    {a 2 % sag across 0.3 VCC, which still counts} {step1 -0.02 from1 0.29 to1 0.31} 0.98
+    {a 5 % rise from 0.33 VCC, which does not} {step2 0.05 from2 0.33 to2 0.38} 1.0
+} {
+    incr number
+    test pd-3.$number "idd_ratio_worst with $label" -body {
+        check_figures [pd_measure $overrides] [dict create idd_ratio_worst $hand] 1e-5
+    } -result ok
+}
+
 # missing and garbled input
 
 # A failed run leaves its folder for reading; these runs fail on purpose, so we
@@ -698,6 +784,22 @@ test input-1.2 {an operating point that cannot be solved fails the run} -body {f
 test input-1.3 {a stand-in parameter left out fails the run} -body {failing {
     measure supply supply_ideal.spice [dict remove [supply_standin {}] r_on] $supplyNames
 }} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error: Undefined parameter \[r_on\]}
+
+test input-1.4 {a pd_threshold stand-in that cannot be solved fails the run} -body {failing {
+    measure pd_threshold pd_threshold_singular.spice [pd_standin {}] $pdNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
+
+test input-1.5 {a current that never falls through half fails the run} -body {failing {
+    pd_measure {th_up 1.2 th_down 1.2}
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*rise_cross*}
+
+test input-2.3 {a pd_threshold run that stops before the end of its ramps fails} -body {failing {
+    set text [bench_text pd_threshold]
+    if {![regsub -line {^tran 4u 804u 0 4u$} $text {tran 4u 700u 0 4u} text]} {
+        error "the pd_threshold deck's tran line has changed"
+    }
+    run_ngspice [standin_deck $text pd_threshold_ideal.spice [pd_standin {}]] $pdNames
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error: error: the ramp stopped at *}
 
 test input-2.1 {a deck that no longer prints a figure fails} -body {failing {
     set text [bench_text stability]

@@ -5,7 +5,7 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 
-set benchNames {sparam stability noise supply startup startup_full mirror}
+set benchNames {sparam stability noise supply startup startup_full mirror pd_threshold}
 
 proc relative {path} {
     set prefix $::root/

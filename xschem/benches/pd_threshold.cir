@@ -1,0 +1,52 @@
+* PD switching threshold, slow ramp up and down
+VCC VCC 0 {vdd}
+VPD PD 0 pwl(0 0 120u {0.3 * vdd} 400u {vdd} 404u {vdd} 684u {0.3 * vdd} 804u 0)
+Rsource RFIN 0 50
+Rload RFOUT 0 50
+
+* start from the enabled state, as in the supply bench
+.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+* 1 Tohm on every node, for the power-down state
+.option rshunt=1e12
+* A DC sweep of PD failed to converge where the bias core shuts down or
+* restarts, and so did a transient with steps longer than about 10 ns at the
+* default reltol. At reltol 1e-4 the steps shrink by themselves at each
+* switching event, and the 4 us limit only applies on the flat parts.
+.option klu reltol=1e-4
+.option method=gear trtol=1
+
+.control
+* Each ramp takes 400 us. The current lags PD when the block turns back on,
+* so the falling threshold reads low, by 0.0006 VCC against 1 ms ramps at
+* typical, 27 C.
+tran 4u 804u 0 4u
+let idd = -i(vcc)
+let level = v(pd) / v(vcc)
+let iop = idd[0]
+let half = iop / 2
+
+* thresholds, first crossing of half the enabled current each way
+meas tran rise_cross find level when idd=half fall=1
+meas tran fall_cross find level when idd=half rise=1 td=404u
+
+* current up to 0.3 VCC on both ramps, the ratio farthest from 1
+let below = level le 0.300001
+let deviation = (idd / iop - 1) * below
+let high = vecmax(deviation)
+let low = vecmin(deviation)
+if high + low ge 0
+    let idd_ratio_worst = 1 + high
+else
+    let idd_ratio_worst = 1 + low
+end
+
+* A run cut short leaves no figures, whatever the crossings gave.
+let tend = time[length(time) - 1]
+if tend ge 803.99u
+    let threshold_rise = rise_cross
+    let threshold_fall = fall_cross
+    print threshold_rise threshold_fall idd_ratio_worst
+else
+    echo "error: the ramp stopped at $&tend s"
+end
+.endc
