@@ -279,6 +279,6 @@ The operating points fail under KLU. The default solver finds the one at slow, 2
 buffer, but a whole run with it takes about 40 s, and it lost its time step at the same instant
 at slow_devices_fast_passives, -40 C, 1.425 V. KLU at pivot threshold 1, which cured the
 operating points of the start-up bench, made the transient stall for minutes after the block
-turned off, and pivot threshold 0.1, more iterations (itl1 500, itl4 100), gmin 1e-10, trtol 7,
+turned off, and so did pivot threshold 0.5. Pivot threshold 0.1, more iterations (itl1 500, itl4 100), gmin 1e-10, trtol 7,
 a 1 Gohm shunt, nodesets on the bias core and a 1 us step limit each failed or stalled at one of
 these points or at another. This stays open in ``signoff/pending``.
