@@ -868,31 +868,6 @@ proc near_db {figures hands {tolerance 0.05}} {
         set figure [dict get $figures $name]
         if {abs($figure - $hand) > $tolerance} {
             lappend report [format "%s: %.4f where the hand value is %.4f" $name $figure $hand]
-# pd_threshold
-
-# The stand-in's supply current is i_on times a tanh step in PD over VCC, half
-# on exactly at th_up while PD rises and at th_down while it falls, passed
-# through a lag of tau, plus two flat steps of relative size step1 and step2.
-# Each threshold must come back within 5 mV at VCC 1.5 V.
-set pdNames {threshold_rise threshold_fall idd_ratio_worst}
-set pdTolerance [expr {5e-3 / 1.5}]
-
-proc pd_standin {overrides} {
-    dict merge [dict create \
-        i_on 3e-3 th_up 0.48 th_down 0.46 width 0.01 tau 1e-9 \
-        step1 0.0 from1 0.05 to1 0.1 step2 0.0 from2 0.15 to2 0.2] $overrides
-}
-
-proc pd_measure {overrides} {
-    measure pd_threshold pd_threshold_ideal.spice [pd_standin $overrides] $::pdNames
-}
-
-proc pd_thresholds {figures rise fall} {
-    set report {}
-    foreach name {threshold_rise threshold_fall} hand [list $rise $fall] {
-        set figure [dict get $figures $name]
-        if {abs($figure - $hand) > $::pdTolerance} {
-            lappend report [format "%s: %.5f where the stand-in switches at %.5f" $name $figure $hand]
         }
     }
     if {[llength $report]} {
@@ -961,6 +936,40 @@ test linearity-4.1 {a 1 dB point between the first level and the second} -body {
     }
     near_db [linearity $params] [dict create p1db_dbm $hand]
 } -result ok
+
+# pd_threshold
+
+# The stand-in's supply current is i_on times a tanh step in PD over VCC, half
+# on exactly at th_up while PD rises and at th_down while it falls, passed
+# through a lag of tau, plus two flat steps of relative size step1 and step2.
+# Each threshold must come back within 5 mV at VCC 1.5 V.
+set pdNames {threshold_rise threshold_fall idd_ratio_worst}
+set pdTolerance [expr {5e-3 / 1.5}]
+
+proc pd_standin {overrides} {
+    dict merge [dict create \
+        i_on 3e-3 th_up 0.48 th_down 0.46 width 0.01 tau 1e-9 \
+        step1 0.0 from1 0.05 to1 0.1 step2 0.0 from2 0.15 to2 0.2] $overrides
+}
+
+proc pd_measure {overrides} {
+    measure pd_threshold pd_threshold_ideal.spice [pd_standin $overrides] $::pdNames
+}
+
+proc pd_thresholds {figures rise fall} {
+    set report {}
+    foreach name {threshold_rise threshold_fall} hand [list $rise $fall] {
+        set figure [dict get $figures $name]
+        if {abs($figure - $hand) > $::pdTolerance} {
+            lappend report [format "%s: %.5f where the stand-in switches at %.5f" $name $figure $hand]
+        }
+    }
+    if {[llength $report]} {
+        error [join $report "; "]
+    }
+    return ok
+}
+
 test pd-1.1 {switching at 0.48 VCC up and 0.46 VCC down, a flat current below} -body {
     set figures [pd_measure {}]
     list [pd_thresholds $figures 0.48 0.46] [check_figures $figures {idd_ratio_worst 1.0} 1e-6]
@@ -1043,9 +1052,9 @@ test input-1.4 {a pd_threshold stand-in that cannot be solved fails the run} -bo
     measure pd_threshold pd_threshold_singular.spice [pd_standin {}] $pdNames
 }} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*}
 
-test input-1.5 {a current that never falls through half fails the run} -body {failing {
+test input-1.5 {a current that never crosses half fails the run} -body {failing {
     pd_measure {th_up 1.2 th_down 1.2}
-}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*rise_cross*}
+}} -returnCodes error -match glob -result {*run.log:*: ngspice reports an error:*_cross*}
 
 test input-2.3 {a pd_threshold run that stops before the end of its ramps fails} -body {failing {
     set text [bench_text pd_threshold]

@@ -1,11 +1,13 @@
-* PD switching threshold, slow ramp up and down
+* PD switching threshold, slow ramp down and up
 VCC VCC 0 {vdd}
-VPD PD 0 pwl(0 0 120u {0.3 * vdd} 400u {vdd} 404u {vdd} 684u {0.3 * vdd} 804u 0)
+VPD PD 0 pwl(0 {vdd} 280u {0.3 * vdd} 400u 0 404u 0 524u {0.3 * vdd} 804u {vdd})
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
-* start from the enabled state, as in the supply bench
-.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+* The run starts in power-down, where every device is off. Under KLU the
+* enabled operating point failed its gmin stepping at slow_devices_fast_passives,
+* 125 C on the extraction of 08fb9b7, so the block is instead brought up by its
+* own start-up, as in the startup bench's PD release.
 * 1 Tohm on every node, for the power-down state
 .option rshunt=1e12
 * A DC sweep of PD failed to converge where the bias core shuts down or
@@ -16,18 +18,19 @@ Rload RFOUT 0 50
 .option method=gear trtol=1
 
 .control
-* Each ramp takes 400 us. The current lags PD when the block turns back on,
+* Each ramp takes 400 us, and the enabled current is the one at the end of
+* the 4 us hold at PD = 0. The current lags PD when the block turns back on,
 * so the falling threshold reads low, by 0.0006 VCC against 1 ms ramps at
 * typical, 27 C.
 tran 4u 804u 0 4u
 let idd = -i(vcc)
 let level = v(pd) / v(vcc)
-let iop = idd[0]
+meas tran iop find idd at=404u
 let half = iop / 2
 
 * thresholds, first crossing of half the enabled current each way
-meas tran rise_cross find level when idd=half fall=1
-meas tran fall_cross find level when idd=half rise=1 td=404u
+meas tran fall_cross find level when idd=half rise=1
+meas tran rise_cross find level when idd=half fall=1 td=404u
 
 * current up to 0.3 VCC on both ramps, the ratio farthest from 1
 let below = level le 0.300001
