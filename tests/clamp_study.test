@@ -86,4 +86,5 @@ test clamp-3.1 {study.sh with too few arguments prints its usage} -body {
     exec sh [file join $::clamp study.sh] kf slow -40
 } -returnCodes error -match glob -result {usage: study.sh VARIANT CORNER TEMP TSTOP TFROM*}
 
+file delete -force $folder
 cleanupTests
