@@ -225,6 +225,52 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - ``doc/crossings.rst``; ``lna_feedback:spec:vce_max_high_supply``;
        ``pauro:crossings:supply_mismatch_fast_hot_1v575`` and
        ``pauro:crossings:s11_mismatch_slow_hot_1v425`` (pending)
+   * - R20
+     - The vce_max row saw only start-up and power-down, with no signal. With a 2.44 GHz CW input of
+       -10 dBm, the largest a Bluetooth Low Energy receiver must survive, Q1 cuts off on the input's
+       negative peaks and its collector rises to the core rail. On the R/C netlist of 08fb9b7 Q1's
+       VCE reaches 1.427 V (slow, 125 C) to 1.482 V (fast, -40 C), above 1.4 V at every corner and
+       temperature. The limit holds up to about -21 dBm at -40 C.
+     - high
+     - Not fixed. The ``cw_input`` bench and our row ``vce_max_cw`` at every corner and temperature
+       measure it, and the datasheet states the largest input. Seven clamps on c1
+       (``doc/cw_input.rst``) either rose above 1.4 V over a microsecond of input, cost up to
+       0.65 dB of S11 at slow, 125 C, or spread to 1.42 V over the corners. A core rail held near
+       1.3 V or a cascode on Q1, with the follower resized for the headroom, is the fix.
+     - ``lna_feedback:spec:vce_max_cw`` (pending); ``cw_input-*`` in ``tests/bench_measure.test``;
+       ``design/clamp`` with ``tests/clamp_study.test``
+   * - R21
+     - The stretch row iip3 had no bench. On the R/C netlist of 2ed2f55 two tones of -45 dBm at 2.40
+       and 2.48 GHz give IIP3 from -23.7 dBm (fast_devices_slow_passives, -40 C) to -20.0 dBm, and one
+       tone an input 1 dB compression point of -33.6 to -29.6 dBm, because the follower's class-A sink
+       of about 1 mA is all the peak current it can take from the load.
+     - medium
+     - The ``linearity`` bench runs at the five corners, with the tone level, the window and the fit
+       in ``doc/linearity.rst``, and a hand calculation from the follower's current and the loop
+       gain within about 2 dB. -5 dBm would need about three times the follower's current, beyond the
+       5 mA supply row; three recorded attempts reached -20.2 dBm at best at the worst corner.
+     - ``pauro:stretch:iip3`` (pending); ``linearity-*`` in ``tests/bench_measure.test``
+   * - R22
+     - PD drove the rail switches directly, so the block turned off between 0.09 and 0.39 VCC over
+       the corners and supplies on the R/C netlist of 2ed2f55, and its current moved by up to 43 %
+       below that, while the README calls PD a 0 or VCC input.
+     - high
+     - A second sg13_hv inverter (XMIPB, XMINB) drives the core and bias switches. Our rows at 45
+       points (five corners, three temperatures, VCC 1.425, 1.5 and 1.575 V) hold both thresholds
+       between 0.3 and 0.7 VCC and the current within 1 % up to 0.3 VCC; on the R/C netlist of 08fb9b7
+       the thresholds lie between 0.456 and 0.505 VCC and the current moves by at most 1.6e-4.
+     - ``pd_threshold_*`` and ``pd_current_flat*``; ``pd-*`` in ``tests/bench_measure.test``;
+       ``doc/pd_input.rst``
+   * - R23
+     - RFOUT was called a 50 ohm output, but no row judged S22, which reached -9.96 dB at fast, -40 C
+       on the R/C netlist of 2ed2f55. Below the specified sweep, mu and mu' dipped just under 1
+       between 35 and 56 MHz at four points.
+     - medium
+     - RSER from 0.59 to 0.75 um and our row ``s22_band``: -10.81 dB at worst on the R/C netlist of
+       08fb9b7, for 0.2 dB of S21 (``doc/output_match.rst``). The stability bench sweeps 1 to 100 MHz as
+       well and the datasheet gives the least mu there, which no longer falls below 1 with the
+       longer RSER.
+     - ``s22_band``; ``zout-*`` and ``stability-3.*`` in ``tests/bench_measure.test``
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.
