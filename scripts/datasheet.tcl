@@ -331,6 +331,34 @@ proc ::datasheet::low_stability_text {points} {
     return $text
 }
 
+# The PD thresholds of every threshold row, least and greatest, or nothing
+# when the run has none.
+proc ::datasheet::threshold_range {values} {
+    set all {}
+    dict for {name points} $values {
+        if {[string match pd_threshold_* $name]} {
+            foreach point $points {
+                lappend all [lindex $point 1]
+            }
+        }
+    }
+    if {![llength $all]} {
+        return {}
+    }
+    return [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+}
+
+proc ::datasheet::large_input_text {summary} {
+    lassign [dict get $summary greatest] where value
+    set verdict [expr {$value <= 1.4 ? "within" : "above"}]
+    return "Largest input: with a 2.44 GHz CW input of -10 dBm, the largest a Bluetooth Low Energy\
+        receiver must survive, the greatest collector-emitter voltage of any npn13G2 is [number $value] V\
+        ($where), $verdict the 1.4 V limit (row vce_max_cw). Q1 cuts off on the input's negative peaks\
+        and its collector rises to the core rail. The limit holds up to about -21 dBm at -40 C and\
+        -15 dBm at typical, 27 C, from the level sweep on the R/C netlist of 08fb9b7 in\
+        \`doc/cw_input.rst\`."
+}
+
 proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}}} {
     set extraction [dict get {
         rc {with the resistance and capacitance of its wires (parasitics = "rc")}
@@ -363,12 +391,18 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
             set output {RF output, AC-coupled, low impedance (see Output impedance)}
         }
     }
+    set pd {power-down, active high, 0 V or VCC}
+    set thresholds [threshold_range $values]
+    if {[llength $thresholds]} {
+        set pd [format {power-down, active high, CMOS levels, switching at %s to %s of VCC} \
+            [number [lindex $thresholds 0]] [number [lindex $thresholds 1]]]
+    }
     lappend out "## Pins" ""
     lappend out "| Pin | Function |" "|---|---|"
     foreach {pin function} [list \
         RFIN {RF input, 50 ohm, AC-coupled} \
         RFOUT $output \
-        PD {power-down, active high, 0 V or VCC} \
+        PD $pd \
         VCC {supply, 1.5 V} \
         GND {ground and substrate}] {
         lappend out "| $pin | $function |"
@@ -398,6 +432,9 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
     if {[llength $missing]} {
         lappend out "" "Rows without a value in this run: [join $missing {, }]. Their reasons are in\
             \`signoff/pending\`."
+    }
+    if {[dict exists $values vce_max_cw]} {
+        lappend out "" [large_input_text [summary [dict get $values vce_max_cw]]]
     }
     if {[llength $lowPoints]} {
         lappend out "" [low_stability_text $lowPoints]

@@ -196,6 +196,30 @@ test datasheet-5.10 {the corners are read from the limits file in order} -body {
 
 # bad input
 
+# PD thresholds and the largest input
+
+test datasheet-6.1 {the PD range spans every threshold row, in either order} -body {
+    set values [dict create \
+        pd_threshold_rise {{{slow temp=125} 0.505} {{fast temp=-40} 0.461}} \
+        pd_threshold_fall_low_supply {{{fast temp=-40} 0.456} {{slow temp=125} 0.503}} \
+        supply_current {{{fast temp=125} 4.6}}]
+    ::datasheet::threshold_range $values
+} -result {0.456 0.505}
+
+test datasheet-6.2 {a run without threshold rows gives no PD range} -body {
+    ::datasheet::threshold_range [dict create supply_current {{{fast temp=125} 4.6}}]
+} -result {}
+
+test datasheet-6.3 {a VCE just past 1.4 V under the CW input is above the limit} -body {
+    set text [::datasheet::large_input_text [::datasheet::summary {{{slow temp=125} 1.43} {{fast temp=-40} 1.4001}}]]
+    list [string match "*is 1.43 V (slow temp=125), above the 1.4 V limit*" $text]
+} -result 1
+
+test datasheet-6.4 {a VCE just inside 1.4 V is within the limit, in the other order} -body {
+    set text [::datasheet::large_input_text [::datasheet::summary {{{fast temp=-40} 1.3999} {{slow temp=125} 1.2}}]]
+    list [string match "*is 1.4 V (fast temp=-40), within the 1.4 V limit*" $text]
+} -result 1
+
 test datasheet-4.1 {a missing value file fails} -body {
     ::datasheet::read_values [file join $cases none.csv]
 } -returnCodes error -match glob -result {*none.csv: no such file}
