@@ -158,5 +158,34 @@ within this change:
   about 50 mV over the resistor corners.
 
 A fix must therefore keep c1 below 1.4 V at its source: a core rail held near 1.3 V by a regulating
-header, with the follower's sink and RL resized for the lower headroom, or a cascode on Q1. Both are
-design changes of their own and are listed on the pending list with the row's best figure.
+header, or a cascode on Q1. The present sizes cannot take a lower rail. With VCC lowered so that the
+core rail sits near it, the schematic netlist of 08fb9b7 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCC (V)
+     - S11 at slow, 125 C (dB)
+     - S21 at slow, 125 C (dB)
+     - S21 at slow_devices_fast_passives, 125 C (dB)
+   * - 1.5
+     - -12.38
+     - 13.51
+     - 13.39
+   * - 1.425
+     - -11.94
+     - 13.21
+     - 13.08
+   * - 1.375
+     - -11.49
+     - 12.87
+     - 12.68
+   * - 1.33
+     - -10.83
+     - 12.33
+     - 11.64
+
+The R/C netlist reads S11 about 1.6 dB and S21 about 0.4 dB worse than the schematic at these
+corners, so a rail near 1.35 V would lose the S11 row at slow, 125 C, and the mismatch row there
+first. The follower's sink and RL need resizing for the lower headroom, which is a design change of
+its own. The row stays on the pending list with its best figure.
