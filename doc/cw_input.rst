@@ -46,7 +46,10 @@ stops at 6 ns, which reads about 7 mV lower at slow, -40 C):
      - 1.469
      - 1.437
 
-In every case the largest voltage is Q1's (c1 to GND). The peak grows by about 10 mV over the next
+In every case the largest voltage is Q1's (c1 to GND). As a second simulation, the clamp study's
+own deck (5 ps steps, no clamp) gives c1's peak over the same 6 ns at slow, -40 C on the schematic
+netlist as 1.4894 V, and the bench through ``design/sim.sh`` 1.4881 V. The tests hold the source
+to -10 dBm by hand: 0.1 V peak across a matched 50 ohm input. The peak grows by about 10 mV over the next
 10 ns as the core rail creeps up, and by about 35 mV over 200 ns on the schematic netlist, where
 c1's average recovers from about 0.9 V towards its operating point of 1.2 V.
 
