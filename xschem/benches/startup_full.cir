@@ -29,7 +29,8 @@ Rload RFOUT 0 50
 * The header's enable closes a loop through Q1's sensed base and the core
 * rail, and with the bias loop a cold operating-point search failed at
 * fast_devices_slow_passives, -40 C. The search starts from the enabled state.
-.nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
+.param ns_en=1.35 ns_hg=0.05 ns_vcore=1.45
+.nodeset v(xdut.en)={ns_en} v(xdut.hg)={ns_hg} v(xdut.vcore)={ns_vcore}
 
 .control
 * Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
@@ -64,6 +65,12 @@ let iop = -i(vcc)
 set reference = $curplot
 
 * power-down operating point, which starts the running maxima
+* The power-down operating point starts from the power-down state. From the
+* enabled start it failed under KLU at typical and slow, -40 C on the
+* extraction of ded9b5a.
+alterparam ns_en = 0
+alterparam ns_hg = 1.5
+alterparam ns_vcore = 0
 alterparam pdstart = 1
 reset
 op
@@ -87,6 +94,11 @@ echo "power-down: vce_max $&vce_acc V, lv_max $&lv_acc V"
 let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
+
+* the cases start from the enabled state again
+alterparam ns_en = 1.35
+alterparam ns_hg = 0.05
+alterparam ns_vcore = 1.45
 
 foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam vstart = $vstart[$i]
