@@ -26,11 +26,22 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
-* The header's enable closes a loop through Q1's sensed base and the core
-* rail, and with the bias loop a cold operating-point search failed at
-* fast_devices_slow_passives, -40 C. The search starts from the enabled state.
-.param ns_en=1.35 ns_hg=0.05 ns_vcore=1.45
-.nodeset v(xdut.en)={ns_en} v(xdut.hg)={ns_hg} v(xdut.vcore)={ns_vcore}
+* Every named net has a starting value, which the control block sets to the
+* enabled state (at 27 or -40 C), the power-down state or all zero before
+* each operating point. Under KLU the enabled operating point from the
+* three-net start failed at fast, 27 C on the extraction of ded9b5a, and the
+* power-down one at typical and slow, -40 C.
+.param ns_b1=0.780 ns_b3=0.785 ns_b3x=0.778 ns_bs=0.780 ns_c1=1.092 ns_cs=0.156 ns_cs1=1.093
++ ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
++ ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
++ ns_pdb=1.498 ns_pdi=0.001 ns_st=0.375 ns_vbias=1.377 ns_vc2=1.360 ns_vcore=1.474 ns_vr=1.093
+.nodeset v(xdut.b1)={ns_b1} v(xdut.b3)={ns_b3} v(xdut.b3x)={ns_b3x} v(xdut.bs)={ns_bs}
++ v(xdut.c1)={ns_c1} v(xdut.cs)={ns_cs} v(xdut.cs1)={ns_cs1} v(xdut.db)={ns_db} v(xdut.e2)={ns_e2}
++ v(xdut.eb)={ns_eb} v(xdut.en)={ns_en} v(xdut.enb)={ns_enb} v(xdut.es)={ns_es} v(xdut.fb)={ns_fb}
++ v(xdut.gf)={ns_gf} v(xdut.hg)={ns_hg} v(xdut.hs)={ns_hs} v(xdut.ks)={ns_ks} v(xdut.ksb)={ns_ksb}
++ v(xdut.na)={ns_na} v(xdut.nb)={ns_nb} v(xdut.nr)={ns_nr} v(xdut.o2)={ns_o2} v(xdut.pdb)={ns_pdb}
++ v(xdut.pdi)={ns_pdi} v(xdut.st)={ns_st} v(xdut.vbias)={ns_vbias} v(xdut.vc2)={ns_vc2}
++ v(xdut.vcore)={ns_vcore} v(xdut.vr)={ns_vr}
 
 .control
 * Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
@@ -57,6 +68,27 @@ set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 
 set casetol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  )
 set casepiv = ( 0.1     0.1     0.1     0.1       0.1       1     1      1    1      1       1     )
 
+* starting values: enabled at 27 C, at -40 C, power-down, and all zero for
+* the cases that ramp VCC from 0
+set nsnames = ( b1 b3 b3x bs c1 cs cs1 db e2 eb en enb es fb gf hg hs ks ksb na nb nr o2 pdb pdi st
++ vbias vc2 vcore vr )
+set nsenabled = ( 0.780 0.785 0.778 0.780 1.092 0.156 1.093 0.624 0.298 0.073 1.292 0.001 0.052
++ 0.297 0.372 0.021 0.002 1.224 0.001 0.717 0.598 0.733 0.297 1.498 0.001 0.375 1.377 1.360 1.474
++ 1.093 )
+if $?temp
+  if $temp < 0
+  set nsenabled = ( 0.840 0.841 0.839 0.840 1.183 0.254 1.183 0.607 0.329 0.056 1.336 0.001 0.041
+  + 0.328 0.394 0.027 0.001 1.139 0.000 0.791 0.598 0.754 0.328 1.498 0.001 0.412 1.413 1.378 1.480
+  + 1.185 )
+  end
+end
+set nspowerdown = ( 0 0 0 0 0 0 0 0 0 0 0 1.5 0 0 0 1.5 1.5 0 0 0 0 0 0 0 1.5 0 0 0 0 0 )
+set nszero = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    alterparam ns_$nsnames[$k] = $nsenabled[$k]
+end
+reset
+
 * enabled operating point
 * Running results stay vectors in the previous case's plot, named by accplot,
 * because a value passed through a variable keeps only six digits.
@@ -65,12 +97,9 @@ let iop = -i(vcc)
 set reference = $curplot
 
 * power-down operating point, which starts the running maxima
-* The power-down operating point starts from the power-down state. From the
-* enabled start it failed under KLU at typical and slow, -40 C on the
-* extraction of ded9b5a.
-alterparam ns_en = 0
-alterparam ns_hg = 1.5
-alterparam ns_vcore = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+    alterparam ns_$nsnames[$k] = $nspowerdown[$k]
+end
 alterparam pdstart = 1
 reset
 op
@@ -95,11 +124,6 @@ let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
 
-* the cases start from the enabled state again
-alterparam ns_en = 1.35
-alterparam ns_hg = 0.05
-alterparam ns_vcore = 1.45
-
 foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam vstart = $vstart[$i]
     alterparam tramp = $tramp[$i]
@@ -108,6 +132,15 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam wpd = $wpd[$i]
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
+    if $vstart[$i] = 1
+        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+            alterparam ns_$nsnames[$k] = $nsenabled[$k]
+        end
+    else
+        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+            alterparam ns_$nsnames[$k] = $nszero[$k]
+        end
+    end
     reset
     option reltol=$casetol[$i]
     option pivrel=$casepiv[$i]
