@@ -129,7 +129,10 @@ The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz
 of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
 the named nets' operating point as its start, at 27 C or at -40 C, because on the R/C netlist a cold
 search needs some 650 iterations of gmin stepping. At 125 C the kit's HICUM models report a NaN
-temperature on the first iteration from any start, so the search runs there as before.
+temperature on the first iteration from any start, so the search runs there as before. The startup
+benches, which solve with KLU, set the starting values before each operating point to the enabled
+state, the power-down state or zero (for the ramps from VCC = 0), because KLU lost the enabled and
+the power-down operating points from the old three-net start on one extraction.
 
 `bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
 terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
