@@ -9,14 +9,14 @@ collector to emitter, and at VCC = 1.5 V the core rail is 1.46 to 1.48 V, so Q1 
 
 The ``cw_input`` bench drives RFIN from a 50 ohm source with -10 dBm available at 2.44 GHz, starting
 from the operating point, and prints the largest collector-emitter voltage of every npn13G2 over the
-first 6 ns (``vce_max``) and c1's peak (``c1_max``). Our own row ``vce_max_cw`` holds ``vce_max`` to
+first 5 ns (``vce_max``) and c1's peak (``c1_max``). Our own row ``vce_max_cw`` holds ``vce_max`` to
 1.4 V at every corner and temperature. It is not met, and it stays on the pending list.
 
 Figures
 -------
 
 ``signoff sim`` of the bench on the R/C netlist of 08fb9b7, with a 10 ns window (the bench now
-stops at 6 ns, which reads about 7 mV lower at slow, -40 C):
+stops at 5 ns with 20 ps steps, which reads about 10 mV lower at slow, -40 C):
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ stops at 6 ns, which reads about 7 mV lower at slow, -40 C):
      - 1.437
 
 In every case the largest voltage is Q1's (c1 to GND). As a second simulation, the clamp study's
-own deck (5 ps steps, no clamp) gives c1's peak over the same 6 ns at slow, -40 C on the schematic
-netlist as 1.4894 V, and the bench through ``design/sim.sh`` 1.4881 V. The tests hold the source
+own deck (5 ps steps, no clamp) gives c1's peak over 6 ns at slow, -40 C on the schematic netlist
+as 1.4894 V, and the bench through ``design/sim.sh``, then with 10 ps steps over 6 ns, 1.4881 V. The tests hold the source
 to -10 dBm by hand: 0.1 V peak across a matched 50 ohm input. The peak grows by about 10 mV over the next
 10 ns as the core rail creeps up, and by about 35 mV over 200 ns on the schematic netlist, where
 c1's average recovers from about 0.9 V towards its operating point of 1.2 V.

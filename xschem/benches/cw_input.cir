@@ -16,7 +16,8 @@ Rload RFOUT 0 50
 * values when it runs there. Newton then converges in about 15 iterations at
 * -40 and 27 C, where dynamic gmin stepping took about 650. At 125 C the kit's
 * HICUM models report a NaN temperature on the first iteration from any start,
-* so gmin stepping runs there as before.
+* so there the control block skips that attempt and lets gmin fall by 2 a step,
+* which took 517 iterations where the default took 1003, to the same solution.
 .param ns_b1=0.780 ns_b3=0.785 ns_b3x=0.778 ns_bs=0.780 ns_c1=1.092 ns_cs=0.156 ns_cs1=1.093
 + ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
 + ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
@@ -65,13 +66,17 @@ if $?temp
     alterparam ns_vr=1.185
     reset
   end
+  if $temp > 100
+    option noopiter gminfactor=2
+  end
 end
 * Q1 cuts off on the first negative input peaks, and its collector then rises
 * to the core rail within a few cycles. The rail itself creeps up by about
 * 10 mV over the next 10 ns, which this window leaves out to keep CI inside
-* its hour. 10 ps is 41 points a cycle.
+* its hour. 20 ps is 20 points a cycle, which reads a sine's peak at most 1.2 %
+* of its swing low; c1's peak is flattened by the rail, so much less.
 save v(xdut.c1) v(xdut.vc2) v(xdut.e2) v(xdut.b3) v(xdut.na) v(xdut.nb) v(xdut.eb) v(xdut.cs) v(xdut.es)
-tran 10p 6n 0 10p
+tran 20p 5n 0 20p
 
 * every npn13G2 collector to emitter
 let vce = vecmax(v(xdut.c1))

@@ -14,7 +14,8 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 * values when it runs there. Newton then converges in about 15 iterations at
 * -40 and 27 C, where dynamic gmin stepping took about 650. At 125 C the kit's
 * HICUM models report a NaN temperature on the first iteration from any start,
-* so gmin stepping runs there as before.
+* so there the control block skips that attempt and lets gmin fall by 2 a step,
+* which took 517 iterations where the default took 1003, to the same solution.
 .param ns_b1=0.780 ns_b3=0.785 ns_b3x=0.778 ns_bs=0.780 ns_c1=1.092 ns_cs=0.156 ns_cs1=1.093
 + ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
 + ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
@@ -62,6 +63,9 @@ if $?temp
     alterparam ns_vcore=1.480
     alterparam ns_vr=1.185
     reset
+  end
+  if $temp > 100
+    option noopiter gminfactor=2
   end
 end
 * A decade sweep misses its stop frequency, so a second sweep ends exactly on
