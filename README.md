@@ -129,7 +129,8 @@ The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz
 of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
 the named nets' operating point as its start, at 27 C or at -40 C, because on the R/C netlist a cold
 search needs some 650 iterations of gmin stepping. At 125 C the kit's HICUM models report a NaN
-temperature on the first iteration from any start, so the search runs there as before. The startup
+temperature on the first iteration from any start, so there the benches skip that attempt and let
+gmin fall by 2 a step, which halves the iterations of gmin stepping with the same figures. The startup
 benches, which solve with KLU, set the starting values before each operating point to the enabled
 state, the power-down state or zero (for the ramps from VCC = 0), because KLU lost the enabled and
 the power-down operating points from the old three-net start on one extraction.
