@@ -127,13 +127,15 @@ corner runs only at its own temperature), and `doc/startup.rst` records its last
 The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz and the input
 1 dB compression point from one tone at 2.44 GHz (`doc/linearity.rst`); the stretch row iip3 is out
 of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
-the named nets' operating point as its start, at 27 C or at -40 C, because on the R/C netlist a cold
-search needs some 650 iterations of gmin stepping. At 125 C the kit's HICUM models report a NaN
-temperature on the first iteration from any start, so there the benches skip that attempt and let
-gmin fall by 2 a step, which halves the iterations of gmin stepping with the same figures. The startup
-benches, which solve with KLU, set the starting values before each operating point to the enabled
-state, the power-down state or zero (for the ramps from VCC = 0), because KLU lost the enabled and
-the power-down operating points from the old three-net start on one extraction.
+the named nets' operating point at 27 C as its start, because on the R/C netlist a cold search needs
+some 650 iterations of gmin stepping. At -40 C Newton fails from that start, and at 125 C the kit's
+HICUM models report a NaN temperature on the first iteration from any start, so there the benches
+skip that attempt and let gmin fall by 2 a step, which halves the iterations with the same figures.
+The startup and linearity benches, which solve with KLU, set their starting values through
+parameters, the startup benches before each operating point to the enabled state, the power-down
+state or zero (for the ramps from VCC = 0), because KLU lost the enabled and the power-down
+operating points from the old three-net start on one extraction. ngspice refuses a parameter's value
+on a net that the layout leaves unnamed, so those two benches stop with an error on such a layout.
 
 `bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
 terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
