@@ -16,7 +16,7 @@ Figures
 -------
 
 ``signoff sim`` of the bench on the R/C netlist of 08fb9b7, with a 10 ns window (the bench now
-stops at 5 ns with 20 ps steps, which reads about 10 mV lower at slow, -40 C):
+stops at 5 ns, which reads about 10 mV lower at slow, -40 C):
 
 .. list-table::
    :header-rows: 1

@@ -372,9 +372,10 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
         and at -40, 27 and 125 C, or on 30 mismatch samples at the corner and temperature that the row\
         names (the typical corner at 27 C where it names none)." ""
     if {[llength $outputPoints] || [llength $lowPoints]} {
-        lappend out "No row uses the output impedance or the stability below 0.1 GHz, so these are read\
-            from the logs of the same run's sparam and stability benches at each corner and\
-            temperature (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\`)." ""
+        lappend out "No row uses the output impedance or the stability below 0.1 GHz, and signoff leaves\
+            the open row vce_max_cw out of its values, so these are read from the logs of the same\
+            run's sparam, stability and cw_input benches at each corner and temperature\
+            (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\`)." ""
     }
     lappend out "\`lna_feedback\` is a resistive shunt-feedback LNA for 2.4 GHz in IHP SG13G2, with no\
         inductors. Q1 (three npn13G2 with Nx=10) drives an emitter follower whose output feeds the input\
@@ -447,6 +448,7 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
 
 proc ::datasheet::main {argv} {
     variable root
+    variable temperatures
     variable specFiles
     variable outputNames
     variable lowNames
@@ -483,10 +485,34 @@ proc ::datasheet::main {argv} {
     set parasitics [parasitics [file join $root [lindex $specFiles end]]]
     set corners [corner_names [file join $root [lindex $specFiles 0]]]
     set specDir [file dirname $valuesPath]
+    # signoff leaves an open row out of its values, so the large-input row is
+    # read from the same run's cw_input logs when it is missing
+    if {![dict exists $values vce_max_cw]} {
+        set cwPoints {}
+        foreach corner $corners {
+            foreach temp $temperatures {
+                set log [file join $specDir cw_input ${corner}_temp_$temp run.log]
+                if {[catch {::pauro::spiceout::figures $log {vce_max}} figures]} {
+                    lappend cwFailed "$corner, $temp C"
+                    continue
+                }
+                lappend cwPoints [list "$corner temp=$temp" [dict get $figures vce_max]]
+            }
+        }
+        if {![llength $cwPoints]} {
+            fail $specDir "" "no cw_input run gave vce_max"
+        }
+        dict set values vce_max_cw $cwPoints
+        dict set units vce_max_cw V
+    }
     set outputPoints [bench_points $specDir sparam $corners $outputNames]
     set lowPoints [bench_points $specDir stability $corners $lowNames]
     set text [render $rows $values $units [dict get $report version] $commit $parasitics \
         $outputPoints $lowPoints]
+    if {[info exists cwFailed]} {
+        append text "\nThe cw_input runs at [join $cwFailed {; }] gave no value (see their run.log), so\
+            vce_max_cw is taken over the other runs.\n"
+    }
     set temporary $outputPath.tmp
     set channel [open $temporary w]
     try {

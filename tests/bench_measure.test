@@ -1117,7 +1117,7 @@ test cw_input-2.4 {just inside the 1.4 V limit} -body {
 } -result ok
 
 # -10 dBm available from 50 ohm is 0.1 V peak across a matched input, so a
-# swing of 0.25 per unit puts Q1's peak at 1.45 V, which the bench's 20 ps
+# swing of 0.25 per unit puts Q1's peak at 1.45 V, which the bench's 10 ps
 # steps must find within 6e-4.
 test cw_input-3.1 {the source gives -10 dBm, seen in Q1's peak} -body {
     check_figures [cw_input {q1_dc 1.2 q1_swing 0.25}] {vce_max 1.45} 6e-4

@@ -38,10 +38,10 @@ end
 * Q1 cuts off on the first negative input peaks, and its collector then rises
 * to the core rail within a few cycles. The rail itself creeps up by about
 * 10 mV over the next 10 ns, which this window leaves out to keep CI inside
-* its hour. 20 ps is 20 points a cycle, which reads a sine's peak at most 1.2 %
-* of its swing low; c1's peak is flattened by the rail, so much less.
+* its hour. 10 ps is 41 points a cycle; with 20 ps steps the transient lost
+* its timestep at slow_devices_fast_passives, 27 C on the extraction of 2a2382d.
 save v(xdut.c1) v(xdut.vc2) v(xdut.e2) v(xdut.b3) v(xdut.na) v(xdut.nb) v(xdut.eb) v(xdut.cs) v(xdut.es)
-tran 20p 5n 0 20p
+tran 10p 5n 0 10p
 
 * every npn13G2 collector to emitter
 let vce = vecmax(v(xdut.c1))
