@@ -32,9 +32,10 @@ bash scripts/setup.sh && make test       # the tcltest suites (after make netlis
 ```
 
 `.ci/run` does both on every landing, with an empty HOME, and prints `signoff/pending` at the end.
-On two cores it takes about 50 minutes (48 min 58 s for a clean clone of 10e7c7b under
-`taskset -c 0,1`, while other simulations used the remaining cores), most of it in the spec rows:
-the startup bench's 16 runs and the 30-seed mismatch rows at four corners.
+On two cores it takes about 50 minutes (52 min 4 s for a clean clone of 2a2382d under
+`taskset -c 4,5`, while another `.ci/run` used two other cores for its first 26 minutes), most of it
+in the spec rows: the startup bench's 16 runs, the 30-seed mismatch rows at four corners and the
+pd_threshold bench's 45 runs.
 
 ## lna_feedback
 
