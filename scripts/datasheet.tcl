@@ -486,8 +486,8 @@ proc ::datasheet::main {argv} {
     set corners [corner_names [file join $root [lindex $specFiles 0]]]
     set specDir [file dirname $valuesPath]
     # signoff leaves an open row out of its values, so the large-input row is
-    # read from the same run's cw_input logs when it is missing
-    if {![dict exists $values vce_max_cw]} {
+    # read from the same run's cw_input logs when it is missing and they exist
+    if {![dict exists $values vce_max_cw] && [file isdirectory [file join $specDir cw_input]]} {
         set cwPoints {}
         foreach corner $corners {
             foreach temp $temperatures {

@@ -9,10 +9,12 @@ Rload RFOUT 0 50
 * Every named net starts from its operating point on the R/C netlist of
 * 2c24426 (typical, 27 C). Newton then converges in about 15 iterations at
 * 27 C, where dynamic gmin stepping took about 650. At -40 C it fails from
-* these values, and at 125 C the kit's HICUM models report a NaN temperature on
-* the first iteration from any start, so there the control block skips that
-* attempt and lets gmin fall by 2 a step, which took 517 iterations where the
-* default took 1003, to the same solution. The values are numbers, not
+* these values and gmin stepping runs as before (with the settings below it
+* failed on the schematic at slow_devices_fast_passives, -40 C). At 125 C the
+* kit's HICUM models report a NaN temperature on the first iteration from any
+* start, so there the control block skips that attempt and lets gmin fall by 2
+* a step, which took 517 iterations where the default took 1003, to the same
+* solution. The values are numbers, not
 * parameters, because ngspice refuses a substituted value on a net that a
 * layout leaves unnamed (cs1 in the emitter_count fault), where a number only
 * draws a warning.
@@ -24,9 +26,9 @@ Rload RFOUT 0 50
 + v(xdut.st)=0.375 v(xdut.vbias)=1.377 v(xdut.vc2)=1.360 v(xdut.vcore)=1.474 v(xdut.vr)=1.093
 
 .control
-* gmin stepping away from 27 C
+* gmin stepping at 125 C
 if $?temp
-  if $temp < 0 or $temp > 100
+  if $temp > 100
     option noopiter gminfactor=2
   end
 end

@@ -129,9 +129,10 @@ The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz
 1 dB compression point from one tone at 2.44 GHz (`doc/linearity.rst`); the stretch row iip3 is out
 of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
 the named nets' operating point at 27 C as its start, because on the R/C netlist a cold search needs
-some 650 iterations of gmin stepping. At -40 C Newton fails from that start, and at 125 C the kit's
-HICUM models report a NaN temperature on the first iteration from any start, so there the benches
-skip that attempt and let gmin fall by 2 a step, which halves the iterations with the same figures.
+some 650 iterations of gmin stepping. At -40 C Newton fails from that start and gmin stepping runs
+as before. At 125 C the kit's HICUM models report a NaN temperature on the first iteration from any
+start, so there the benches skip that attempt and let gmin fall by 2 a step, which halves the
+iterations with the same figures.
 The startup and linearity benches, which solve with KLU, set their starting values through
 parameters, the startup benches before each operating point to the enabled state, the power-down
 state or zero (for the ramps from VCC = 0), because KLU lost the enabled and the power-down
