@@ -16,14 +16,19 @@ mkdir -p "$run"
 { cat "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"; echo "set num_threads=1"; } > "$run/.spiceinit"
 tclsh "$root/design/clamp/corner.tcl" "$corner" "$temp" > "$run/corner.inc"
 
-cat > "$run/cw.sp" <<DECK
-* -10 dBm CW input
+# block and supplies, shared by both decks
+cat > "$run/block.inc" <<DECK
 .include corner.inc
 .param vdd=1.5
 .include block.spice
 xdut RFIN RFOUT PD VCC GND lna_feedback
 VCC VCC 0 {vdd}
 VPD PD 0 0
+DECK
+
+cat > "$run/cw.sp" <<DECK
+* -10 dBm CW input
+.include block.inc
 VS src 0 dc 0 sin(0 {2*sqrt(2*50*1e-4)} 2.44e9)
 RS src RFIN 50
 RLD RFOUT 0 50
@@ -38,12 +43,7 @@ meas tran c1avg avg v(xdut.c1) from=$tfrom to=$tstop
 DECK
 cat > "$run/sp.sp" <<DECK
 * S-parameters over the band
-.include corner.inc
-.param vdd=1.5
-.include block.spice
-xdut RFIN RFOUT PD VCC GND lna_feedback
-VCC VCC 0 {vdd}
-VPD PD 0 0
+.include block.inc
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 .nodeset v(xdut.en)=1.35 v(xdut.hg)=0.05 v(xdut.vcore)=1.45
