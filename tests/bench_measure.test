@@ -724,14 +724,16 @@ proc startup {overrides} {
     measure startup startup_short_ideal.spice [startup_short_standin $overrides] $::startupNames
 }
 
-# The 100 us ramp runs with steps of at most 0.1 us, so it passes within
-# 0.05 us of halfway, where the window is 1 to within 1e-6.
+# The 100 us ramp runs with steps of at most 0.25 us, so it passes within
+# 0.125 us of halfway, where the window is 1 to within 1e-5. The window is a
+# behavioural source fed by VCC, and Newton leaves its node up to 2.5e-5 above
+# 1 there, so the cases of the slow term allow 5e-5.
 set deviceCases {
-    q1 {q1_vcc 0.0 q1_slow 1.61} 1.61 2e-5
+    q1 {q1_vcc 0.0 q1_slow 1.61} 1.61 5e-5
     q2 {q2_mid 0.62 e2_vcc 0.3} 1.62 2e-5
     q3 {q3_pd 0.63} 1.63 2e-5
     qa {qa_vcc 1.64} 1.64 2e-5
-    qb {qb_vcc 0.0 qb_slow 1.65} 1.65 2e-5
+    qb {qb_vcc 0.0 qb_slow 1.65} 1.65 5e-5
     qs {qs_mid 0.66} 1.66 2e-5
     q1 {q1_dc 0.67} 1.67 2e-5
 }
@@ -744,7 +746,7 @@ foreach {device overrides hand tolerance} $deviceCases {
 }
 
 set lvCases {
-    {negative drain halfway up the 100 us ramp} {e2_slow -1.25 gf_vcc -0.3} 1.25 2e-5
+    {negative drain halfway up the 100 us ramp} {e2_slow -1.25 gf_vcc -0.3} 1.25 5e-5
     {negative gate in pdramp10u} {gf_mid -1.15 e2_vcc -0.4} 1.15 2e-5
     {drain to gate in the PD cases} {e2_pd 0.7 gf_pd -0.65} 1.35 2e-5
     {drain in the power-down operating point} {e2_dc 1.2} 1.2 2e-5
@@ -764,9 +766,10 @@ test startup-3.1 {short form: settle_us after PD release through a 0.1 us lag} -
         [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.022]
 } -result {0.2308 ok}
 
-# i_mid flows after 10 us, in ramp10u (event 10 us, end 12 us) and pdramp10u
-# (event 11.003 us, end 13 us): outside the band it never settles, so settle_us
-# reads the longer window, 2 us; inside, 0.
+# i_mid flows after 10 us, in ramp10u (event 10 us, end 12 us), pdramp10u
+# (event 11.003 us, end 13 us) and the windows of the three dips (events 9.912,
+# 12.202 and 15.402 us, ends 11.9, 14.2 and 17.4 us): outside the band it never
+# settles, so settle_us reads the longest of those windows, 2 us; inside, 0.
 set number 0
 foreach {label offset settle ratio} {
     {1.005 % high, outside} 0.01005 2.0 1.0

@@ -17,17 +17,17 @@ Rsource src RFIN 50
 Rload RFOUT 0 50
 
 * A 1 Tohm shunt on every node lets the operating point of the R/C netlist
-* converge at every corner. KLU halves the time of a transient step there,
-* and pivrel 1 is the threshold at which the startup bench's operating points
-* converged on every extraction.
+* converge at every corner. KLU takes a fifth of the default solver's time
+* for a Newton iteration there.
 .option rshunt=1e12
-.option klu pivrel=1
+.option klu pivrel=0.01
 * Every named net starts from its operating point on the R/C netlist of
 * 2c24426 (typical, 27 C), and the control block moves the starts to -40 C
 * values when it runs there. Newton then converges in about 15 iterations at
-* -40 and 27 C, where dynamic gmin stepping took about 650. At 125 C the kit's
-* HICUM models report a NaN temperature on the first iteration from any start,
-* so gmin stepping runs there as before.
+* -40 and 27 C, where dynamic gmin stepping took about 650. Above about 62 C
+* the kit's npn13G2 (ngspice's VBIC model) fails the first Newton solve from
+* any start, so at 125 C gmin stepping runs as before, with every pivot the
+* largest in its column (pivrel 1), as in the other benches.
 .param ns_b1=0.780 ns_b3=0.785 ns_b3x=0.778 ns_bs=0.780 ns_c1=1.092 ns_cs=0.156 ns_cs1=1.093
 + ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
 + ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
@@ -83,6 +83,11 @@ define amplitude(wave, angle) 2 * sqrt(mean(wave * cos(angle)) ^ 2 + mean(wave *
 * The window is 12.5 ns, one period of the 80 MHz spacing, after 2.5 ns of
 * settling. Samples are kept from 2.4 ns, because the first point of the
 * linearized grid is not a simulated one.
+if $?temp
+  if $temp > 100
+    option pivrel=1
+  end
+end
 tran 10p 15n 2.4n 10p
 linearize v(src) v(rfout)
 let emf = v(src)[10,1259]
@@ -108,6 +113,11 @@ print tone_dbm im3_lower_dbm im3_upper_dbm iip3_lower_dbm iip3_upper_dbm iip3_db
 alterparam tones=0
 alterparam single=1
 reset
+if $?temp
+  if $temp > 100
+    option pivrel=1
+  end
+end
 let step = 1 / (40 * 2.44e9)
 let stop = 1200 * step
 tran $&step $&stop

@@ -1,9 +1,18 @@
 * power-up ramps, PD pulses and VCC dips, short form for every corner
-.param vstart=1 tramp=1n tdip=1 wdip=1n pdstart=0 tpd=1 wpd=1n
-VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd} {tdip} {vdd} {tdip + 1n} 0
-+ {tdip + 1n + wdip} 0 {tdip + 2n + wdip} {vdd})
-VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
-+ {tpd + 1n + wpd} {vdd} {tpd + 2n + wpd} 0)
+* VCC ramps from vstart * vdd, then dips to 0 up to three times, and PD is
+* raised up to three times; a time of 1, 2 or 3 s puts a dip or pulse after
+* the end of the run.
+.param vstart=1 tramp=1n pdstart=0
+.param tdip1=1 wdip1=1n tdip2=2 wdip2=1n tdip3=3 wdip3=1n
+.param tpd1=1 wpd1=1n tpd2=2 wpd2=1n tpd3=3 wpd3=1n
+VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd}
++ {tdip1} {vdd} {tdip1 + 1n} 0 {tdip1 + 1n + wdip1} 0 {tdip1 + 2n + wdip1} {vdd}
++ {tdip2} {vdd} {tdip2 + 1n} 0 {tdip2 + 1n + wdip2} 0 {tdip2 + 2n + wdip2} {vdd}
++ {tdip3} {vdd} {tdip3 + 1n} 0 {tdip3 + 1n + wdip3} 0 {tdip3 + 2n + wdip3} {vdd})
+VPD PD 0 pwl(0 {pdstart * vdd}
++ {tpd1} {pdstart * vdd} {tpd1 + 1n} {vdd} {tpd1 + 1n + wpd1} {vdd} {tpd1 + 2n + wpd1} 0
++ {tpd2} 0 {tpd2 + 1n} {vdd} {tpd2 + 1n + wpd2} {vdd} {tpd2 + 2n + wpd2} 0
++ {tpd3} 0 {tpd3 + 1n} {vdd} {tpd3 + 1n + wpd3} {vdd} {tpd3 + 2n + wpd3} 0)
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 * A 1 Tohm shunt on every node lets the operating points of the R/C netlist
@@ -17,7 +26,8 @@ Rload RFOUT 0 50
 * 1e-3, at 0 and 1 on two extractions with 0.1, at 2 and 0 with 0.5, and at
 * none on either with 1, which also matches the default solver's supply
 * current within 1e-6. pivrel 1 costs about 70 % more time in a transient, so
-* only the operating points and the cases that start enabled use it.
+* only the enabled and power-down operating points use it, and the transients,
+* which all start from VCC = 0, run at 0.01.
 .option klu pivrel=1
 * On the R/C netlist the trapezoidal rule stalls at some PD edges (typical,
 * 125 C, pd100n), with either solver, so the transients use Gear.
@@ -25,6 +35,19 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
+* ngspice takes one largest step for a whole transient. The long power-down
+* ramp of pdramp10u needs no small steps, but the settling after its PD
+* release does: with 10 ns steps there it read 22 ns late against 2.5 ns
+* steps. A 25 MHz sine and cosine of 1 mV, each on a 1 pF capacitor of its
+* own, hold every step under 5 ns from pacestart for 25 periods, through the
+* truncation-error control, and leave the block alone.
+.param pacestart=1
+Bpace1 pace1 0 V = 1m * (time > {pacestart}) * (time < {pacestart + 1u})
++ * sin(2 * pi * 25e6 * (time - {pacestart}))
+Bpace2 pace2 0 V = 1m * (time > {pacestart}) * (time < {pacestart + 1u})
++ * (1 - cos(2 * pi * 25e6 * (time - {pacestart})))
+Cpace1 pace1 0 1p
+Cpace2 pace2 0 1p
 
 * Every named net has a starting value, which the control block sets to the
 * enabled state (at 27 or -40 C), the power-down state or all zero before
@@ -50,18 +73,39 @@ Rload RFOUT 0 50
 * sweep of VCC stood in for it first, but on some extractions it failed at
 * VCC = 1.32 V, most likely where the enable's positive feedback folds the DC
 * curve. startup_full keeps the 10 ms ramp.
-set names  = ( ramp10n ramp10u ramp100u pdramp10n pdramp10u pd10n  pd100n pd1u   dip10n dip100n dip1u  )
-set vstart = ( 0       0       0        0         0         1      1      1      1      1       1      )
-set tramp  = ( 10n     10u     100u     10n       10u       1n     1n     1n     1n     1n      1n     )
-set pdstart = ( 0      0       0        1         1         0      0      0      0      0       0      )
-set tpd    = ( 1       1       1        1n        1n        0.2u   0.2u   0.2u   1      1       1      )
-set wpd    = ( 1n      1n      1n       1u        11u       10n    100n   1u     1n     1n      1n     )
-set tdip   = ( 1       1       1        1         1         1      1      1      0.2u   0.2u    0.2u   )
-set wdip   = ( 1n      1n      1n       1n        1n        1n     1n     1n     10n    100n    1u     )
-set stop   = ( 2u      12u     102u     3u        13u       2.2u   2.3u   3.2u   2.2u   2.3u    3.2u   )
-set step   = ( 5n      20n     0.1u     5n        10n       5n     5n     5n     5n     5n      5n     )
-set event  = ( 10n     10u     100u     1.003u    11.003u   0.212u 0.302u 1.202u 0.212u 0.302u  1.202u )
-set casepiv = ( 0.1    0.1     0.1      0.1       0.1       1      1      1      1      1       1      )
+*
+* Every transient starts from VCC = 0. The PD pulses and VCC dips follow the
+* 10 ns power-up in one transient, each in a window of its own that starts
+* 0.2 us ahead of the pulse or dip, as long as the case was. The block has
+* settled to within 1e-7 of its operating-point current at the end of each
+* window. Starting from VCC = 0 needs no enabled operating point, which at
+* 125 C KLU only finds at pivot threshold 1 on every extraction, and a
+* transient at that threshold takes twice as long.
+set runs   = ( power-up ramp10u ramp100u pdramp10n pdramp10u )
+set tramp  = ( 10n      10u     100u     10n       10u       )
+set pdstart = ( 0       0       0        1         1         )
+set tpd1   = ( 2.2u     1       1        1n        1n        )
+set wpd1   = ( 10n      1n      1n       1u        11u       )
+set tpd2   = ( 4.4u     2       2        2         2         )
+set wpd2   = ( 100n     1n      1n       1n        1n        )
+set tpd3   = ( 6.7u     3       3        3         3         )
+set wpd3   = ( 1u       1n      1n       1n        1n        )
+set tdip1  = ( 9.9u     1       1        1         1         )
+set wdip1  = ( 10n      1n      1n       1n        1n        )
+set tdip2  = ( 12.1u    2       2        2         2         )
+set wdip2  = ( 100n     1n      1n       1n        1n        )
+set tdip3  = ( 14.4u    3       3        3         3         )
+set wdip3  = ( 1u       1n      1n       1n        1n        )
+set stop   = ( 17.4u    12u     102u     3u        13u       )
+set step   = ( 5n       50n     0.25u    5n        0.1u      )
+set pace   = ( 1        1       1        1         11.003u   )
+
+* windows, each with its transient and the time its settling starts from
+set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u )
+set run    = ( 1       1      1      1      1      1       1       2       3        4         5         )
+set from   = ( 0       2u     4.2u   6.5u   9.7u   11.9u   14.2u   0       0        0         0         )
+set until  = ( 2u      4.2u   6.5u   9.7u   11.9u  14.2u   17.4u   12u     102u     3u        13u       )
+set event  = ( 10n     2.212u 4.502u 7.702u 9.912u 12.202u 15.402u 10u     100u     1.003u    11.003u   )
 
 * starting values: enabled at 27 C, at -40 C, power-down, and all zero for
 * the cases that ramp VCC from 0
@@ -119,66 +163,80 @@ let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
 
-foreach i 1 2 3 4 5 6 7 8 9 10 11
-    alterparam vstart = $vstart[$i]
+* From VCC = 0 the operating point converged at pivot threshold 0.01 at all
+* 120 points at 125 C (five corners, three supplies, eight extractions), and a
+* transient at 0.01 takes a quarter to a half less time than at 0.1 or 1.
+foreach i 1 2 3 4 5
+    alterparam vstart = 0
     alterparam tramp = $tramp[$i]
     alterparam pdstart = $pdstart[$i]
-    alterparam tpd = $tpd[$i]
-    alterparam wpd = $wpd[$i]
-    alterparam tdip = $tdip[$i]
-    alterparam wdip = $wdip[$i]
-    if $vstart[$i] = 1
-        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-            alterparam ns_$nsnames[$k] = $nsenabled[$k]
-        end
-    else
-        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-            alterparam ns_$nsnames[$k] = $nszero[$k]
-        end
+    alterparam tpd1 = $tpd1[$i]
+    alterparam wpd1 = $wpd1[$i]
+    alterparam tpd2 = $tpd2[$i]
+    alterparam wpd2 = $wpd2[$i]
+    alterparam tpd3 = $tpd3[$i]
+    alterparam wpd3 = $wpd3[$i]
+    alterparam tdip1 = $tdip1[$i]
+    alterparam wdip1 = $wdip1[$i]
+    alterparam tdip2 = $tdip2[$i]
+    alterparam wdip2 = $wdip2[$i]
+    alterparam tdip3 = $tdip3[$i]
+    alterparam wdip3 = $wdip3[$i]
+    alterparam pacestart = $pace[$i]
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+        alterparam ns_$nsnames[$k] = $nszero[$k]
     end
     reset
-    option pivrel=$casepiv[$i]
+    option pivrel=0.01
     tran 1n $stop[$i] 0 $step[$i]
-
-    * every npn13G2 collector to emitter
-    let vce = vecmax(v(xdut.c1))
-    let next = vecmax(v(xdut.vc2) - v(xdut.e2))
-    let vce = (vce + next + abs(vce - next)) / 2
-    let next = vecmax(v(xdut.b3))
-    let vce = (vce + next + abs(vce - next)) / 2
-    let next = vecmax(v(xdut.na))
-    let vce = (vce + next + abs(vce - next)) / 2
-    let next = vecmax(v(xdut.nb) - v(xdut.eb))
-    let vce = (vce + next + abs(vce - next)) / 2
-    let next = vecmax(v(xdut.cs) - v(xdut.es))
-    let vce = (vce + next + abs(vce - next)) / 2
-
-    * sg13_lv mirror, source and bulk on GND
-    let lv = vecmax(abs(v(xdut.e2)))
-    let next = vecmax(abs(v(xdut.gf)))
-    let lv = (lv + next + abs(lv - next)) / 2
-    let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)))
-    let lv = (lv + next + abs(lv - next)) / 2
-
-    * first time step back inside 1 % of the operating-point current for good;
-    * a run that ends outside reads the whole window, never less
     let idd = -i(vcc)
-    let outside = abs(idd - {$reference}.iop) gt (0.01 * {$reference}.iop)
-    let last = vecmax(time * outside)
-    let after = time gt last
-    let tend = time[length(time) - 1]
-    let back = vecmin(time * after + tend * (1 - after))
-    let settle = (back - $event[$i]) * 1e6
-    let settle = (settle + abs(settle)) / 2
-    let ratio = idd[length(idd) - 1] / {$reference}.iop
+    let excess = abs(idd - {$reference}.iop) - 0.01 * {$reference}.iop
 
-    echo "case $names[$i]: vce_max $&vce V, lv_max $&lv V, settle $&settle us, settled current ratio $&ratio"
+    foreach w 1 2 3 4 5 6 7 8 9 10 11
+        if $run[$w] = $i
+            let inside = (time ge $from[$w]) * (time le $until[$w])
+            let away = 10 * (1 - inside)
 
-    let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
-    let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
-    let settle_acc = (settle + {$accplot}.settle_acc + abs(settle - {$accplot}.settle_acc)) / 2
-    let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
-    set accplot = $curplot
+            * every npn13G2 collector to emitter
+            let vce = vecmax(v(xdut.c1) * inside - away)
+            let next = vecmax((v(xdut.vc2) - v(xdut.e2)) * inside - away)
+            let vce = (vce + next + abs(vce - next)) / 2
+            let next = vecmax(v(xdut.b3) * inside - away)
+            let vce = (vce + next + abs(vce - next)) / 2
+            let next = vecmax(v(xdut.na) * inside - away)
+            let vce = (vce + next + abs(vce - next)) / 2
+            let next = vecmax((v(xdut.nb) - v(xdut.eb)) * inside - away)
+            let vce = (vce + next + abs(vce - next)) / 2
+            let next = vecmax((v(xdut.cs) - v(xdut.es)) * inside - away)
+            let vce = (vce + next + abs(vce - next)) / 2
+
+            * sg13_lv mirror, source and bulk on GND
+            let lv = vecmax(abs(v(xdut.e2)) * inside)
+            let next = vecmax(abs(v(xdut.gf)) * inside)
+            let lv = (lv + next + abs(lv - next)) / 2
+            let next = vecmax(abs(v(xdut.e2) - v(xdut.gf)) * inside)
+            let lv = (lv + next + abs(lv - next)) / 2
+
+            * first time step back inside 1 % of the operating-point current for
+            * good; a window that ends outside reads the whole window, never less
+            let outside = (excess gt 0) * inside
+            let last = vecmax(time * outside)
+            let tend = vecmax(time * inside)
+            let after = (time gt last) * inside
+            let back = vecmin(time * after + tend * (1 - after))
+            let settle = (back - $event[$w]) * 1e6
+            let settle = (settle + abs(settle)) / 2
+            let ratio = vecmax(idd * (time eq tend)) / {$reference}.iop
+
+            echo "case $names[$w]: vce_max $&vce V, lv_max $&lv V, settle $&settle us, settled current ratio $&ratio"
+
+            let vce_acc = (vce + {$accplot}.vce_acc + abs(vce - {$accplot}.vce_acc)) / 2
+            let lv_acc = (lv + {$accplot}.lv_acc + abs(lv - {$accplot}.lv_acc)) / 2
+            let settle_acc = (settle + {$accplot}.settle_acc + abs(settle - {$accplot}.settle_acc)) / 2
+            let ratio_acc = (ratio + {$accplot}.ratio_acc - abs(ratio - {$accplot}.ratio_acc)) / 2
+            set accplot = $curplot
+        end
+    end
 end
 
 let vce_max = vce_acc
