@@ -9,19 +9,26 @@ import sys
 
 import pya
 
+
+# KLayout's -r runner exits 0 on sys.exit with a message and drops the
+# message, so errors go to stderr and exit with status 1.
+def fail(message):
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
+
 counts = [int(word) for word in globals().get("nx", "").replace(",", " ").split()]
 if not counts:
-    sys.exit("devices.py: give the emitter counts, as in -rd nx=\"1 10\"")
+    fail("devices.py: give the emitter counts, as in -rd nx=\"1 10\"")
 folder = globals().get("out", "build/layout")
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    sys.exit("devices.py: library SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
+    fail("devices.py: library SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
 os.makedirs(folder, exist_ok=True)
 
 for count in counts:
     if not 1 <= count <= 10:
-        sys.exit(f"devices.py: Nx={count} is outside the PCell's range of 1 to 10")
+        fail(f"devices.py: Nx={count} is outside the PCell's range of 1 to 10")
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -33,14 +40,14 @@ for count in counts:
         "Nx": count, "Ny": 1, "le": "0.9u", "we": "0.07u", "model": "npn13G2",
     })
     if variant is None:
-        sys.exit("devices.py: SG13_dev has no npn13G2 PCell")
+        fail("devices.py: SG13_dev has no npn13G2 PCell")
     top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
 
     # One static cell keeps Magic from seeing PCell names like npn13G2$1.
     top.flatten(True)
     top.prune_subcells()
     if top.bbox().empty():
-        sys.exit(f"devices.py: the PCell drew nothing for Nx={count}")
+        fail(f"devices.py: the PCell drew nothing for Nx={count}")
 
     path = os.path.join(folder, name + ".gds")
     layout.write(path)

@@ -7,10 +7,17 @@ import sys
 
 import pya
 
+
+# KLayout's -r runner exits 0 on sys.exit with a message and drops the
+# message, so errors go to stderr and exit with status 1.
+def fail(message):
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
+
 source = globals().get("input")
 target = globals().get("output")
 if not source or not target:
-    sys.exit("postfix.py: give -rd input=GDS -rd output=GDS")
+    fail("postfix.py: give -rd input=GDS -rd output=GDS")
 
 layout = pya.Layout()
 layout.read(source)
@@ -28,13 +35,13 @@ for cell in layout.each_cell():
         continue
     region = pya.Region(cell.shapes(psd)).merged()
     if region.is_empty():
-        sys.exit(f"postfix.py: resistor cell {cell.name} has no pSD")
+        fail(f"postfix.py: resistor cell {cell.name} has no pSD")
     cell.shapes(extblock).insert(region)
     if match.group(1) == "rhigh":
         cell.shapes(nsd).insert(region)
     fixed += 1
 
 if not fixed:
-    sys.exit(f"postfix.py: {source} has no rppd or rhigh cell")
+    fail(f"postfix.py: {source} has no rppd or rhigh cell")
 layout.write(target)
 print(f"postfix.py: marked {fixed} resistor cells")
