@@ -27,10 +27,13 @@ Rload RFOUT 0 50 noisy=0
 .control
 * Above about 62 C the kit's npn13G2 (ngspice's VBIC model) fails the first
 * Newton solve from any start, even as a single device, so at 125 C that
-* attempt is skipped and gmin falls by 2 a step.
+* attempt is skipped. gmin falls by 2 a step whenever it is stepped, which
+* took a third fewer iterations than the default on the emitter_count fault's
+* layout, where the starting values are far off.
+option gminfactor=2
 if $?temp
   if $temp > 100
-    option noopiter gminfactor=2
+    option noopiter
   end
 end
 * NF moves by less than 0.005 dB across the band at every corner, so 18

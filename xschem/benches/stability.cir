@@ -27,14 +27,16 @@ V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 .control
 * Above about 62 C the kit's npn13G2 (ngspice's VBIC model) fails the first
 * Newton solve from any start, even as a single device, so at 125 C that
-* attempt is skipped and gmin falls by 2 a step. Under KLU the gmin steps hit
-* singular matrices at thermal nodes on some extractions and samples unless
-* every pivot is the largest in its column (pivrel 1), which held at all 570
-* operating points at 125 C tried on eight extractions (at 0.01, 3 of 120
-* failed).
+* attempt is skipped. Under KLU the gmin steps hit singular matrices at
+* thermal nodes on some extractions and samples unless every pivot is the
+* largest in its column (pivrel 1), which held at all 570 operating points at
+* 125 C tried on eight extractions (at 0.01, 3 of 120 failed). gmin falls by 2
+* a step whenever it is stepped, which took a third fewer iterations than the
+* default where the starting values are far off.
+option gminfactor=2
 if $?temp
   if $temp > 100
-    option noopiter gminfactor=2 pivrel=1
+    option noopiter pivrel=1
   end
 end
 * A decade sweep misses its stop frequency, so a second sweep ends exactly on

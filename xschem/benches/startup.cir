@@ -77,7 +77,7 @@ Cpace2 pace2 0 1p
 * Every transient starts from VCC = 0. The PD pulses and VCC dips follow the
 * 10 ns power-up in one transient, each in a window of its own that starts
 * 0.2 us ahead of the pulse or dip, as long as the case was. The block has
-* settled to within 1e-7 of its operating-point current at the end of each
+* settled to within 1e-6 of its operating-point current at the end of each
 * window. Starting from VCC = 0 needs no enabled operating point, which at
 * 125 C KLU only finds at pivot threshold 1 on every extraction, and a
 * transient at that threshold takes twice as long.
