@@ -80,6 +80,13 @@ proc loop_gain {args} {
     run_in [fresh loop_gain] sh [file join $::mismatch loop_gain.sh] {*}$args
 }
 
+set standin [file join $root tests cases loop_gain standin.spice]
+
+# the stand-in with some of its text replaced, under a name of its own
+proc standin_with {name args} {
+    write_text [file join $::folder $name] [string map $args [read_text $::standin]]
+}
+
 # a block whose pair is given by its XMA line, enough for the script to refuse it
 proc pair_netlist {name xma} {
     write_text [file join $::folder $name] [join [list \
@@ -87,55 +94,203 @@ proc pair_netlist {name xma} {
         "XRSF c1 cs1 GND rhigh w=0.5u l=19u m=1 b=0" \
         {*}$xma \
         "XMB db vr st GND sg13_hv_nmos w=10u l=2u ng=2 m=1" \
+        "XQ3 b3 b3x GND GND npn13G2 Nx=1" \
         ".ends" ""] \n]
 }
 
 set noPair [pair_netlist no_pair.spice {}]
 set wrongGate [pair_netlist wrong_gate.spice {{XMA b3x b3 st GND sg13_hv_nmos w=10u l=2u ng=2 m=1}}]
+set pairOnly [standin_with pair_only.spice "RQ3 b3x" "RQ3 b3y" "CQ3 b3x" "CQ3 b3y" "Emain main GND b3x" "Emain main GND b3y" "Eside vr GND b3x" "Eside vr GND b3y"]
+set continued [standin_with continued.spice "Rmain main cs1 1k" "Rmain main cs1\n+ 1k"]
+set otherName [standin_with other_name.spice ".subckt lna_feedback " ".subckt lna_other "]
+
+# parts of a result line
+proc loop_line {line} {
+    if {![regexp {^typical 27 (\w+): supply (-?\d+\.\d{3}) mA, loop gain (-?\d+\.\d\d) dB at 1 kHz, unity at (\d+\.\d{3}) MHz, phase margin (-?\d+\.\d) deg, at most (-?\d+\.\d) dB above 100 MHz \([^()]+\)$} \
+            $line -> method supply gain unity margin high]} {
+        error "unexpected line: $line"
+    }
+    dict create method $method supply $supply gain $gain unity $unity margin $margin high $high
+}
+
+proc loop_lines {args} {
+    lassign [loop_gain {*}$args] code output message
+    if {$code} {
+        error "loop_gain.sh failed: $message"
+    }
+    lmap line [split $output \n] {loop_line $line}
+}
 
 test loop_gain-1.1 {an unknown corner fails} -body {
-    loop_gain nocorner 27 $netlist
+    loop_gain nocorner 27 $standin
 } -result {2 {} {loop_gain.sh: unknown corner 'nocorner'}}
 
 test loop_gain-1.2 {a temperature that is a word fails} -body {
-    loop_gain typical warm $netlist
+    loop_gain typical warm $standin
 } -result {2 {} {loop_gain.sh: TEMP must be a number, not 'warm'}}
 
 # ngspice reads 1O0 as no temperature and runs at 27 C
 test loop_gain-1.3 {a temperature with a letter O for a zero fails} -body {
-    need_netlist
-    lassign [loop_gain typical 1O0 $netlist] code output message
-    list [expr {$code != 0}] $message
-} -result {1 {loop_gain.sh: TEMP must be a number, not '1O0'}}
+    loop_gain typical 1O0 $standin
+} -result {2 {} {loop_gain.sh: TEMP must be a number, not '1O0'}}
 
 test loop_gain-1.4 {a missing netlist fails, naming it} -body {
     loop_gain typical 27 [file join $folder nosuch.spice]
 } -result [list 2 {} "loop_gain.sh: [file join $folder nosuch.spice]: netlist not found"]
 
-test loop_gain-1.5 {a netlist without XMA fails, naming it} -body {
+test loop_gain-1.5 {a netlist without the pair's output fails, naming it} -body {
     loop_gain typical 27 $noPair
-} -result [list 1 {} "loop_gain.sh: $noPair: no XMA, the pair of the bias loop"]
+} -result [list 1 {} "loop_gain.sh: $noPair: no MOS terminal on b3x (the pair's output), where the output method opens the loop"]
 
-test loop_gain-1.6 {an XMA whose gate is not cs1 fails with that reason alone} -body {
-    loop_gain typical 27 $wrongGate
-} -result [list 1 {} "loop_gain.sh: $wrongGate:3: XMA has gate b3, not cs1"]
+test loop_gain-1.6 {an MA whose gate is not on cs1 fails the gate break} -body {
+    loop_gain -m gate typical 27 $wrongGate
+} -result [list 1 {} "loop_gain.sh: $wrongGate: no MOS with its gate on cs1 and a terminal on b3x (MA), where the gate method opens the loop"]
 
 test loop_gain-1.7 {no temperature fails with the usage} -body {
     loop_gain typical
-} -result {2 {} {usage: sh design/mismatch/loop_gain.sh CORNER TEMP [NETLIST]}}
+} -result {2 {} {usage: sh design/mismatch/loop_gain.sh [-m output,rb,gate] CORNER TEMP [NETLIST]}}
 
-test loop_gain-2.1 {the schematic's loop at typical, 27 C: 20 to 35 dB, margin above 45 deg} -body {
-    need_netlist
-    lassign [loop_gain typical 27 $netlist] code output message
-    if {$code} {
-        error "loop_gain.sh failed: $message"
+test loop_gain-1.8 {a fourth argument fails with the usage} -body {
+    loop_gain typical 27 $standin output
+} -result {2 {} {usage: sh design/mismatch/loop_gain.sh [-m output,rb,gate] CORNER TEMP [NETLIST]}}
+
+test loop_gain-1.9 {an unknown method after a known one fails} -body {
+    loop_gain -m output,tian typical 27 $standin
+} -result {2 {} {loop_gain.sh: unknown method 'tian', not one of output, rb and gate}}
+
+test loop_gain-1.10 {an empty list of methods fails} -body {
+    loop_gain -m "" typical 27 $standin
+} -result {2 {} {loop_gain.sh: -m needs at least one method}}
+
+test loop_gain-1.11 {a netlist without RB fails the rb method, naming it} -body {
+    loop_gain -m rb typical 27 $standin
+} -result [list 1 {} "loop_gain.sh: $standin: no device from b3 to b1 (RB), where the rb method opens the loop"]
+
+test loop_gain-1.12 {a b3x that holds the pair alone fails, naming it} -body {
+    loop_gain -m output typical 27 $pairOnly
+} -result [list 1 {} "loop_gain.sh: $pairOnly: no node b3x, the main node of that net"]
+
+test loop_gain-1.13 {a continuation line fails, naming its line} -body {
+    set line [expr {[lsearch [split [read_text $continued] \n] "+ 1k"] + 1}]
+    lassign [loop_gain typical 27 $continued] code output message
+    list $code $output $line [expr {$message eq "loop_gain.sh: $continued:$line: continuation lines are not read, join them first"}]
+} -result {1 {} 24 1}
+
+test loop_gain-1.14 {a netlist without lna_feedback fails, naming it} -body {
+    loop_gain -m gate typical 27 $otherName
+} -result [list 1 {} "loop_gain.sh: $otherName: no .subckt lna_feedback"]
+
+test loop_gain-1.15 {without ngspice on the path the script fails} -body {
+    set path $env(PATH)
+    set env(PATH) /usr/bin:/bin
+    try {
+        loop_gain typical 27 $standin
+    } finally {
+        set env(PATH) $path
     }
-    if {![regexp {^typical 27: loop gain (-?\d+\.\d) dB at 1 kHz, unity at (\d+\.\d\d) MHz, phase margin (-?\d+) deg, at most (-?\d+\.\d) dB above 100 MHz$} \
-            $output -> gain unity margin high]} {
-        error "unexpected line: $output"
+} -result {2 {} {loop_gain.sh: ngspice not found}}
+
+# The stand-in's loop gain by its own formula, and the break at MA's gate,
+# where the positive path to vr stays closed.
+proc complex {re {im 0}} {list $re $im}
+proc times {a b} {
+    lassign $a p q; lassign $b r s
+    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $q * $r}]
+}
+proc over {a b} {
+    lassign $a p q; lassign $b r s
+    set d [expr {$r * $r + $s * $s}]
+    list [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
+}
+proc plus {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+
+proc standin_loop {method f} {
+    set pole [plus [complex 1] [complex 0 [expr {$f / 1e5}]]]
+    set path [over [complex 3] [plus [complex 1] [complex 0 [expr {$f / 1e7}]]]]
+    if {$method eq "output"} {
+        return [over [times [complex 10] [plus $path [complex -0.04]]] $pole]
     }
-    list [expr {$gain > 20 && $gain < 35}] [expr {$margin > 45}]
+    over [times [complex 10] $path] [plus $pole [complex -0.4]]
+}
+
+proc decibels {z} {expr {20 * log10(hypot([lindex $z 0], [lindex $z 1]))}}
+
+# gain at 1 kHz, unity-gain frequency and phase margin, the crossing by bisection
+proc standin_figures {method} {
+    set low 1e5
+    set high 1e9
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[decibels [standin_loop $method $middle]] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [standin_loop $method $low] re im
+    list [decibels [standin_loop $method 1e3]] [expr {$low / 1e6}] [expr {180 + atan2($im, $re) * 180 / acos(-1)}]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# one run of the stand-in, shared by the tests below
+proc standin_line {index} {
+    if {![info exists ::standinLines]} {
+        set ::standinLines [loop_lines typical 27 $::standin]
+    }
+    lindex $::standinLines $index
+}
+
+test loop_gain-2.1 {the stand-in by injection at the pair's output: 29.43 dB, 2.845 MHz, 75.9 deg} -body {
+    set line [standin_line 0]
+    lassign [standin_figures output] gain unity margin
+    list [dict get $line method] [near [dict get $line gain] $gain 0.01] \
+        [near [dict get $line unity] $unity [expr {0.002 * $unity}]] [near [dict get $line margin] $margin 0.2]
+} -result {output 1 1 1}
+
+test loop_gain-2.2 {the stand-in by the break at MA's gate: 33.98 dB, 2.882 MHz, 75.1 deg} -body {
+    set line [standin_line 1]
+    lassign [standin_figures gate] gain unity margin
+    list [dict get $line method] [near [dict get $line gain] $gain 0.01] \
+        [near [dict get $line unity] $unity [expr {0.002 * $unity}]] [near [dict get $line margin] $margin 0.2]
+} -result {gate 1 1 1}
+
+# The voltage and current ratios are each 2 T + 1 here, so either alone
+# would read 6 dB high.
+test loop_gain-2.3 {the stand-in's voltage and current ratios are about twice its loop gain} -body {
+    standin_line 0
+    set log [read_text [file join $folder loop_gain build mismatch loop_gain loop_gain typical-27 output.log]]
+    regexp -line {^voltage_ratio_db *= *(\S+)} $log -> voltage
+    regexp -line {^current_ratio_db *= *(\S+)} $log -> current
+    set expected [expr {20 * log10(2 * 29.6 + 1)}]
+    list [near $voltage $expected 0.01] [near $current $expected 0.01]
 } -result {1 1}
+
+test loop_gain-2.4 {a stand-in with a positive loop fails} -body {
+    lassign [loop_gain -m output typical 27 [standin_with positive.spice "GND b3x GND 3" "GND b3x GND -3"]] code output message
+    list $code $output [string match {loop_gain.sh: the loop is positive at 1 kHz (phase 179.* deg), see build/mismatch/loop_gain/*/typical-27/output.log} $message]
+} -result {1 {} 1}
+
+test loop_gain-2.5 {a stand-in whose loop gain never reaches 0 dB fails} -body {
+    lassign [loop_gain -m output typical 27 [standin_with small.spice "GND b3x GND 3" "GND b3x GND 0.05"]] code output message
+    list $code $output [string match {loop_gain.sh: no crossing_hz in build/mismatch/loop_gain/*/typical-27/output.log} $message]
+} -result {1 {} 1}
+
+test loop_gain-2.6 {a simulation that stops fails the script} -body {
+    lassign [loop_gain -m gate typical 27 [standin_with unknown.spice "RQ3 b3x GND 20k" "RQ3 b3x GND 20k\nXQ3 b3x GND nokit_device"]] code output message
+    list $code $output [string match {loop_gain.sh: ngspice failed on build/mismatch/loop_gain/*/typical-27/gate.deck, see *gate.log} $message]
+} -result {1 {} 1}
+
+test loop_gain-3.1 {the schematic's loop at typical, 27 C: both methods, margin above 45 deg} -body {
+    need_netlist
+    set lines [loop_lines typical 27 $netlist]
+    lassign $lines output gate
+    list [dict get $output method] [expr {[dict get $output gain] > 15 && [dict get $output gain] < 30}] \
+        [expr {[dict get $output margin] > 45}] [dict get $gate method] \
+        [expr {[dict get $gate gain] > [dict get $output gain]}] [expr {[dict get $output supply] > 2}]
+} -result {output 1 1 gate 1 1}
 
 # npn_sigma.sh
 
