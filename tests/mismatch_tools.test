@@ -180,9 +180,16 @@ test loop_gain-1.14 {a netlist without lna_feedback fails, naming it} -body {
     loop_gain -m gate typical 27 $otherName
 } -result [list 1 {} "loop_gain.sh: $otherName: no .subckt lna_feedback"]
 
+# a path with the script's own tools and no ngspice
 test loop_gain-1.15 {without ngspice on the path the script fails} -body {
+    set tools [file join $folder tools]
+    file delete -force $tools
+    file mkdir $tools
+    foreach tool {awk basename cp dirname grep mkdir rm sh sort tr} {
+        file link -symbolic [file join $tools $tool] [lindex [auto_execok $tool] 0]
+    }
     set path $env(PATH)
-    set env(PATH) /usr/bin:/bin
+    set env(PATH) $tools
     try {
         loop_gain typical 27 $standin
     } finally {
