@@ -217,3 +217,122 @@ follower current that does not rise with VCC would take most of the first, and t
 input match with more margin at the slow hot corner. Either moves the layout and every row after it,
 so both are left for a later change. They stand on the pending list as ``pauro:crossings:supply_mismatch_fast_hot_1v575``
 and ``pauro:crossings:s11_mismatch_slow_hot_1v425``.
+
+Output match at the supply edges
+--------------------------------
+
+Our own row ``s22_band`` holds S22 at most -10 dB over the band at 1.5 V. Its least margin is at
+fast, -40 C, where it reads -10.81 dB on a32c1b3 (table below). S22 was not part of the runs above, so the sparam bench was run again on
+the R/C netlist of a32c1b3, one ngspice run at a time on one core, with these commands:
+
+.. code-block:: sh
+
+   signoff sim signoff/lna_feedback.toml sparam \
+       --corner typical,fast,slow,fast_devices_slow_passives,slow_devices_fast_passives \
+       --at vdd=1.425,1.575 --at temp=-40,125 --samples 0 -j 1 --out build/s22_cross
+   signoff sim signoff/lna_feedback.toml sparam --corner fast \
+       --at temp=-40 --at vdd=1.575 --samples 30 -j 1 --out build/s22_mc
+   signoff sim signoff/lna_feedback.toml sparam --corner fast \
+       --at temp=-40 --at vdd=1.5 --samples 30 -j 1 --out build/s22_mc_1v5
+   signoff sim signoff/lna_feedback.toml sparam --corner fast \
+       --at temp=-40 --at vdd=1.575 --samples 30 --seed 2 -j 1 --out build/s22_mc_seed2
+
+Each command extracts the layout anew. The point without mismatch at fast, -40 C, 1.575 V reads
+-10.358 dB in all three runs that have it. Every run folder's deck was checked for its corner
+libraries, ``.temp``, ``vdd`` and seed, and the mismatch runs use the kit's mismatch libraries.
+
+S22 without mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The table gives the greatest S22 over the band (dB) at the 20 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Corner
+     - -40 C, 1.425 V
+     - -40 C, 1.575 V
+     - 125 C, 1.425 V
+     - 125 C, 1.575 V
+   * - typical
+     - -14.57
+     - -12.96
+     - -18.48
+     - -16.42
+   * - fast
+     - -11.36
+     - -10.36
+     - -13.92
+     - -12.67
+   * - slow
+     - -19.52
+     - -16.64
+     - -24.84
+     - -22.40
+   * - slow_devices_fast_passives
+     - -13.82
+     - -12.29
+     - -17.18
+     - -15.34
+   * - fast_devices_slow_passives
+     - -15.23
+     - -13.54
+     - -19.80
+     - -17.47
+
+S22 holds at all 20 points. Unlike the other RF rows, it is worse at high supply, by 1.0 to 2.9 dB
+over the range. Zout falls further below 50 ohm as VCC rises, which fits the follower's current
+rising with VCC as it does at fast, 125 C (section Without mismatch), though we did not take the
+follower's current at -40 C. At fast, -40 C, Zout at 2.44 GHz is 29.9 - j7.7 ohm at 1.425 V,
+28.8 - j7.8 ohm at 1.5 V and 27.8 - j7.9 ohm at 1.575 V, and S22 over the band is -11.36, -10.81 and
+-10.36 dB.
+
+S22 under mismatch
+~~~~~~~~~~~~~~~~~~
+
+At fast, -40 C the 30 seeds of ``signoff sim`` (seeds 1 to 30) give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 14 20 18
+
+   * - VCC (V)
+     - Without mismatch (dB)
+     - Mean (dB)
+     - Sigma (dB)
+     - Worst (dB)
+     - Above -10 dB
+   * - 1.5
+     - -10.81
+     - -10.87
+     - 0.19
+     - -10.45 (seed 27)
+     - none of 30
+   * - 1.575
+     - -10.36
+     - -10.41
+     - 0.17
+     - -10.03 (seed 27)
+     - none of 30
+
+Every seed holds at 1.575 V, and the least margin is 0.03 dB, at seed 27 (Zout 27.1 - j8.0 ohm).
+Seed 27 is also the worst at 1.5 V, where its margin is 0.45 dB. Sigma is taken over the 30 seeds
+with n - 1, as ``signoff sim`` prints it.
+
+The margin at the crossing is thin. The mean lies 2.4 sigma inside the limit, so if the spread were
+normal about one sample in a hundred would miss, and mean plus 3 sigma is -9.90 dB. To see whether seed 27 is
+an unusual draw, a second set of 30 seeds (``--seed 2``, seeds 20001 to 20030) was run at the same
+point. It gives a mean of -10.40 dB, a sigma of 0.15 dB and a worst of -10.13 dB (seed 20010), and
+none of its 30 seeds misses either. We keep no pending row, because no sample misses.
+
+More margin, if it is wanted, comes most cheaply from RSER (Output match of lna_feedback, section
+What a 50 ohm output costs). On the R/C netlist, lengthening RSER from 0.59 to 0.75 um took the
+worst S22 from -9.96 to -10.81 dB and the least S21 at 1.5 V from 13.21 to 13.01 dB, and
+l = 1.0 um gave -12.17 and 12.71 dB. That is about 0.5 dB of S22 for 0.12 dB of S21 per 0.1 um.
+Bringing mean plus 3 sigma at the crossing to -10.2 dB takes about 0.3 dB, so l near 0.8 um, for
+about 0.07 dB of S21. S21 has its own least margin at low supply (12.57 dB at
+slow_devices_fast_passives, 125 C, 1.425 V in ``build/s22_cross``, and 12.46 dB at worst under
+mismatch on 06c91ba, section Under mismatch), so that step leaves it about 0.4 dB. These slopes are
+interpolated from the runs of that study and were not built. Any new RSER length means a redrawn
+layout and every row run again.
