@@ -9,8 +9,8 @@ the settling time of the supply current to within 1 % of its operating point (ro
 the supply current at the end of the run over the operating point (row ``settled_current``).
 
 We keep two forms of the bench, because on the R/C-extracted netlist the long runs of all 15 corner
-and temperature combinations take about 48 minutes on two cores, on top of the 50 minutes or so
-that ``.ci/run`` already takes.
+and temperature combinations take about 48 minutes on two cores, more than ``.ci/run`` may take in
+all.
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +20,12 @@ that ``.ci/run`` already takes.
      - Cases
      - Use
    * - ``startup``
-     - Every case above. Each run ends 2 us after its event, and the 10 ms ramp is replaced by a
-       100 us ramp with steps of at most 0.1 us, still slow against every settling time of the block.
-       PD is held for 1 us and 11 us before its release.
-     - ``signoff run``, so CI, at every corner and temperature, about 2.6 minutes a run
+     - Every case above. Each case ends 1.5 us after its event, more than twice the slowest
+       settling time, and the 10 ms ramp is replaced by a 100 us ramp with steps of at most 0.25 us,
+       still slow against every settling time of the block. PD is held for 1 us and 11 us before its
+       release. Every transient starts from VCC = 0, and the PD pulses and VCC dips follow the 10 ns
+       power-up in one transient, each in a window of its own.
+     - ``signoff run``, so CI, at every corner and temperature, about 1.5 minutes a run
    * - ``startup_full``
      - Every case above with runs of 5 to 20 us, and the 10 ms ramp as a transient with 0.5 us steps.
        PD is held for 5 us and 15 us before its release.
@@ -38,10 +40,26 @@ feedback folds the DC curve. Every extraction numbers the wire nodes afresh, and
 decides such marginal cases. The same holds for one VCC dip (slow_devices_fast_passives, -40 C),
 whose timestep collapsed until the truncation-error estimate was tightened (trtol 1 for ngspice's
 7), so both benches integrate with Gear at trtol 1. They solve with KLU, about three times as fast
-as the default solver. Its operating points failed at some points of the corners, temperatures and
-supplies with pivot thresholds up to 0.5, depending on the extraction, and at none with 1
-(``doc/crossings.rst``). The operating points and the cases that start enabled run at pivrel 1, and
-the cases that start from VCC = 0 at 0.1, which is about 70 % faster.
+as the default solver. Its enabled operating points failed at some points of the corners,
+temperatures and supplies with pivot thresholds up to 0.5, depending on the extraction, and at none
+with 1 (``doc/crossings.rst``), while a transient at pivrel 1 takes about twice as long as at 0.01.
+In the full form the operating points and the cases that start enabled run at pivrel 1, and the
+cases that start from VCC = 0 at 0.1.
+
+The short form avoids the enabled operating point in its transients. The 10 ns power-up runs on
+for 13.9 us, and the three PD pulses and three dips follow it at 1.7, 3.4, 5.2, 7.9, 9.6 and
+11.4 us, each 0.2 us into a window that ends 1.5 us after the pulse or dip. The current is back
+within 1e-6 of its operating point at the end of every window, so each pulse or dip starts from the
+state that the enabled operating point gave when each case ran on its own. From VCC = 0 the operating point
+is found at pivrel 0.01 on every extraction we tried, so all five transients run at 0.01. Only the
+reference operating points, enabled and in power-down, run at pivrel 1.
+
+The settling after pdramp10u's release needs steps of 5 ns or less: with the 10 ns steps that the
+case used before, it read 22 ns late against a run at 2.5 ns. Its power-down ramp of 10 us needs no
+such steps, and ngspice takes one largest step for a whole transient, so the bench holds the steps
+short only after the release. A 25 MHz sine and cosine of 1 mV, each across a 1 pF capacitor of
+its own, keep the truncation-error control at steps under 5 ns for the 1 us after the release, and
+the case otherwise runs with steps of up to 0.1 us.
 
 In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
 0.98 V, where the header turns on and the core rail rises within 20 us, with either solver, either

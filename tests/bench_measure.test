@@ -766,15 +766,15 @@ test startup-3.1 {short form: settle_us after PD release through a 0.1 us lag} -
         [check_figures [startup [dict create g_pd [expr {0.1 * $iop / 1.5}]]] [dict create settle_us $hand] 0.022]
 } -result {0.2308 ok}
 
-# i_mid flows after 10 us, in ramp10u (event 10 us, end 12 us), pdramp10u
-# (event 11.003 us, end 13 us) and the windows of the three dips (events 9.912,
-# 12.202 and 15.402 us, ends 11.9, 14.2 and 17.4 us): outside the band it never
-# settles, so settle_us reads the longest of those windows, 2 us; inside, 0.
+# i_mid flows after 10 us, in ramp10u (event 10 us, end 11.5 us), pdramp10u
+# (event 11.003 us, end 12.5 us) and the windows of the last two dips (events
+# 9.702 and 12.402 us, ends 11.2 and 13.9 us): outside the band it never
+# settles, so settle_us reads the longest of those windows, 1.5 us; inside, 0.
 set number 0
 foreach {label offset settle ratio} {
-    {1.005 % high, outside} 0.01005 2.0 1.0
+    {1.005 % high, outside} 0.01005 1.5 1.0
     {0.995 % high, inside} 0.00995 0.0 1.0
-    {1.005 % low, outside} -0.01005 2.0 0.98995
+    {1.005 % low, outside} -0.01005 1.5 0.98995
     {0.995 % low, inside} -0.00995 0.0 0.99005
 } {
     incr number

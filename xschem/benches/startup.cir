@@ -67,8 +67,9 @@ Cpace2 pace2 0 1p
 + v(xdut.vcore)={ns_vcore} v(xdut.vr)={ns_vr}
 
 .control
-* The cases of startup_full with each run cut to 2 us after its event, three
-* times the slowest settling time, and the 10 ms ramp replaced by a 100 us
+* The cases of startup_full with each run cut to 1.5 us after its event,
+* more than twice the slowest settling time and half a microsecond past the
+* settling row's limit, and the 10 ms ramp replaced by a 100 us
 * ramp, which is still slow against every settling time of the block. A DC
 * sweep of VCC stood in for it first, but on some extractions it failed at
 * VCC = 1.32 V, most likely where the enable's positive feedback folds the DC
@@ -76,7 +77,7 @@ Cpace2 pace2 0 1p
 *
 * Every transient starts from VCC = 0. The PD pulses and VCC dips follow the
 * 10 ns power-up in one transient, each in a window of its own that starts
-* 0.2 us ahead of the pulse or dip, as long as the case was. The block has
+* 0.2 us ahead of the pulse or dip and ends 1.5 us after it. The block has
 * settled to within 1e-6 of its operating-point current at the end of each
 * window. Starting from VCC = 0 needs no enabled operating point, which at
 * 125 C KLU only finds at pivot threshold 1 on every extraction, and a
@@ -84,28 +85,28 @@ Cpace2 pace2 0 1p
 set runs   = ( power-up ramp10u ramp100u pdramp10n pdramp10u )
 set tramp  = ( 10n      10u     100u     10n       10u       )
 set pdstart = ( 0       0       0        1         1         )
-set tpd1   = ( 2.2u     1       1        1n        1n        )
+set tpd1   = ( 1.7u     1       1        1n        1n        )
 set wpd1   = ( 10n      1n      1n       1u        11u       )
-set tpd2   = ( 4.4u     2       2        2         2         )
+set tpd2   = ( 3.4u     2       2        2         2         )
 set wpd2   = ( 100n     1n      1n       1n        1n        )
-set tpd3   = ( 6.7u     3       3        3         3         )
+set tpd3   = ( 5.2u     3       3        3         3         )
 set wpd3   = ( 1u       1n      1n       1n        1n        )
-set tdip1  = ( 9.9u     1       1        1         1         )
+set tdip1  = ( 7.9u     1       1        1         1         )
 set wdip1  = ( 10n      1n      1n       1n        1n        )
-set tdip2  = ( 12.1u    2       2        2         2         )
+set tdip2  = ( 9.6u     2       2        2         2         )
 set wdip2  = ( 100n     1n      1n       1n        1n        )
-set tdip3  = ( 14.4u    3       3        3         3         )
+set tdip3  = ( 11.4u    3       3        3         3         )
 set wdip3  = ( 1u       1n      1n       1n        1n        )
-set stop   = ( 17.4u    12u     102u     3u        13u       )
+set stop   = ( 13.9u    11.5u   101.5u   2.5u      12.5u     )
 set step   = ( 5n       50n     0.25u    5n        0.1u      )
 set pace   = ( 1        1       1        1         11.003u   )
 
 * windows, each with its transient and the time its settling starts from
 set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u )
 set run    = ( 1       1      1      1      1      1       1       2       3        4         5         )
-set from   = ( 0       2u     4.2u   6.5u   9.7u   11.9u   14.2u   0       0        0         0         )
-set until  = ( 2u      4.2u   6.5u   9.7u   11.9u  14.2u   17.4u   12u     102u     3u        13u       )
-set event  = ( 10n     2.212u 4.502u 7.702u 9.912u 12.202u 15.402u 10u     100u     1.003u    11.003u   )
+set from   = ( 0       1.5u   3.2u   5u     7.7u   9.4u    11.2u   0       0        0         0         )
+set until  = ( 1.5u    3.2u   5u     7.7u   9.4u   11.2u   13.9u   11.5u   101.5u   2.5u      12.5u     )
+set event  = ( 10n     1.712u 3.502u 6.202u 7.912u 9.702u  12.402u 10u     100u     1.003u    11.003u   )
 
 * starting values: enabled at 27 C, at -40 C, power-down, and all zero for
 * the cases that ramp VCC from 0

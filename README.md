@@ -118,26 +118,43 @@ our own binding rows and the planted faults. The cell is extracted with wire res
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
 The startup bench that `signoff run` uses is a short form that fits CI at every corner: each case
-ends 2 us after its event, and the 10 ms ramp is replaced by a 100 us ramp, still slow against every
-settling time of the block. The full form, with runs of 5 to 20 us and the 10 ms ramp itself, is the
-bench `startup_full`, which takes about 6.3 minutes a run on the R/C netlist against about 2.6
-minutes for the short form, so its 15 runs alone would take about 48 minutes on two cores. It is run outside CI with
-`signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125` (without `--at` each
-corner runs only at its own temperature), and `doc/startup.rst` records its last run.
+ends 1.5 us after its event, the 10 ms ramp is replaced by a 100 us ramp, still slow against every
+settling time of the block, and the PD pulses and VCC dips follow the 10 ns power-up in one
+transient, each in a window of its own. The full form, with runs of 5 to 20 us and the 10 ms ramp
+itself, is the bench `startup_full`, which takes about 6.3 minutes a run on the R/C netlist against
+about 1.5 minutes for the short form, so its 15 runs alone would take about 48 minutes on two cores.
+It is run outside CI with `signoff sim signoff/lna_feedback.toml startup_full --at temp=-40,27,125`
+(without `--at` each corner runs only at its own temperature), and `doc/startup.rst` records its last
+run.
 
 The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz and the input
 1 dB compression point from one tone at 2.44 GHz (`doc/linearity.rst`); the stretch row iip3 is out
-of reach under the 5 mA supply limit. Every bench that starts from an operating point gives ngspice
-the named nets' operating point at 27 C as its start, because on the R/C netlist a cold search needs
-some 650 iterations of gmin stepping. At -40 C Newton fails from that start and gmin stepping runs
-as before. At 125 C the kit's HICUM models report a NaN temperature on the first iteration from any
-start, so there the benches skip that attempt and let gmin fall by 2 a step, which halves the
-iterations with the same figures.
-The startup and linearity benches, which solve with KLU, set their starting values through
-parameters, the startup benches before each operating point to the enabled state, the power-down
-state or zero (for the ramps from VCC = 0), because KLU lost the enabled and the power-down
-operating points from the old three-net start on one extraction. ngspice refuses a parameter's value
-on a net that the layout leaves unnamed, so those two benches stop with an error on such a layout.
+of reach under the 5 mA supply limit.
+
+Most of the time of a sign-off run goes into operating points and transients on the R/C netlist, so
+the benches are set up for them as follows.
+
+- The sparam, noise, stability, supply, mirror and cw_input benches give ngspice the named nets'
+  operating point at -40 C (typical, R/C netlist of 2c24426) as their start. From there Newton
+  converges in 13 to 16 iterations at -40 and 27 C at every corner, where a cold search needs some
+  650 iterations of gmin stepping. The linearity bench starts from the 27 C or the -40 C values,
+  pd_threshold from the power-down state.
+- Above about 62 C no start helps. The kit's npn13G2 is ngspice's built-in VBIC model (level 9 in
+  the kit's HBT library), and even a single npn13G2 fails its first Newton solve there; the
+  message "The temperature limiting function received NaN" comes from that model's self-heating
+  limiter. At 125 C the benches therefore skip that attempt and let gmin fall by 2 a step.
+- Every bench except noise solves with KLU, which takes a Newton iteration on the R/C netlist in
+  about a fifth of the time of the default solver. ngspice's noise analysis refuses KLU.
+- Whether gmin stepping under KLU meets a singular matrix at a thermal node depends on the pivot
+  threshold, the extraction and the sample. At pivrel 1 it never did in 570 operating points at
+  125 C on eight extractions, so the benches use 1 at 125 C and 0.01 elsewhere, where a transient
+  runs about twice as fast. The startup bench starts every transient from VCC = 0, whose operating
+  point converges at 0.01 at every temperature.
+- The startup and linearity benches set their starting values through parameters, because the
+  startup bench switches them between the enabled state, the power-down state and zero. ngspice
+  refuses a parameter's value on a net that the layout leaves unnamed, so those two benches stop
+  with an error on such a layout. The other benches give their starts as numbers, which only draw
+  a warning there.
 
 `bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
 terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
