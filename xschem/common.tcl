@@ -5,7 +5,7 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 
-set benchNames {sparam stability noise supply startup startup_full mirror cw_input linearity pd_threshold}
+set benchNames {sparam stability noise supply startup startup_full mirror cw_input cw_input_full linearity pd_threshold}
 
 proc relative {path} {
     set prefix $::root/
