@@ -192,3 +192,243 @@ The R/C netlist reads S11 about 1.6 dB and S21 about 0.4 dB worse than the schem
 corners, so a rail near 1.35 V would lose the S11 row at slow, 125 C, and the mismatch row there
 first. The follower's sink and RL need resizing for the lower headroom, which is a design change of
 its own. The row stays on the pending list with its best figure.
+
+Supply current under the input
+------------------------------
+
+The supply row (``supply_current``, at most 5 mA) is the current from VCC with the block enabled and
+no signal, which the supply bench takes at the operating point. A -10 dBm input raises the average
+current by 9 to 19 % on the schematic netlist, and at fast, 125 C it lies above 5 mA. The datasheet
+gives the current under the input beside the largest input, from the ``cw_input_full`` bench below.
+
+Why it rises
+~~~~~~~~~~~~
+
+Q1's collector current is exponential in its base-emitter voltage, so a swing at its base raises the
+average current above the value at the same DC base voltage. Under -10 dBm Q1 conducts in pulses
+near the input's positive peaks and cuts off near its negative peaks, so this rectification is
+strong. The bias loop sees the extra current as a larger average drop on RL (c1 through RSF, against
+vr at the foot of RR) and pulls Q1's base down through the RB3 chain, but it takes back only part
+of the rise. The pair can steer no more than its tail current (PTAT, 1.3 to 2.5 uA over the corners)
+into Q3's base, and from the pair's input to Q1's base the loop gains only about 1.4 (the rest of its
+gain is Q1's own), so an error stays at the pair's input, and that error is the extra drop on RL.
+
+The follower adds about as much again. Q2 charges e2 quickly on c1's upward swings, and the sink
+discharges it only at its own current, so e2's average rises by 0.22 to 0.35 V. The sg13_lv sink
+keeps its gate voltage (gf moves by less than 1 mV) but sees the higher drain voltage, and its
+current rises by 15 to 19 %. Q2's collector current, and so the current from the core rail, rises
+with it.
+
+The table splits the rise on the schematic netlist of a32c1b3 (the block is unchanged on this
+branch). Q1's current is the average drop on RL over RL's value at the corner, Q2's the same for RC2,
+both taken from lone copies of the resistors in the same deck. The pair's tail and its output (the
+current of its B side less that of its A side, which the PMOS mirror turns into the current into b3x)
+are the devices' own currents. Each figure is the average over 150 to 200 ns of the input, from
+``sh design/cw_current/study.sh CORNER TEMP 2e-7 10p schematic default trap 1.5 reltol=1e-3``, and
+the two shares add up to the supply's rise within 6 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 13 13 10 10 18
+
+   * - Corner, temperature
+     - Supply (mA)
+     - Q1 (mA)
+     - Q2 (mA)
+     - Pair input (mV)
+     - b1 shift (mV)
+     - Pair output / tail (uA)
+   * - fast, 125 C
+     - 4.643 to 5.065 (+9.1 %)
+     - 3.071 to 3.269 (+6.4 %)
+     - 1.297 to 1.526 (+17.7 %)
+     - -35
+     - -62
+     - 0.61 / 2.46 (25 %)
+   * - slow, 125 C
+     - 3.702 to 4.076 (+10.1 %)
+     - 2.509 to 2.699 (+7.6 %)
+     - 0.976 to 1.163 (+19.1 %)
+     - -37
+     - -66
+     - 0.50 / 1.90 (27 %)
+   * - typical, 27 C
+     - 3.276 to 3.755 (+14.6 %)
+     - 2.102 to 2.417 (+15.0 %)
+     - 0.980 to 1.151 (+17.3 %)
+     - -59
+     - -82
+     - 0.92 / 1.76 (52 %)
+   * - fast, -40 C
+     - 3.015 to 3.560 (+18.1 %)
+     - 1.814 to 2.214 (+22.1 %)
+     - 1.025 to 1.175 (+14.6 %)
+     - -69
+     - -92
+     - 1.17 / 1.73 (68 %)
+   * - fast_devices_slow_passives, -40 C
+     - 2.520 to 2.999 (+19.0 %)
+     - 1.512 to 1.862 (+23.1 %)
+     - 0.864 to 0.997 (+15.4 %)
+     - -71
+     - -97
+     - 1.01 / 1.39 (72 %)
+   * - slow, -40 C
+     - 2.389 to 2.850 (+19.3 %)
+     - 1.496 to 1.842 (+23.2 %)
+     - 0.752 to 0.872 (+15.8 %)
+     - -72
+     - -91
+     - 0.94 / 1.31 (72 %)
+
+Three things make -40 C worse than 125 C:
+
+- The thermal voltage is smaller, so the same swing at Q1's base rectifies more, and the loop must
+  pull the base further down (92 mV at fast, -40 C against 62 mV at fast, 125 C).
+- The pair's tail is PTAT, so it is smallest where the most is asked of it. At fast, -40 C the pair
+  must steer 68 % of its tail to the output, where its transconductance has fallen well below its
+  small-signal value, and the error at its input grows to 69 mV against 35 mV at 125 C. This is
+  the loop running out of range: about 2 uA times the RB3 chain (about 90 kohm) at most.
+- The error lands on RL, whose drop at the operating point is itself PTAT (0.29 V at -40 C, 0.49 V
+  at 125 C), so the same error is a larger share of Q1's current.
+
+In milliamperes the rise is largest at fast, 125 C, where Q1 and Q2 carry the most current, and in
+percent it is largest at -40 C.
+
+The cw_input_full bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``cw_input_full`` starts the -10 dBm input at 2.44 GHz from the operating point, runs 200 ns, and
+prints four figures. The run is too long for CI on the R/C netlist, so no row reads it and
+``signoff run`` leaves it out. It is run by hand with
+``signoff sim signoff/lna_feedback.toml cw_input_full --at temp=-40,27,125``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - ``idd_quiet_ma``
+     - current from VCC at the operating point, with the source at 0 V (the supply row's figure)
+   * - ``idd_cw_ma``
+     - average current from VCC over 150 to 200 ns of the input, exactly 122 cycles
+   * - ``idd_rise_pct``
+     - ``idd_cw_ma`` over ``idd_quiet_ma``, less 1, in percent
+   * - ``idd_drift_pct``
+     - the average over 175 to 200 ns against that over 150 to 175 ns, less 1, in percent
+
+A run that stops before 200 ns prints an error and no figures, because ngspice's ``meas`` would
+otherwise average up to the last point it reached.
+
+We chose the window and the step on the schematic netlist first, where a step costs about a
+hundredth of what it costs on the R/C netlist. Runs of 3 us with 10 ps steps at the three worst
+points show how the supply current settles after the input starts (averages in mA, from
+``design/cw_current/windows.tcl`` on the runs' ``idd.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (ns)
+     - fast, 125 C
+     - fast, -40 C
+     - fast_devices_slow_passives, -40 C
+   * - 50 to 100
+     - 5.05923
+     - 3.58262
+     - 3.31842
+   * - 100 to 150
+     - 5.06528
+     - 3.55941
+     - 2.99403
+   * - 150 to 200
+     - 5.06537
+     - 3.55959
+     - 2.99854
+   * - 200 to 250
+     - 5.06538
+     - 3.55959
+     - 2.99861
+   * - 1000 to 3000
+     - 5.06540
+     - 3.55960
+     - 2.99862
+
+The current settles with a time constant of 10 to 15 ns, slowest at fast_devices_slow_passives,
+-40 C, and the window from 150 to 200 ns reads the 1 to 3 us average within 0.003 % at all three.
+The window must be a whole number of input cycles: 10 ns windows, 24.4 cycles each, read the same
+steady current up to 1.3 % apart.
+
+The step and the tolerance matter more than the window. At fast, 125 C the 150 to 200 ns average
+reads (mA, trapezoidal rule unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - reltol 1e-3 (ngspice's default)
+     - reltol 1e-4
+     - reltol 1e-5
+     - Gear, reltol 1e-3
+   * - 40 ps
+     - timestep too small at 1.9 ns
+     -
+     -
+     - timestep too small at 2.1 ns
+   * - 20 ps
+     - 5.06916
+     -
+     - 5.06132
+     - timestep too small at 0.24 ns
+   * - 10 ps
+     - 5.06537
+     - 5.06500
+     - 5.06145
+     - 5.06857
+   * - 5 ps
+     - 5.06142
+     - 5.06082
+     - 5.06014
+     - 5.06364
+   * - 2.5 ps
+     - 5.05429
+     -
+     - 5.05316
+     - 5.05782
+   * - 1.25 ps
+     - 5.04049
+     -
+     -
+     - 5.04701
+
+At reltol 1e-3 and 1e-4 every step is the largest step, and at reltol 1e-5 the truncation-error
+control shortens the steps where Q1 turns on (33,800 points in 200 ns at 10 ps, 42,400 at 5 ps).
+From 20 to 5 ps the figures agree within 0.18 %. Below 5 ps they fall as the step shrinks, by
+about 0.14 % from 5 to 2.5 ps at either tolerance, which an error made afresh at every step would
+do. We did not find its source. A single npn13G2 with a similar drive
+(``design/cw_current/one_npn.sp``, run beside the kit's ``.spiceinit`` with its step and reltol set
+by hand) behaves the same way at the default reltol (2.3592, 2.3585, 2.3594 and 2.3640 mA from 10
+to 1.25 ps) and settles at 2.3576 mA within 0.011 % from 5 to 0.625 ps at reltol 1e-5, but in the
+block reltol 1e-5 does not remove the fall. At fast, -40 C the figures rise slightly as the step shrinks instead (reltol 1e-5: 3.55828,
+3.55918, 3.55981 and 3.55996 mA from 20 to 2.5 ps; reltol 1e-3: 3.55625, 3.55823, 3.55959 and
+3.56053 mA from 40 to 5 ps), and at fast_devices_slow_passives, -40 C they read 2.99732, 2.99854
+and 2.99935 mA at 20, 10 and 5 ps.
+
+The bench keeps ``cw_input``'s 10 ps steps, the trapezoidal rule and the default reltol. That is
+the coarsest step that ran at every point we tried (20 ps lost the timestep of ``cw_input`` on an
+earlier extraction). At fast, 125 C it reads 0.08 % above the runs at reltol 1e-5 with 20 and
+10 ps and 0.10 % above the one with 5 ps, and it takes 20,000 steps where reltol 1e-5 takes about
+34,000, each of them dearer. Gear differs from the trapezoidal rule by 0.03 to 0.06 % at the same
+step, either way, and failed at 20 ps at fast, 125 C.
+
+On the R/C netlist, at fast, 125 C, a step costs about 84 ms with the default solver and 40 ms
+with KLU at reltol 1e-5, and about 26 ms with KLU at the default reltol, with the same operating
+point (4.657002 mA). The bench therefore solves with KLU at pivot threshold 1, as the startup
+bench does; its operating points converged at fast, -40 and 27 C on this extraction, where
+``cw_input`` once lost them under KLU.
+
+``idd_drift_pct`` reads -0.004 to -0.012 % at every point, on either netlist, where the 3 us runs
+show the current flat to 0.003 % over those 50 ns. This is the error of the trapezoidal mean over
+25 ns on ngspice's uneven time points (about 1e-4 of a steady current with a 10 % ripple in the
+stand-in test), so a drift within a few hundredths of a percent says the current has settled.
+``scripts/cw_current.tcl`` refuses a run whose drift exceeds 0.05 %.

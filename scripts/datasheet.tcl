@@ -7,6 +7,8 @@
 # the run was made on when it differs. The output impedance and the stability
 # below 0.1 GHz are read from the sparam and stability logs beside VALUES.csv,
 # because no row uses those figures and signoff leaves them out of values.csv.
+# The supply current under the -10 dBm input comes from doc/cw_current.csv,
+# which scripts/cw_current.tcl writes from runs of cw_input_full outside CI.
 
 package require Tcl 8.6
 package require csv
@@ -18,6 +20,8 @@ namespace eval ::datasheet {
     variable temperatures {-40 27 125}
     variable outputNames {s22_max_db zout_re_ohm zout_im_ohm}
     variable lowNames {mu_low_min mu_prime_low_min f_mu_low_mhz}
+    variable cwTable doc/cw_current.csv
+    variable cwHeader corner,temp,vdd,idd_quiet_ma,idd_cw_ma,idd_rise_pct,idd_drift_pct,seconds
 }
 
 lappend auto_path [file join $::datasheet::root lib]
@@ -359,7 +363,102 @@ proc ::datasheet::large_input_text {summary} {
         \`doc/cw_input.rst\`."
 }
 
-proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}}} {
+# cw_input_full's table: the runs that made it and one point a row, as
+# {corner temp vdd quiet cw rise}
+proc ::datasheet::cw_table {path} {
+    variable cwHeader
+    set runs {}
+    set points {}
+    set header 0
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        if {[string index $text 0] eq "#"} {
+            if {[regexp {^#\s*run:\s*(\S.*)$} $text -> run]} {
+                lappend runs $run
+            }
+            continue
+        }
+        if {!$header} {
+            if {$text ne $cwHeader} {
+                fail $path $number "unexpected header: $text"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $text ,]
+        if {[llength $fields] != 8} {
+            fail $path $number "expected 8 fields, got [llength $fields]"
+        }
+        lassign $fields corner temp vdd quiet cw rise
+        if {![regexp {^[a-z_]+$} $corner]} {
+            fail $path $number "'$corner' is not a corner"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value]} {
+                fail $path $number "'$value' is not a number"
+            }
+        }
+        lappend points [list $corner $temp $vdd $quiet $cw $rise]
+    }
+    if {!$header} {
+        fail $path "" "no header"
+    }
+    if {![llength $runs]} {
+        fail $path "" "no run line"
+    }
+    if {![llength $points]} {
+        fail $path "" "no values"
+    }
+    return [dict create runs $runs points $points]
+}
+
+# the point with the greatest value in a column of cw_table's points
+proc ::datasheet::cw_greatest {points index} {
+    set greatest [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point $index] > [lindex $greatest $index]} {
+            set greatest $point
+        }
+    }
+    return $greatest
+}
+
+proc ::datasheet::cw_place {point} {
+    lassign $point corner temp vdd
+    return "$corner, $temp C, VCC $vdd V"
+}
+
+proc ::datasheet::cw_current_lines {table limit} {
+    set points [dict get $table points]
+    set high [cw_greatest $points 4]
+    set steep [cw_greatest $points 5]
+    set cw [lindex $high 4]
+    set verdict [expr {$cw <= $limit ? "within" : "above"}]
+    set out {}
+    lappend out "Supply current under the largest input: the row supply_current is the current from VCC with\
+        the block enabled and no signal. A -10 dBm CW input at 2.44 GHz raises the current, because Q1's\
+        base-emitter junction rectifies the input by more than the bias loop takes back, and the\
+        follower's sink draws more at its higher average drain voltage. It reaches [format %.3f $cw] mA ([cw_place $high], [format %.3f [lindex $high 3]] mA with no\
+        signal), $verdict the $limit mA limit of that row, and rises most, by [format %.1f [lindex $steep 5]] %,\
+        at [cw_place $steep]. The current is averaged over 150 to 200 ns after the input starts, on the\
+        R/C netlist, from \`doc/cw_current.csv\`, which names its runs: [join [dict get $table runs] {; }].\
+        \`doc/cw_input.rst\` explains the rise." ""
+    lappend out "| Corner | Temperature (C) | VCC (V) | No signal (mA) | -10 dBm CW (mA) | Rise (%) |"
+    lappend out "|---|---|---|---|---|---|"
+    foreach point $points {
+        lassign $point corner temp vdd quiet cw rise
+        lappend out [format "| %s | %s | %s | %.3f | %.3f | %.1f |" $corner $temp $vdd $quiet $cw $rise]
+    }
+    return $out
+}
+
+proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}}
+        {cwCurrent {}}} {
     set extraction [dict get {
         rc {with the resistance and capacitance of its wires (parasitics = "rc")}
         c {with the capacitance of its wires only (parasitics = "c")}
@@ -437,6 +536,18 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
     if {[dict exists $values vce_max_cw]} {
         lappend out "" [large_input_text [summary [dict get $values vce_max_cw]]]
     }
+    if {[llength $cwCurrent]} {
+        set limit ""
+        foreach row $rows {
+            if {[dict get $row name] eq "supply_current" && [dict exists $row max]} {
+                set limit [dict get $row max]
+            }
+        }
+        if {$limit eq ""} {
+            error "no supply_current row with a max, for the current under the largest input"
+        }
+        lappend out "" {*}[cw_current_lines $cwCurrent $limit]
+    }
     if {[llength $lowPoints]} {
         lappend out "" [low_stability_text $lowPoints]
     }
@@ -452,6 +563,7 @@ proc ::datasheet::main {argv} {
     variable specFiles
     variable outputNames
     variable lowNames
+    variable cwTable
     switch -- [llength $argv] {
         0 {
             set valuesPath [file join $root build signoff lna_feedback spec values.csv]
@@ -507,8 +619,9 @@ proc ::datasheet::main {argv} {
     }
     set outputPoints [bench_points $specDir sparam $corners $outputNames]
     set lowPoints [bench_points $specDir stability $corners $lowNames]
+    set cwCurrent [cw_table [file join $root $cwTable]]
     set text [render $rows $values $units [dict get $report version] $commit $parasitics \
-        $outputPoints $lowPoints]
+        $outputPoints $lowPoints $cwCurrent]
     if {[info exists cwFailed]} {
         append text "\nThe cw_input runs at [join $cwFailed {; }] gave no value (see their run.log), so\
             vce_max_cw is taken over the other runs.\n"

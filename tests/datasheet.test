@@ -93,8 +93,9 @@ test datasheet-3.1 {the generated table names the run and holds each row} -body 
         [string match "*the layout with the resistance and capacitance of its wires*" $text] \
         [string match "*| 14 (typical temp=-40) | 14.5 | 15 (slow temp=125) | dB | at least 12 | met |" \
             [line_of $text s21_center]] \
-        [string match "*| not measured |" [line_of $text vce_max]]
-} -result {1 1 1 1}
+        [string match "*| not measured |" [line_of $text vce_max]] \
+        [string match "*\nSupply current under the largest input: *" $text]
+} -result {1 1 1 1 1}
 
 test datasheet-3.2 {the output table and the low-frequency mu come from the run's logs} -body {
     set output [file join [temporaryDirectory] datasheet.md]
@@ -219,6 +220,60 @@ test datasheet-6.4 {a VCE just inside 1.4 V is within the limit, in the other or
     set text [::datasheet::large_input_text [::datasheet::summary {{{fast temp=-40} 1.3999} {{slow temp=125} 1.2}}]]
     list [string match "*is 1.4 V (fast temp=-40), within the 1.4 V limit*" $text]
 } -result 1
+
+# supply current under the largest input
+
+proc cw_text {name} {
+    join [::datasheet::cw_current_lines [::datasheet::cw_table [file join $::cases $name]] 5] \n
+}
+
+test datasheet-7.1 {a current just past 5 mA under the input is above the limit} -body {
+    set text [cw_text cw_past.csv]
+    list [string match "*reaches 5.000 mA (fast, 125 C, VCC 1.575 V, 4.770 mA with no signal), above the 5 mA*" $text] \
+        [string match "*by 20.8 %, at slow, -40 C, VCC 1.5 V.*" $text] \
+        [string match "*runs: signoff sim for the test, R/C netlist of 0123abc.*" $text] \
+        [string match "*| fast | 125 | 1.575 | 4.770 | 5.000 | 4.8 |*" $text]
+} -result {1 1 1 1}
+
+test datasheet-7.2 {a current of exactly 5 mA is within the limit} -body {
+    string match "*reaches 5.000 mA (fast, 125 C, VCC 1.5 V, 4.660 mA with no signal), within the 5 mA*" \
+        [cw_text cw_within.csv]
+} -result 1
+
+test datasheet-7.3 {the greatest current and rise are taken in either order} -body {
+    set points [dict get [::datasheet::cw_table [file join $cases cw_past.csv]] points]
+    set reversed [lreverse $points]
+    list [lindex [::datasheet::cw_greatest $points 4] 2] [lindex [::datasheet::cw_greatest $reversed 4] 2] \
+        [lindex [::datasheet::cw_greatest $points 5] 0] [lindex [::datasheet::cw_greatest $reversed 5] 0]
+} -result {1.575 1.575 slow slow}
+
+test datasheet-7.4 {a missing table fails} -body {
+    ::datasheet::cw_table [file join $cases none.csv]
+} -returnCodes error -match glob -result {*none.csv: no such file}
+
+test datasheet-7.5 {a row with a field missing fails with its line} -body {
+    ::datasheet::cw_table [file join $cases cw_garbled.csv]
+} -returnCodes error -match glob -result {*cw_garbled.csv:3: expected 8 fields, got 7}
+
+test datasheet-7.6 {a value that is no number fails} -body {
+    ::datasheet::cw_table [file join $cases cw_not_number.csv]
+} -returnCodes error -match glob -result {*cw_not_number.csv:3: 'five' is not a number}
+
+test datasheet-7.7 {an unknown header fails} -body {
+    ::datasheet::cw_table [file join $cases cw_bad_header.csv]
+} -returnCodes error -match glob -result {*cw_bad_header.csv:2: unexpected header: corner,temp,vdd,idd_ma}
+
+test datasheet-7.8 {a table that names no run fails} -body {
+    ::datasheet::cw_table [file join $cases cw_no_run.csv]
+} -returnCodes error -match glob -result {*cw_no_run.csv: no run line}
+
+test datasheet-7.9 {a table without values fails} -body {
+    ::datasheet::cw_table [file join $cases cw_empty.csv]
+} -returnCodes error -match glob -result {*cw_empty.csv: no values}
+
+test datasheet-7.10 {the render needs the supply row's limit} -body {
+    ::datasheet::render {} {} {} 1.6c 0123abc rc {} {} [::datasheet::cw_table [file join $cases cw_within.csv]]
+} -returnCodes error -match glob -result {no supply_current row with a max*}
 
 test datasheet-4.1 {a missing value file fails} -body {
     ::datasheet::read_values [file join $cases none.csv]
