@@ -1,4 +1,5 @@
-# cw_input_full's table from signoff run folders made from one template run
+# cw_input_full's table from signoff run folders made from one template run (run_log.txt
+# stands for run.log, which .gitignore leaves out)
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -43,7 +44,7 @@ proc make_runs {name points {changes {}}} {
         regsub -line {^\.param vdd=.*$} $deck ".param vdd=$vdd" deck
         write_text [file join $run run.sp] $deck
         set cells cells.spice
-        set log [read_text [file join $::template run.log]]
+        set log [read_text [file join $::template run_log.txt]]
         if {[dict exists $changes $point]} {
             foreach {pattern replacement} [dict get $changes $point] {
                 if {$pattern eq "cells"} {
