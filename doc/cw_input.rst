@@ -198,8 +198,9 @@ Supply current under the input
 
 The supply row (``supply_current``, at most 5 mA) is the current from VCC with the block enabled and
 no signal, which the supply bench takes at the operating point. A -10 dBm input raises the average
-current by 9 to 19 % on the schematic netlist, and at fast, 125 C it lies above 5 mA. The datasheet
-gives the current under the input beside the largest input, from the ``cw_input_full`` bench below.
+current by 8 to 16 % on the R/C netlist (9 to 19 % on the schematic), and at fast, 125 C it reaches
+5.044 mA, above the row's limit. The datasheet gives the current under the input beside the largest
+input, from the ``cw_input_full`` bench below.
 
 Why it rises
 ~~~~~~~~~~~~
@@ -213,8 +214,9 @@ of the rise. The pair can steer no more than its tail current (PTAT, 1.3 to 2.5 
 into Q3's base, and from the pair's input to Q1's base the loop gains only about 1.4 (the rest of its
 gain is Q1's own), so an error stays at the pair's input, and that error is the extra drop on RL.
 
-The follower adds about as much again. Q2 charges e2 quickly on c1's upward swings, and the sink
-discharges it only at its own current, so e2's average rises by 0.22 to 0.35 V. The sg13_lv sink
+The follower adds a second share, about half of the rise at 125 C and a quarter at -40 C. Q2
+charges e2 quickly on c1's upward swings, and the sink discharges it only at its own current, so
+e2's average rises by 0.21 to 0.35 V. The sg13_lv sink
 keeps its gate voltage (gf moves by less than 1 mV) but sees the higher drain voltage, and its
 current rises by 15 to 19 %. Q2's collector current, and so the current from the core rail, rises
 with it.
@@ -432,3 +434,181 @@ show the current flat to 0.003 % over those 50 ns. This is the error of the trap
 25 ns on ngspice's uneven time points (about 1e-4 of a steady current with a 10 % ripple in the
 stand-in test), so a drift within a few hundredths of a percent says the current has settled.
 ``scripts/cw_current.tcl`` refuses a run whose drift exceeds 0.05 %.
+
+Figures on the R/C netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is ``doc/cw_current.csv``, which ``scripts/cw_current.tcl`` wrote from two runs of the
+bench on the R/C netlist of 27d552e (the layout of a32c1b3, which each ``signoff sim`` extracted
+afresh), both under ``taskset -c 6,7``:
+
+.. code-block:: sh
+
+   signoff sim signoff/lna_feedback.toml cw_input_full --at temp=-40,27,125 -j 2 --out build/cw_full
+   signoff sim signoff/lna_feedback.toml cw_input_full --corner fast --at temp=125 --at vdd=1.575 \
+       -j 1 --out build/cw_full_hv
+   tclsh scripts/cw_current.tcl doc/cw_current.csv 27d552e \
+       build/cw_full "signoff sim ... --out build/cw_full" build/cw_full_hv "signoff sim ... --out build/cw_full_hv"
+
+The schematic column is the same bench on the schematic netlist of the same commit
+(``signoff sim signoff/lna_feedback.toml cw_input_full --schematic --at temp=-40,27,125 -j 1``).
+The last column is ngspice's analysis time of each R/C run, which matched its wall time. The 15 runs
+at 1.5 V took 62 minutes on the two cores. The first five (typical, and slow at -40 C) shared the
+cores with the schematic run and took 1.25 to 1.5 times as long as the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 12 12 9 11 12
+
+   * - Corner
+     - Temperature (C)
+     - VCC (V)
+     - No signal (mA)
+     - -10 dBm CW (mA)
+     - Rise (%)
+     - Schematic rise (%)
+     - Run (min)
+   * - typical
+     - -40
+     - 1.5
+     - 2.687
+     - 3.094
+     - 15.2
+     - 18.7
+     - 11.4
+   * - typical
+     - 27
+     - 1.5
+     - 3.292
+     - 3.703
+     - 12.5
+     - 14.6
+     - 9.1
+   * - typical
+     - 125
+     - 1.5
+     - 4.149
+     - 4.515
+     - 8.8
+     - 9.6
+     - 9.7
+   * - slow
+     - -40
+     - 1.5
+     - 2.401
+     - 2.782
+     - 15.9
+     - 19.3
+     - 11.4
+   * - slow
+     - 27
+     - 1.5
+     - 2.945
+     - 3.324
+     - 12.9
+     - 14.9
+     - 7.3
+   * - slow
+     - 125
+     - 1.5
+     - 3.712
+     - 4.060
+     - 9.4
+     - 10.1
+     - 6.9
+   * - fast
+     - -40
+     - 1.5
+     - 3.027
+     - 3.465
+     - 14.5
+     - 18.1
+     - 8.3
+   * - fast
+     - 27
+     - 1.5
+     - 3.700
+     - 4.144
+     - 12.0
+     - 14.1
+     - 6.9
+   * - fast
+     - 125
+     - 1.5
+     - 4.657
+     - 5.044
+     - 8.3
+     - 9.1
+     - 6.4
+   * - fast
+     - 125
+     - 1.575
+     - 4.771
+     - 5.173
+     - 8.4
+     - -
+     - 7.1
+   * - slow_devices_fast_passives
+     - -40
+     - 1.5
+     - 2.873
+     - 3.307
+     - 15.1
+     - 18.2
+     - 7.2
+   * - slow_devices_fast_passives
+     - 27
+     - 1.5
+     - 3.519
+     - 3.955
+     - 12.4
+     - 14.2
+     - 6.5
+   * - slow_devices_fast_passives
+     - 125
+     - 1.5
+     - 4.424
+     - 4.808
+     - 8.7
+     - 9.3
+     - 6.7
+   * - fast_devices_slow_passives
+     - -40
+     - 1.5
+     - 2.532
+     - 2.916
+     - 15.2
+     - 19.0
+     - 7.9
+   * - fast_devices_slow_passives
+     - 27
+     - 1.5
+     - 3.095
+     - 3.485
+     - 12.6
+     - 14.9
+     - 6.4
+   * - fast_devices_slow_passives
+     - 125
+     - 1.5
+     - 3.902
+     - 4.249
+     - 8.9
+     - 9.8
+     - 6.4
+
+At fast, 125 C the current under the input is 5.044 mA, 44 uA above the supply row's 5 mA limit,
+and at 1.575 V it is 5.173 mA, while the currents with no signal (4.657 and 4.771 mA) meet the row.
+The rise is 8.3 to 9.4 % at 125 C, 12.0 to 12.9 % at 27 C and 14.5 to 15.9 % at -40 C. Every
+``idd_drift_pct`` lies between -0.012 and +0.008 %.
+
+The R/C netlist rises by 0.80 to 0.94 times as much as the schematic, least at -40 C. Its current
+with no signal is 0.1 to 0.5 % higher and its current under the input 0.4 to 2.8 % lower. We did
+not look into which of the extracted wires make the difference.
+
+As a second simulation on the R/C netlist, the study deck ran fast, 125 C for 300 ns with 5 ps
+steps at reltol 1e-4 (``sh design/cw_current/study.sh fast 125 3e-7 5p rc klu trap 1.5
+reltol=1e-4``, on ``signoff extract``'s netlist of the same layout, 60,000 steps in 24 minutes). It
+reads the same 4.657002 mA with no signal, 5.03974 mA over 150 to 200 ns and 5.03977 mA over 250
+to 300 ns, so the window is settled, and the bench's 5.044 mA is 0.09 % higher, as the schematic's
+10 ps runs are against 5 ps. The rise reads 8.22 % against the bench's 8.31 %.

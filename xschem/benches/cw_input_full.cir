@@ -7,10 +7,10 @@ VSRC src 0 dc 0 sin(0 {2 * sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))} 2.44e9)
 Rsource src RFIN 50
 Rload RFOUT 0 50
 
-* KLU at pivot threshold 1, as in the startup bench, takes about a third of
-* the default solver's time a step here. The transient keeps cw_input's
-* trapezoidal rule and 10 ps steps (doc/cw_input.rst gives the runs that
-* chose them).
+* KLU at pivot threshold 1, as in the startup bench, takes about half the
+* default solver's time a step on the R/C netlist. The transient keeps
+* cw_input's trapezoidal rule, 10 ps steps and default reltol, which read
+* within 0.1 % of finer steps and tighter tolerances (doc/cw_input.rst).
 .option rshunt=1e12
 .option klu pivrel=1
 * starting values as in cw_input
