@@ -428,29 +428,46 @@ proc ::datasheet::cw_greatest {points index} {
     return $greatest
 }
 
-proc ::datasheet::cw_place {point} {
-    lassign $point corner temp vdd
-    return "$corner, $temp C, VCC $vdd V"
+proc ::datasheet::cw_verdict {current limit} {
+    expr {$current <= $limit ? "within" : "above"}
 }
 
+# The text leads with the block's own 1.5 V and gives each other supply's
+# greatest current after it.
 proc ::datasheet::cw_current_lines {table limit} {
-    set points [dict get $table points]
-    set high [cw_greatest $points 4]
-    set steep [cw_greatest $points 5]
-    set cw [lindex $high 4]
-    set verdict [expr {$cw <= $limit ? "within" : "above"}]
-    set out {}
-    lappend out "Supply current under the largest input: the row supply_current is the current from VCC with\
+    set nominal {}
+    set others {}
+    foreach point [dict get $table points] {
+        if {[lindex $point 2] == 1.5} {
+            lappend nominal $point
+        } else {
+            dict lappend others [lindex $point 2] $point
+        }
+    }
+    if {![llength $nominal]} {
+        error "the table of the current under the largest input has no point at VCC 1.5 V"
+    }
+    lassign [cw_greatest $nominal 4] corner temp vdd quiet cw
+    lassign [cw_greatest $nominal 5] steepCorner steepTemp - - - rise
+    set text "Supply current under the largest input: the row supply_current is the current from VCC with\
         the block enabled and no signal. A -10 dBm CW input at 2.44 GHz raises the current, because Q1's\
         base-emitter junction rectifies the input by more than the bias loop takes back, and the\
-        follower's sink draws more at its higher average drain voltage. It reaches [format %.3f $cw] mA ([cw_place $high], [format %.3f [lindex $high 3]] mA with no\
-        signal), $verdict the $limit mA limit of that row, and rises most, by [format %.1f [lindex $steep 5]] %,\
-        at [cw_place $steep]. The current is averaged over 150 to 200 ns after the input starts, on the\
-        R/C netlist, from \`doc/cw_current.csv\`, which names its runs: [join [dict get $table runs] {; }].\
-        \`doc/cw_input.rst\` explains the rise." ""
+        follower's sink draws more at its higher average drain voltage. At 1.5 V the current reaches\
+        [format %.3f $cw] mA at $corner, $temp C ([format %.3f $quiet] mA with no signal),\
+        [cw_verdict $cw $limit] the $limit mA limit of that row, and it rises most, by\
+        [format %.1f $rise] %, at $steepCorner, $steepTemp C."
+    foreach supply [lsort -real [dict keys $others]] {
+        lassign [cw_greatest [dict get $others $supply] 4] corner temp vdd quiet cw
+        append text " At VCC $supply V it reaches [format %.3f $cw] mA at $corner, $temp C\
+            ([format %.3f $quiet] mA with no signal), [cw_verdict $cw $limit] the limit."
+    }
+    append text " The current is averaged over 150 to 200 ns after the input starts, on the R/C netlist,\
+        from \`doc/cw_current.csv\`, which names its runs: [join [dict get $table runs] {; }].\
+        \`doc/cw_input.rst\` explains the rise."
+    set out [list $text ""]
     lappend out "| Corner | Temperature (C) | VCC (V) | No signal (mA) | -10 dBm CW (mA) | Rise (%) |"
     lappend out "|---|---|---|---|---|---|"
-    foreach point $points {
+    foreach point [dict get $table points] {
         lassign $point corner temp vdd quiet cw rise
         lappend out [format "| %s | %s | %s | %.3f | %.3f | %.1f |" $corner $temp $vdd $quiet $cw $rise]
     }

@@ -229,14 +229,15 @@ proc cw_text {name} {
 
 test datasheet-7.1 {a current just past 5 mA under the input is above the limit} -body {
     set text [cw_text cw_past.csv]
-    list [string match "*reaches 5.000 mA (fast, 125 C, VCC 1.575 V, 4.770 mA with no signal), above the 5 mA*" $text] \
-        [string match "*by 20.8 %, at slow, -40 C, VCC 1.5 V.*" $text] \
+    list [string match "*At 1.5 V the current reaches 5.000 mA at fast, 125 C (4.660 mA with no signal),\
+            above the 5 mA limit of that row, and it rises most, by 20.8 %, at slow, -40 C.*" $text] \
+        [string match "*At VCC 1.575 V it reaches 5.200 mA at fast, 125 C (4.770 mA with no signal), above*" $text] \
         [string match "*runs: signoff sim for the test, R/C netlist of 0123abc.*" $text] \
-        [string match "*| fast | 125 | 1.575 | 4.770 | 5.000 | 4.8 |*" $text]
+        [string match "*| fast | 125 | 1.575 | 4.770 | 5.200 | 9.0 |*" $text]
 } -result {1 1 1 1}
 
 test datasheet-7.2 {a current of exactly 5 mA is within the limit} -body {
-    string match "*reaches 5.000 mA (fast, 125 C, VCC 1.5 V, 4.660 mA with no signal), within the 5 mA*" \
+    string match "*At 1.5 V the current reaches 5.000 mA at fast, 125 C (4.660 mA with no signal), within the 5 mA*" \
         [cw_text cw_within.csv]
 } -result 1
 
@@ -246,6 +247,10 @@ test datasheet-7.3 {the greatest current and rise are taken in either order} -bo
     list [lindex [::datasheet::cw_greatest $points 4] 2] [lindex [::datasheet::cw_greatest $reversed 4] 2] \
         [lindex [::datasheet::cw_greatest $points 5] 0] [lindex [::datasheet::cw_greatest $reversed 5] 0]
 } -result {1.575 1.575 slow slow}
+
+test datasheet-7.11 {a table without a point at 1.5 V fails} -body {
+    cw_text cw_no_nominal.csv
+} -returnCodes error -result {the table of the current under the largest input has no point at VCC 1.5 V}
 
 test datasheet-7.4 {a missing table fails} -body {
     ::datasheet::cw_table [file join $cases none.csv]
