@@ -426,8 +426,8 @@ step, either way, and failed at 20 ps at fast, 125 C.
 On the R/C netlist, at fast, 125 C, a step costs about 84 ms with the default solver and 40 ms
 with KLU at reltol 1e-5, and about 26 ms with KLU at the default reltol, with the same operating
 point (4.657002 mA). The bench therefore solves with KLU at pivot threshold 1, as the startup
-bench does; its operating points converged at fast, -40 and 27 C on this extraction, where
-``cw_input`` once lost them under KLU.
+bench does. Its operating points converged at all 16 points of the runs below, although
+``cw_input``'s lost them under KLU at fast, -40 and 27 C on the extraction of 2c24426.
 
 ``idd_drift_pct`` reads -0.004 to -0.012 % at every point, on either netlist, where the 3 us runs
 show the current flat to 0.003 % over those 50 ns. This is the error of the trapezoidal mean over
