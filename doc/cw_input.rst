@@ -600,7 +600,8 @@ cores with the schematic run and took 1.25 to 1.5 times as long as the others.
 At fast, 125 C the current under the input is 5.044 mA, 44 uA above the supply row's 5 mA limit,
 and at 1.575 V it is 5.173 mA, while the currents with no signal (4.657 and 4.771 mA) meet the row.
 The rise is 8.3 to 9.4 % at 125 C, 12.0 to 12.9 % at 27 C and 14.5 to 15.9 % at -40 C. Every
-``idd_drift_pct`` lies between -0.012 and +0.008 %.
+``idd_drift_pct`` lies between -0.012 and +0.008 %. The currents with no signal equal the supply
+row's figures of the ``signoff run`` of 12cbf75 (its own extraction) within 4e-8 at all 15 points.
 
 The R/C netlist rises by 0.80 to 0.94 times as much as the schematic, least at -40 C. Its current
 with no signal is 0.1 to 0.5 % higher and its current under the input 0.4 to 2.8 % lower. We did
