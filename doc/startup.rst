@@ -21,7 +21,7 @@ all.
      - Use
    * - ``startup``
      - Every case above. Each case ends 1.5 us after its event, more than twice the slowest
-       settling time, and the 10 ms ramp is replaced by a 100 us ramp with steps of at most 0.25 us,
+       settling time, and the 10 ms ramp is replaced by a 100 us ramp with steps of at most 0.2 us,
        still slow against every settling time of the block. PD is held for 1 us and 11 us before its
        release. Every transient starts from VCC = 0, and the PD pulses and VCC dips follow the 10 ns
        power-up in one transient, each in a window of its own.
@@ -47,8 +47,8 @@ In the full form the operating points and the cases that start enabled run at pi
 cases that start from VCC = 0 at 0.1.
 
 The short form avoids the enabled operating point in its transients. The 10 ns power-up runs on
-for 13.9 us, and the three PD pulses and three dips follow it at 1.7, 3.4, 5.2, 7.9, 9.6 and
-11.4 us, each 0.2 us into a window that ends 1.5 us after the pulse or dip. The current is back
+for 12.7 us, and the three PD pulses and three dips follow it at 1.5, 3.012, 4.614, 7.116, 8.628 and
+10.23 us, each at the start of a window that ends 1.5 us after the pulse or dip. The current is back
 within 1e-6 of its operating point at the end of every window, so each pulse or dip starts from the
 state that the enabled operating point gave when each case ran on its own. From VCC = 0 the operating point
 is found at pivrel 0.01 on every extraction we tried, so all five transients run at 0.01. Only the
@@ -59,7 +59,9 @@ case used before, it read 22 ns late against a run at 2.5 ns. Its power-down ram
 such steps, and ngspice takes one largest step for a whole transient, so the bench holds the steps
 short only after the release. A 25 MHz sine and cosine of 1 mV, each across a 1 pF capacitor of
 its own, keep the truncation-error control at steps under 5 ns for the 1 us after the release, and
-the case otherwise runs with steps of up to 0.1 us.
+the case otherwise runs with steps of up to 0.1 us. pdramp10n does the same with steps of up to
+50 ns. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
+off at slow, 27 C, without any error from ngspice, and the settled-current row caught it.
 
 In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
 0.98 V, where the header turns on and the core rail rises within 20 us, with either solver, either

@@ -16,13 +16,11 @@ Rload RFOUT 0 50
 * switching event, and the 4 us limit only applies on the flat parts.
 .option klu reltol=1e-4
 .option method=gear trtol=1
-* Every named net starts from its power-down value, which saves the gmin
-* stepping of the first operating point at -40 and 27 C.
-.nodeset v(xdut.b1)=0 v(xdut.b3)=0 v(xdut.b3x)=0 v(xdut.bs)=0 v(xdut.c1)=0 v(xdut.cs)=0
-+ v(xdut.cs1)=0 v(xdut.db)=0 v(xdut.e2)=0 v(xdut.eb)=0 v(xdut.en)=0 v(xdut.enb)=1.5 v(xdut.es)=0
-+ v(xdut.fb)=0 v(xdut.gf)=0 v(xdut.hg)=1.5 v(xdut.hs)=1.5 v(xdut.ks)=0 v(xdut.ksb)=0 v(xdut.na)=0
-+ v(xdut.nb)=0 v(xdut.nr)=0 v(xdut.o2)=0 v(xdut.pdb)=0 v(xdut.pdi)=1.5 v(xdut.st)=0
-+ v(xdut.vbias)=0 v(xdut.vc2)=0 v(xdut.vcore)=0 v(xdut.vr)=0
+* No starting values: with the power-down values as starts, the transient
+* lost its timestep at the turn-on (fast_devices_slow_passives, -40 C, 1.575 V)
+* on one extraction that runs through without them. The same case ran
+* through with the starts at any other pivot threshold, so this bench is
+* sensitive to the smallest change of its path at the switching events.
 
 .control
 * Each ramp takes 400 us, and the enabled current is the one at the end of

@@ -35,12 +35,12 @@ Rload RFOUT 0 50
 * timestep collapsed after a VCC dip (slow_devices_fast_passives, -40 C). The
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
-* ngspice takes one largest step for a whole transient. The long power-down
-* ramp of pdramp10u needs no small steps, but the settling after its PD
-* release does: with 10 ns steps there it read 22 ns late against 2.5 ns
-* steps. A 25 MHz sine and cosine of 1 mV, each on a 1 pF capacitor of its
-* own, hold every step under 5 ns from pacestart for 25 periods, through the
-* truncation-error control, and leave the block alone.
+* ngspice takes one largest step for a whole transient. The power-down
+* phases of pdramp10n and pdramp10u need no small steps, but the settling
+* after their PD release does: with 10 ns steps pdramp10u's read 22 ns late
+* against 2.5 ns steps. A 25 MHz sine and cosine of 1 mV, each on a 1 pF
+* capacitor of its own, hold every step under 5 ns from pacestart for 25
+* periods, through the truncation-error control, and leave the block alone.
 .param pacestart=1
 Bpace1 pace1 0 V = 1m * (time > {pacestart}) * (time < {pacestart + 1u})
 + * sin(2 * pi * 25e6 * (time - {pacestart}))
@@ -77,7 +77,7 @@ Cpace2 pace2 0 1p
 *
 * Every transient starts from VCC = 0. The PD pulses and VCC dips follow the
 * 10 ns power-up in one transient, each in a window of its own that starts
-* 0.2 us ahead of the pulse or dip and ends 1.5 us after it. The block has
+* with the pulse or dip and ends 1.5 us after it. The block has
 * settled to within 1e-6 of its operating-point current at the end of each
 * window. Starting from VCC = 0 needs no enabled operating point, which at
 * 125 C KLU only finds at pivot threshold 1 on every extraction, and a
@@ -85,28 +85,31 @@ Cpace2 pace2 0 1p
 set runs   = ( power-up ramp10u ramp100u pdramp10n pdramp10u )
 set tramp  = ( 10n      10u     100u     10n       10u       )
 set pdstart = ( 0       0       0        1         1         )
-set tpd1   = ( 1.7u     1       1        1n        1n        )
+set tpd1   = ( 1.5u     1       1        1n        1n        )
 set wpd1   = ( 10n      1n      1n       1u        11u       )
-set tpd2   = ( 3.4u     2       2        2         2         )
+set tpd2   = ( 3.012u   2       2        2         2         )
 set wpd2   = ( 100n     1n      1n       1n        1n        )
-set tpd3   = ( 5.2u     3       3        3         3         )
+set tpd3   = ( 4.614u   3       3        3         3         )
 set wpd3   = ( 1u       1n      1n       1n        1n        )
-set tdip1  = ( 7.9u     1       1        1         1         )
+set tdip1  = ( 7.116u   1       1        1         1         )
 set wdip1  = ( 10n      1n      1n       1n        1n        )
-set tdip2  = ( 9.6u     2       2        2         2         )
+set tdip2  = ( 8.628u   2       2        2         2         )
 set wdip2  = ( 100n     1n      1n       1n        1n        )
-set tdip3  = ( 11.4u    3       3        3         3         )
+set tdip3  = ( 10.23u   3       3        3         3         )
 set wdip3  = ( 1u       1n      1n       1n        1n        )
-set stop   = ( 13.9u    11.5u   101.5u   2.5u      12.5u     )
-set step   = ( 5n       50n     0.25u    5n        0.1u      )
-set pace   = ( 1        1       1        1         11.003u   )
+set stop   = ( 12.732u  11.5u   101.5u   2.5u      12.5u     )
+* With steps of 0.5 us the 100 us ramp left the PTAT core off at slow, 27 C
+* (the current ended at 0.6 % of its operating point), so its steps stay at
+* 0.2 us.
+set step   = ( 5n       50n     0.2u     50n       0.1u      )
+set pace   = ( 1        1       1        1.003u    11.003u   )
 
 * windows, each with its transient and the time its settling starts from
 set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u )
 set run    = ( 1       1      1      1      1      1       1       2       3        4         5         )
-set from   = ( 0       1.5u   3.2u   5u     7.7u   9.4u    11.2u   0       0        0         0         )
-set until  = ( 1.5u    3.2u   5u     7.7u   9.4u   11.2u   13.9u   11.5u   101.5u   2.5u      12.5u     )
-set event  = ( 10n     1.712u 3.502u 6.202u 7.912u 9.702u  12.402u 10u     100u     1.003u    11.003u   )
+set from   = ( 0       1.5u   3.012u 4.614u 7.116u 8.628u  10.23u  0       0        0         0         )
+set until  = ( 1.5u    3.012u 4.614u 7.116u 8.628u 10.23u  12.732u 11.5u   101.5u   2.5u      12.5u     )
+set event  = ( 10n     1.512u 3.114u 5.616u 7.128u 8.73u   11.232u 10u     100u     1.003u    11.003u   )
 
 * starting values: enabled at 27 C, at -40 C, power-down, and all zero for
 * the cases that ramp VCC from 0
