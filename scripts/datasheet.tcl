@@ -1,12 +1,14 @@
 # Datasheet of lna_feedback from the values of a sign-off run
 #
-#   tclsh scripts/datasheet.tcl ?VALUES.csv REPORT.json OUTPUT.md ?COMMIT??
+#   tclsh scripts/datasheet.tcl ?VALUES.csv REPORT.json OUTPUT.md ?COMMIT ?SETTLED.csv???
 #
 # The defaults are the files of the last `signoff run signoff/lna_feedback.toml`,
-# doc/lna_feedback_datasheet.md and the checked-out commit. Give the commit that
-# the run was made on when it differs. The output impedance and the stability
-# below 0.1 GHz are read from the sparam and stability logs beside VALUES.csv,
-# because no row uses those figures and signoff leaves them out of values.csv.
+# doc/lna_feedback_datasheet.md, the checked-out commit and the settled
+# compression table design/linearity/settled.csv. Give the commit that the run
+# was made on when it differs. The output impedance, the stability below
+# 0.1 GHz and the compression point are read from the sparam, stability and
+# linearity logs beside VALUES.csv, because no row uses those figures and
+# signoff leaves them out of values.csv.
 
 package require Tcl 8.6
 package require csv
@@ -18,6 +20,12 @@ namespace eval ::datasheet {
     variable temperatures {-40 27 125}
     variable outputNames {s22_max_db zout_re_ohm zout_im_ohm}
     variable lowNames {mu_low_min mu_prime_low_min f_mu_low_mhz}
+    variable settledPath design/linearity/settled.csv
+    variable settledHeader corner,temp,bench_p1db_dbm,settled_p1db_dbm,error_db,check_level_dbm,check_compression_db,refined_p1db_dbm
+
+    # The bench's figure in this run may differ from the one beside the settled
+    # figure by this much before the settled table counts as stale.
+    variable settledDrift 0.05
 }
 
 lappend auto_path [file join $::datasheet::root lib]
@@ -247,6 +255,77 @@ proc ::datasheet::bench_points {specDir bench corners names} {
     return $points
 }
 
+# Figures of a bench that runs at each corner's own temperature, from BENCH/CORNER
+proc ::datasheet::corner_points {specDir bench corners names} {
+    set points {}
+    foreach corner $corners {
+        set log [file join $specDir $bench $corner run.log]
+        lappend points [list $corner [::pauro::spiceout::figures $log $names]]
+    }
+    return $points
+}
+
+# The settled compression points that design/linearity/settled.tcl wrote: the
+# commit they were run on, a dict of fields by corner, one row a corner, and
+# the time each level was held.
+proc ::datasheet::settled_points {path corners} {
+    variable settledHeader
+    set commit ""
+    set header ""
+    set rows [dict create]
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        if {[string index $text 0] eq "#"} {
+            regexp {^#\s*commit:\s*([0-9a-f]{7,40})$} $text -> commit
+            regexp {^#\s*settled:\s*([0-9.]+) ns$} $text -> settle
+            continue
+        }
+        if {$header eq ""} {
+            if {$text ne $settledHeader} {
+                fail $path $number "unexpected header: $text"
+            }
+            set header [split $text ,]
+            continue
+        }
+        set fields [split $text ,]
+        if {[llength $fields] != [llength $header]} {
+            fail $path $number "expected [llength $header] fields, got [llength $fields]"
+        }
+        set corner [lindex $fields 0]
+        if {$corner ni $corners} {
+            fail $path $number "unknown corner '$corner'"
+        }
+        if {[dict exists $rows $corner]} {
+            fail $path $number "a second row for $corner"
+        }
+        set row [dict create]
+        foreach name [lrange $header 1 end] value [lrange $fields 1 end] {
+            if {![string is double -strict $value]} {
+                fail $path $number "$name of $corner is not a number: '$value'"
+            }
+            dict set row $name $value
+        }
+        dict set rows $corner $row
+    }
+    if {$commit eq ""} {
+        fail $path "" "no commit line"
+    }
+    if {![info exists settle] || ![string is double -strict $settle]} {
+        fail $path "" "no settled: N ns line"
+    }
+    foreach corner $corners {
+        if {![dict exists $rows $corner]} {
+            fail $path "" "no row for $corner"
+        }
+    }
+    return [list $commit $rows $settle]
+}
+
 # abs(S22) in dB of an impedance in a 50 ohm system
 proc ::datasheet::s22_db {re im} {
     set gamma [expr {hypot($re - 50.0, $im) / hypot($re + 50.0, $im)}]
@@ -359,7 +438,47 @@ proc ::datasheet::large_input_text {summary} {
         \`doc/cw_input.rst\`."
 }
 
-proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}}} {
+# The bench's compression point of this run beside the settled one. The
+# settled table must come from a netlist on which the bench read the same.
+proc ::datasheet::compression_section {benchPoints settledCommit settledRows settle} {
+    variable settledDrift
+    set errors {}
+    foreach point $benchPoints {
+        lassign $point corner figures
+        set here [dict get $figures p1db_dbm]
+        set row [dict get $settledRows $corner]
+        set there [dict get $row bench_p1db_dbm]
+        if {abs($here - $there) > $settledDrift} {
+            error [format "linearity at %s: p1db_dbm is %.3f dBm in this run and %.3f dBm on commit %s,\
+                so the settled table is stale; rerun design/linearity/settled.tcl" \
+                $corner $here $there $settledCommit]
+        }
+        lappend errors [expr {$there - [dict get $row refined_p1db_dbm]}]
+    }
+    set out {}
+    lappend out "## Input 1 dB compression" ""
+    lappend out "No row judges the input 1 dB compression point. The linearity bench steps its 2.44 GHz\
+        tone every 5 periods (2.05 ns), before the DC shift that a large tone causes at e2 and b1 has\
+        settled, so its p1db_dbm reads [format %.2f [tcl::mathfunc::min {*}$errors]] to\
+        [format %.2f [tcl::mathfunc::max {*}$errors]] dB high. The settled figure comes from one\
+        transient per level, each held for [format %g $settle] ns from the operating point and read over its last\
+        10 periods, and from one more level at the 1 dB point (\`design/linearity/settled.tcl\`,\
+        results in \`design/linearity/settled.csv\`). It was run on the R/C netlist of commit\
+        $settledCommit, beside the bench on the same netlist, and the error is the bench's figure\
+        there less the settled one." ""
+    lappend out "| Corner | Temperature (C) | Bench, this run (dBm) | Bench, $settledCommit (dBm) | Settled, $settledCommit (dBm) | Error (dB) |"
+    lappend out "|---|---|---|---|---|---|"
+    foreach point $benchPoints error $errors {
+        lassign $point corner figures
+        set row [dict get $settledRows $corner]
+        lappend out [format "| %s | %g | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $row temp] \
+            [dict get $figures p1db_dbm] [dict get $row bench_p1db_dbm] \
+            [dict get $row refined_p1db_dbm] $error]
+    }
+    return $out
+}
+
+proc ::datasheet::render {rows values units version commit parasitics {outputPoints {}} {lowPoints {}} {compressionLines {}}} {
     set extraction [dict get {
         rc {with the resistance and capacitance of its wires (parasitics = "rc")}
         c {with the capacitance of its wires only (parasitics = "c")}
@@ -372,10 +491,18 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
         and at -40, 27 and 125 C, or on 30 mismatch samples at the corner and temperature that the row\
         names (the typical corner at 27 C where it names none)." ""
     if {[llength $outputPoints] || [llength $lowPoints]} {
-        lappend out "No row uses the output impedance or the stability below 0.1 GHz, and signoff leaves\
-            the open row vce_max_cw out of its values, so these are read from the logs of the same\
-            run's sparam, stability and cw_input benches at each corner and temperature\
-            (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\`)." ""
+        if {[llength $compressionLines]} {
+            lappend out "No row uses the output impedance, the stability below 0.1 GHz or the input 1 dB\
+                compression point, and signoff leaves the open row vce_max_cw out of its values, so these\
+                are read from the logs of the same run's sparam, stability, cw_input and linearity benches\
+                (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\` at each corner and\
+                temperature, and \`linearity/CORNER/run.log\` at each corner's own temperature)." ""
+        } else {
+            lappend out "No row uses the output impedance or the stability below 0.1 GHz, and signoff leaves\
+                the open row vce_max_cw out of its values, so these are read from the logs of the same\
+                run's sparam, stability and cw_input benches at each corner and temperature\
+                (\`build/signoff/lna_feedback/spec/BENCH/CORNER_temp_T/run.log\`)." ""
+        }
     }
     lappend out "\`lna_feedback\` is a resistive shunt-feedback LNA for 2.4 GHz in IHP SG13G2, with no\
         inductors. Q1 (three npn13G2 with Nx=10) drives an emitter follower whose output feeds the input\
@@ -440,6 +567,9 @@ proc ::datasheet::render {rows values units version commit parasitics {outputPoi
     if {[llength $lowPoints]} {
         lappend out "" [low_stability_text $lowPoints]
     }
+    if {[llength $compressionLines]} {
+        lappend out "" {*}$compressionLines
+    }
     if {[llength $outputLines]} {
         lappend out "" {*}$outputLines
     }
@@ -458,12 +588,15 @@ proc ::datasheet::main {argv} {
             set reportPath [file join $root build signoff lna_feedback report.json]
             set outputPath [file join $root doc lna_feedback_datasheet.md]
         }
-        3 - 4 {
-            lassign $argv valuesPath reportPath outputPath commit
+        3 - 4 - 5 {
+            lassign $argv valuesPath reportPath outputPath commit settledFile
         }
         default {
-            error "usage: datasheet.tcl ?VALUES.csv REPORT.json OUTPUT.md ?COMMIT??"
+            error "usage: datasheet.tcl ?VALUES.csv REPORT.json OUTPUT.md ?COMMIT ?SETTLED.csv???"
         }
+    }
+    if {![info exists settledFile] || $settledFile eq ""} {
+        set settledFile [file join $root $::datasheet::settledPath]
     }
 
     set rows {}
@@ -507,8 +640,11 @@ proc ::datasheet::main {argv} {
     }
     set outputPoints [bench_points $specDir sparam $corners $outputNames]
     set lowPoints [bench_points $specDir stability $corners $lowNames]
+    lassign [settled_points $settledFile $corners] settledCommit settledRows settle
+    set compressionLines [compression_section \
+        [corner_points $specDir linearity $corners p1db_dbm] $settledCommit $settledRows $settle]
     set text [render $rows $values $units [dict get $report version] $commit $parasitics \
-        $outputPoints $lowPoints]
+        $outputPoints $lowPoints $compressionLines]
     if {[info exists cwFailed]} {
         append text "\nThe cw_input runs at [join $cwFailed {; }] gave no value (see their run.log), so\
             vce_max_cw is taken over the other runs.\n"

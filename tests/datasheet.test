@@ -84,7 +84,7 @@ test datasheet-2.7 {an unquoted value fails with its line} -body {
 test datasheet-3.1 {the generated table names the run and holds each row} -body {
     set output [file join [temporaryDirectory] datasheet.md]
     exec tclsh [file join $root scripts datasheet.tcl] [file join $cases run values.csv] \
-        [file join $cases run report.json] $output 0123abc
+        [file join $cases run report.json] $output 0123abc [file join $cases settled.csv]
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -96,10 +96,23 @@ test datasheet-3.1 {the generated table names the run and holds each row} -body 
         [string match "*| not measured |" [line_of $text vce_max]]
 } -result {1 1 1 1}
 
+test datasheet-3.3 {the compression table comes from the run's linearity logs and the settled table} -body {
+    set output [file join [temporaryDirectory] datasheet.md]
+    exec tclsh [file join $root scripts datasheet.tcl] [file join $cases run values.csv] \
+        [file join $cases run report.json] $output 0123abc [file join $cases settled.csv]
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    file delete $output
+    list [string match "*## Input 1 dB compression*reads 0.28 to 0.35 dB high*held for 100 ns*" $text] \
+        [string match "*| typical | 27 | -31.58 | -31.58 | -31.90 | 0.32 |*" $text] \
+        [string match "*| fast_devices_slow_passives | -40 | -33.40 | -33.40 | -33.70 | 0.30 |*" $text]
+} -result {1 1 1}
+
 test datasheet-3.2 {the output table and the low-frequency mu come from the run's logs} -body {
     set output [file join [temporaryDirectory] datasheet.md]
     exec tclsh [file join $root scripts datasheet.tcl] [file join $cases run values.csv] \
-        [file join $cases run report.json] $output 0123abc
+        [file join $cases run report.json] $output 0123abc [file join $cases settled.csv]
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -219,6 +232,100 @@ test datasheet-6.4 {a VCE just inside 1.4 V is within the limit, in the other or
     set text [::datasheet::large_input_text [::datasheet::summary {{{fast temp=-40} 1.3999} {{slow temp=125} 1.2}}]]
     list [string match "*is 1.4 V (fast temp=-40), within the 1.4 V limit*" $text]
 } -result 1
+
+# input 1 dB compression
+
+proc settled_rows {name} {
+    ::datasheet::settled_points [file join $::cases $name] \
+        [::datasheet::corner_names [file join $::root signoff lna_feedback.limits.toml]]
+}
+
+proc bench_point {corner figure} {
+    list $corner [dict create p1db_dbm $figure]
+}
+
+proc compression_lines {points} {
+    lassign [settled_rows settled.csv] commit rows settle
+    ::datasheet::compression_section $points $commit $rows $settle
+}
+
+test datasheet-7.1 {the settled table gives its commit, a row a corner and the time held} -body {
+    lassign [settled_rows settled.csv] commit rows settle
+    list $commit [dict keys $rows] [dict get $rows fast refined_p1db_dbm] [dict get $rows fast temp] $settle
+} -result {0123abc {typical slow fast slow_devices_fast_passives fast_devices_slow_passives} -32.105 -40 100}
+
+test datasheet-7.16 {a settled table without the time held fails} -body {
+    settled_rows settled_no_time.csv
+} -returnCodes error -match glob -result {*settled_no_time.csv: no settled: N ns line}
+
+test datasheet-7.2 {the committed settled table reads} -body {
+    lassign [::datasheet::settled_points [file join $root design linearity settled.csv] \
+        [::datasheet::corner_names [file join $root signoff lna_feedback.limits.toml]]] commit rows
+    list [regexp {^[0-9a-f]{7,40}$} $commit] [dict size $rows]
+} -result {1 5}
+
+test datasheet-7.3 {a settled table without its commit fails} -body {
+    settled_rows settled_no_commit.csv
+} -returnCodes error -match glob -result {*settled_no_commit.csv: no commit line}
+
+test datasheet-7.4 {a settled table with another header fails with its line} -body {
+    settled_rows settled_header.csv
+} -returnCodes error -match glob -result {*settled_header.csv:5: unexpected header: corner,temperature,*}
+
+test datasheet-7.5 {a settled figure that is no number fails} -body {
+    settled_rows settled_garbled.csv
+} -returnCodes error -match glob -result {*settled_garbled.csv:7: bench_p1db_dbm of slow is not a number: '-30.64O'}
+
+test datasheet-7.6 {a settled table without a corner fails} -body {
+    settled_rows settled_missing.csv
+} -returnCodes error -match glob -result {*settled_missing.csv: no row for fast}
+
+test datasheet-7.7 {a corner given twice fails} -body {
+    settled_rows settled_duplicate.csv
+} -returnCodes error -match glob -result {*settled_duplicate.csv:11: a second row for typical}
+
+test datasheet-7.8 {an unknown corner fails} -body {
+    settled_rows settled_unknown.csv
+} -returnCodes error -match glob -result {*settled_unknown.csv:8: unknown corner 'nosuch'}
+
+test datasheet-7.9 {a row with a field missing fails} -body {
+    settled_rows settled_short.csv
+} -returnCodes error -match glob -result {*settled_short.csv:7: expected 8 fields, got 7}
+
+test datasheet-7.10 {a missing settled table fails} -body {
+    settled_rows none.csv
+} -returnCodes error -match glob -result {*none.csv: no such file}
+
+# The bench read -31.577 dBm at typical beside the settled -31.897 dBm.
+test datasheet-7.11 {a bench figure just inside 0.05 dB of the settled table's, either side, is used} -body {
+    lmap figure {-31.6269 -31.5271} {
+        lindex [compression_lines [list [bench_point typical $figure]]] end
+    }
+} -result {{| typical | 27 | -31.63 | -31.58 | -31.90 | 0.32 |} {| typical | 27 | -31.53 | -31.58 | -31.90 | 0.32 |}}
+
+test datasheet-7.12 {a bench figure just past 0.05 dB from the settled table's fails, either side} -body {
+    lmap figure {-31.6271 -31.5269} {
+        catch {compression_lines [list [bench_point typical $figure]]} message
+        string match "linearity at typical: p1db_dbm is * dBm in this run and -31.577 dBm on commit 0123abc,*stale*" \
+            $message
+    }
+} -result {1 1}
+
+test datasheet-7.13 {the error range is the least and greatest over the corners, in either order} -body {
+    set first [bench_point fast -31.822]
+    set second [bench_point slow_devices_fast_passives -29.46]
+    lmap points [list [list $first $second] [list $second $first]] {
+        lindex [regexp -inline {reads \S+ to \S+ dB high} [lindex [compression_lines $points] 2]] 0
+    }
+} -result {{reads 0.28 to 0.35 dB high} {reads 0.28 to 0.35 dB high}}
+
+test datasheet-7.14 {a missing linearity log fails with its path} -body {
+    ::datasheet::corner_points [file join $cases run] linearity {typical nosuch} {p1db_dbm}
+} -returnCodes error -match glob -result {*run/linearity/nosuch/run.log: no such file}
+
+test datasheet-7.15 {a compression point that is no number fails} -body {
+    ::datasheet::corner_points [file join $cases garbled_log] linearity {typical} {p1db_dbm}
+} -returnCodes error -match glob -result {*run.log:2: p1db_dbm is not a number: "-31.6dBm"}
 
 test datasheet-4.1 {a missing value file fails} -body {
     ::datasheet::read_values [file join $cases none.csv]
