@@ -42,6 +42,10 @@ interpolated linearly in input power (mW) between the two levels around it. For 
 gain ratio is linear in input power, so the interpolation is exact there. If the gain never falls
 by 1 dB up to -24 dBm, the bench says so in its log and prints no ``p1db_dbm``.
 
+A level of 2.05 ns is much shorter than the time that the shift of e2 and b1 under a large tone
+needs to settle, so ``p1db_dbm`` reads 0.25 to 0.33 dB high. The settled figure of every corner is
+given beside the bench's under Settling of the single tone.
+
 .. list-table:: Figures printed by the bench
    :header-rows: 1
    :widths: 25 75
@@ -80,12 +84,11 @@ from 1e-3 to 1e-5 (with trtol raised so that the steps stay at 10 ps) moved it b
 trapezoidal rule is kept, since at these steps it has settled and, unlike Gear, it does not damp
 the tones.
 
-Segments of 10 periods in place of 5 moved p1db_dbm by 0.04 dB (typical, 27 C), so 3 periods are
-enough to settle after each step. The input coupling (CIN, about 13 pF, into some 100 ohm) has a
-time constant near 1.3 ns, and the two-tone window starts after about two of them. Note that the
-whole single-tone run lasts 12.3 ns, while b1's bias has a pole near 7 ns (Settling after power-up,
-Where the time goes). A shift of Q1's bias by rectified current at the higher levels is therefore
-only partly in p1db_dbm. At -45 dBm a tone the rectified current is negligible.
+Segments of 10 periods in place of 5 moved p1db_dbm by 0.04 dB (typical, 27 C). That is the
+input coupling (CIN, about 13 pF, into some 100 ohm), with a time constant near 1.3 ns, and the
+two-tone window starts after about two of them. The shift of the operating point under a large
+tone is much slower and is left out of p1db_dbm (Settling of the single tone, below). At -45 dBm a
+tone the rectified current is negligible.
 
 Because the simulated points are offset from the resampling grid by a fixed fraction of a step,
 ``linearize`` acts as a two-tap filter and lowers every amplitude by about 0.02 dB at 10 ps. It
@@ -97,6 +100,153 @@ machine under load (wall time, ngspice-45, one thread, KLU). ``signoff sim signo
 linearity --corner CORNER --samples 0`` took 53 to 65 s a corner, extraction included. The bench adds
 five such runs to ``signoff run``, about 2.5 minutes on two cores. On the schematic netlist a run
 takes about 3 s.
+
+Settling of the single tone
+---------------------------
+
+A large tone moves the operating point. At -30 dBm at typical, 27 C the mean of e2 settles 21.6 mV
+higher and that of b1 0.78 mV lower than at -50 dBm, and the latter alone takes about 3 % off Q1's
+collector current. The shift builds up through b1's node and the bias loop, so it needs tens of ns.
+A copy of the settled level deck below that reads the gain over every 10 periods (4.1 ns) at
+-30 dBm shows the course: 12.61 dB over the first 10 periods, 12.435 dB near 41 ns, and within
+0.001 dB of its final 12.4435 dB from about 70 ns on. The bench moves to the next level every
+2.05 ns, so it sees too little compression at every level and reads ``p1db_dbm`` high.
+
+The bench keeps its stepped tone, because settled levels would take its single tone from 12.3 ns to
+more than a microsecond of simulated time at every corner in CI. The settled figure is measured
+outside CI with ``design/linearity/settled.tcl``. It takes the deck that ``signoff sim`` ran for
+the bench at one corner, with its corner lines, temperature, solver options, starting values and
+``cells.spice``, and runs one transient from the operating point for each of the bench's levels,
+with the tone held at that level for 200 ns (488 periods). The gain is read with the bench's DFT
+over the last 10 periods, and again 50 and 100 periods earlier. A run fails if over its last 50
+periods the gain has moved by more than 0.003 dB, or e2 or b1 by more than 0.2 mV. The 1 dB point
+is then found from the settled gains by the bench's own rule, and one more level is run at that
+point (the check level). Its compression shows how far the interpolation between the bench's
+levels is off, and the settled figure is interpolated again with it included.
+
+We first held the levels for 100 ns. That was enough at typical, 27 C, where the gain moved by at
+most 0.0004 dB over the last 50 periods, but at slow, 125 C e2 still moved by 0.35 mV over the last
+50 periods at -27 dBm, and the run failed. With 200 ns nothing moved by more than 0.0001 dB and
+0.001 mV over the last 50 periods at any level of any corner.
+
+The bench and the settled runs below use the same R/C netlist, that of a32c1b3 as ``signoff sim
+signoff/lna_feedback.toml linearity --samples 0`` extracts it, at each corner's own temperature.
+Its five run folders were copied to ``build/p1db/sim``, and ``tclsh design/linearity/settled.tcl
+run CORNER 200 build/p1db/sim`` ran the settled levels from them.
+``tclsh design/linearity/settled.tcl table design/linearity/settled.csv 200 typical slow fast
+slow_devices_fast_passives fast_devices_slow_passives`` wrote the table that the datasheet reads,
+in which ``error_db`` is the part of the error that comes from settling alone (the bench's figure
+less the settled one at the bench's levels).
+
+.. list-table:: Input 1 dB compression point, R/C netlist of a32c1b3
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - p1db_dbm (bench, dBm)
+     - Settled at the bench's levels (dBm)
+     - Check level (dBm)
+     - Compression there (dB)
+     - Settled (dBm)
+     - Bench error (dB)
+   * - typical, 27 C
+     - -31.58
+     - -31.89
+     - -31.91
+     - 0.996
+     - -31.90
+     - 0.32
+   * - slow, 125 C
+     - -30.64
+     - -30.93
+     - -30.95
+     - 0.996
+     - -30.93
+     - 0.29
+   * - fast, -40 C
+     - -31.82
+     - -32.15
+     - -32.17
+     - 0.992
+     - -32.15
+     - 0.32
+   * - slow_devices_fast_passives, 125 C
+     - -29.46
+     - -29.69
+     - -29.71
+     - 0.999
+     - -29.71
+     - 0.25
+   * - fast_devices_slow_passives, -40 C
+     - -33.40
+     - -33.76
+     - -33.78
+     - 0.986
+     - -33.73
+     - 0.33
+
+The bench reads 0.25 to 0.33 dB high at every corner. Nearly all of it is settling. The check
+level compresses by 0.986 to 0.999 dB, so interpolating between the bench's levels is off by less
+than 0.03 dB (most at fast_devices_slow_passives, -40 C, where the point lies between -36 and
+-33 dBm). The levels above are the measured EMF levels, which read 0.02 dB low after
+``linearize`` in both runs.
+
+The shift grows with the level, and so does the bench's shortfall in compression. At typical,
+27 C:
+
+.. list-table:: Single tone at typical, 27 C, R/C netlist of a32c1b3
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Level (dBm)
+     - Compression, bench (dB)
+     - Compression, settled (dB)
+     - Shift of e2 (mV)
+     - Shift of b1 (mV)
+   * - -36.02
+     - 0.278
+     - 0.318
+     - 3.95
+     - -0.17
+   * - -33.02
+     - 0.653
+     - 0.727
+     - 9.06
+     - -0.37
+   * - -30.02
+     - 1.557
+     - 1.678
+     - 21.65
+     - -0.78
+   * - -27.02
+     - 3.175
+     - 3.359
+     - 47.97
+     - -1.69
+   * - -24.02
+     - 5.209
+     - 5.526
+     - 89.98
+     - -3.63
+
+The settled gain at -50 dBm is 0.009 dB above the bench's (14.122 against 14.113 dB), since the
+bench reads its first level before the input coupling has quite settled.
+
+The settled figure was checked with longer and shorter runs. At typical, 27 C the same runs with
+100 ns a level gave -31.897 dBm, 0.0003 dB from the 200 ns figure, and the copy of the level deck
+that reads every 10 periods gave the same gain at -30 dBm after 164 ns as the 200 ns run, to
+0.000001 dB. At slow, 125 C, where the shift settles slowest, -33 and -30 dBm held for 400 ns
+(``tclsh design/linearity/settled.tcl level slow LEVEL 400 build/p1db/sim``) gave the gains of the
+200 ns runs to 0.000001 dB, and the 1 dB point interpolated with them moved by less than 0.00001 dB.
+The repair issue's -31.85 dBm at typical, 27 C, from a separate transient per level read after
+26 ns, lies between the bench's figure and ours. At 26 ns the gain at -30 dBm in the copy above is
+still 0.02 dB above its final value.
+
+Each settled level takes about 5 minutes of one core (about 19 500 steps of 10.2 ps), so a corner
+takes about 36 minutes and the five corners 3 hours. None of this runs in CI. The settled runs
+must be repeated, and ``design/linearity/settled.csv`` written again, whenever the bench's
+``p1db_dbm`` moves by more than 0.05 dB at any corner, because the datasheet generator then
+refuses the table.
 
 Results
 -------
@@ -351,7 +501,19 @@ through a lossless line, which adds to the IM3 on one side and takes from it on 
    * - input-4.3
      - a deck that resamples a vector the run does not have fails
 
-All of them pass, and ``make test`` passes its 341 cases on this branch.
+All of them pass.
+
+``tests/linearity_settled.test`` covers ``design/linearity/settled.tcl``. It checks the 1 dB point
+and the check level against the bench's interpolation by hand, with a drop just short of and just
+past 1 dB, and the settling limits just inside and just past 0.003 dB and 0.2 mV. It runs one level
+on a stand-in whose e2 and b1 follow the input power through 5 ns, which passes, and through
+40 ns, which fails, and a whole corner on a cubic stand-in (the one above with e2 and b1 added),
+whose settled 1 dB point lies within 0.01 dB of its closed form and whose check level compresses
+by 1.00 dB. A deck without the amplitude function, a level or a temperature, a garbled bench log or
+result, results from two commits and a run folder without one thread a run all fail.
+``tests/datasheet.test`` covers the compression table of the datasheet: a bench figure just inside
+and just past 0.05 dB from the settled table's, on either side, and a settled table that is
+garbled, has a field or a corner missing or twice, or lacks its commit or settling time.
 
 The stand-ins run with reltol 1e-7 and a loose trtol. At the default reltol, Newton stops within
 some 5 uV of the cubic output, while a stand-in near -5 dBm has an IM3 of about 1 uV at -45 dBm a

@@ -198,7 +198,7 @@ test settled-4.2 {a stand-in that settles in 40 ns fails the check with e2 and b
 
 # A sign-off folder as signoff sim leaves it, with the netlisted bench less its
 # starting values, a cubic stand-in for the cells and a made-up bench log
-proc sim_folder {name params {threads 1}} {
+proc sim_folder {name params {threads 1} {benchLog bench_run.txt}} {
     set sim [file join $::folder $name]
     set bench [file join $sim spec linearity typical]
     file mkdir $bench [file join $sim spice]
@@ -218,7 +218,7 @@ proc sim_folder {name params {threads 1}} {
         append cells ".param $key=$value\n"
     }
     write_file [file join $bench cells.spice] $cells
-    file copy [file join $::cases bench_run.txt] [file join $bench run.log]
+    file copy [file join $::cases $benchLog] [file join $bench run.log]
     write_file [file join $sim spice .spiceinit] [expr {$threads ? "set num_threads=1\n" : "\n"}]
     return $sim
 }
@@ -258,6 +258,13 @@ test settled-7.2 {a run folder without one thread a run fails} -body {
 test settled-7.3 {a settling time that is no number fails} -body {
     ::settled::run typical fifty [sim_folder fifty {a1 10 a3 -21000 tau 5e-9}]
 } -returnCodes error -result {SETTLE_NS must be a positive number, not fifty}
+
+test settled-7.5 {a bench log with a level fewer than the deck fails before any run} -body {
+    set ::settled::runFolder [file join $::folder short_runs]
+    ::settled::run typical 50 [sim_folder short {a1 10 a3 -21000 tau 5e-9} 1 bench_short.txt]
+} -cleanup {
+    set ::settled::runFolder [file join $root build linearity_settled]
+} -returnCodes error -match glob -result {*bench_run.log: 5 levels in the bench's table, not 6}
 
 test settled-7.4 {a single level at a level that is no number fails} -body {
     ::settled::single typical -30dBm 50 [sim_folder level {a1 10 a3 0 tau 5e-9}]

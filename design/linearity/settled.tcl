@@ -299,6 +299,10 @@ proc ::settled::run {corner settle sim} {
     set benchFigure [dict get [::pauro::spiceout::figures $benchLog p1db_dbm] p1db_dbm]
     set benchRows [bench_compression $benchLog]
     set periods [periods $settle]
+    if {[llength $benchRows] != [llength [dict get $parts levels]]} {
+        error "$benchLog: [llength $benchRows] levels in the bench's table, not\
+            [llength [dict get $parts levels]]"
+    }
 
     set points {}
     set table {}
@@ -308,9 +312,6 @@ proc ::settled::run {corner settle sim} {
         lappend points [list [dict get $figures level_dbm] [dict get $figures gain_db]]
         lappend table [list $level $figures]
         incr index
-    }
-    if {[llength $benchRows] != [llength $points]} {
-        error "$benchLog: [llength $benchRows] levels in the bench's table, not [llength $points]"
     }
     set settledFigure [p1db $points]
 
@@ -438,7 +439,7 @@ proc ::settled::main {argv} {
             }
             lassign [lrange $argv 1 end] corner settle sim
             if {$settle eq ""} {
-                set settle 100
+                set settle 200
             }
             if {$sim eq ""} {
                 set sim $simFolder
