@@ -5,7 +5,8 @@ The plan of ``lna_feedback`` was reviewed before any design work, by working con
 the worst corner and recomputing its budgets. Every fault that could be shown with a failing case was fixed
 in the plan. The table below keeps each fault with its severity, the fix, and the test or run that covers
 it. The findings and the numbers behind them are given in full in *Design review of the Pauro plan*,
-sections R1 to R12, and the review of the block as built in its section B1.
+sections R1 to R12, the review of the block as built in its section B1, and the review of the bias
+architecture and the repaired block in its sections C1 to C5.
 
 A cover marked pending does not exist yet. Its key is the row that stands in ``signoff/pending`` until it
 does, so CI prints it on every run. Keys of the form ``lna_feedback:spec:ROW`` are rows that ``signoff``
@@ -190,7 +191,8 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        (``doc/bias_mismatch.rst``) did not bring every seed inside the limit.
      - high
      - A bias loop holds Q1's drop on RL to a PTAT copy on a matched rppd chain, steering a current
-       into Q3's base (loop gain 22 to 31 dB, phase margin 77 to 83 degrees at every corner), and the
+       into Q3's base (loop gain 18 to 26 dB, phase margin 65 to 83 degrees at every corner by
+       injection at the pair's output, R27), and the
        PTAT core has two QA and eight QB devices at 1:16. Our own rows run 30 seeds at fast, 125 C
        (supply current), slow, 125 C (S11) and slow_devices_fast_passives, 125 C (S21 and NF). All
        four hold on the R/C netlist, two of them with little margin (the worst seed of the supply current 8 uA under 5 mA, and of S11 0.04 dB inside -10 dB).
@@ -271,6 +273,83 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        well and the datasheet gives the least mu there, which no longer falls below 1 with the
        longer RSER.
      - ``s22_band``; ``zout-*`` and ``stability-3.*`` in ``tests/bench_measure.test``
+
+   * - R24
+     - CI had no time left on two cores. A clean clone of a32c1b3 under ``taskset -c 0,1``, with the
+       other cores busy, spent 3335 s in the spec stage and was stopped at 58 minutes; about 110
+       minutes of simulation, 42 of them in the startup bench. Most short runs were operating points
+       on the R/C netlist: at -40 C Newton failed from the 27 C starting values, and at 125 C every
+       start fails, so both fell back to some 300 to 1000 iterations of gmin stepping with the
+       default solver.
+     - high
+     - Nothing was dropped. The sparam, noise, stability, supply, mirror and cw_input benches start
+       from the -40 C values, from which Newton converges at -40 and 27 C in 13 to 16 iterations.
+       Every bench except noise, which ngspice refuses to run under it, solves with KLU, five times
+       as fast a Newton iteration, at pivot threshold 1 at 125 C, where gmin stepping under a lower
+       threshold met singular matrices on some extractions, and 0.01 elsewhere. Noise sweeps 18
+       points, which find the same largest NF. The startup bench runs every transient from VCC = 0,
+       puts the PD pulses and dips into the power-up transient, ends each case 1.5 us after its
+       event, and holds the steps under 5 ns only after the PD releases of pdramp10n and pdramp10u.
+       pd_threshold steps gmin at 125 C. The tests run beside signoff's first steps.
+     - The timing in the README, section Getting started; every row on every run, whose figures
+       on one extraction moved by at most 0.4 mV, 0.5 mV and 1e-5 relative, and settling by up to
+       31 ns towards runs with steps of 2.5 ns and 1.25 ns (``doc/startup.rst``)
+   * - R25
+     - S22 at the supply crossing had not been run. At fast, -40 C and 1.575 V it reads -10.36 dB
+       without mismatch on the R/C netlist of a32c1b3, 0.45 dB worse than at 1.5 V.
+     - medium
+     - Run under mismatch: 30 fixed seeds at fast, -40 C, 1.575 V stay under -10 dB, the worst at
+       -10.03 dB (seed 27, mean -10.41 dB, sigma 0.17 dB), and a second draw of 30 seeds at
+       -10.13 dB. No sample misses, so no row is added; the margin is only 2.4 sigma, and a longer
+       RSER would buy it back at about 0.12 dB of S21 per 0.1 um.
+     - ``doc/crossings.rst``, section Output match at the supply edges
+   * - R26
+     - A -10 dBm input at 2.44 GHz raises the supply current, because Q1's base-emitter junction
+       rectifies it and the bias loop runs out of range. On the schematic at fast, 125 C it rose from
+       4.643 to 5.067 mA at 1.5 V and to 5.202 mA at 1.575 V, and at -40 C by 17 to 20 %.
+     - medium
+     - Measured on the R/C netlist at every corner by the bench ``cw_input_full`` (outside CI): at
+       fast, 125 C the current goes from 4.657 mA without signal to 5.044 mA under the input (5.173
+       mA at 1.575 V), a rise of 8.3 to 9.4 % at 125 C, 12.0 to 12.9 % at 27 C and 14.5 to 15.9 % at
+       -40 C. About half of the rise at 125 C is in the follower's sink, whose drain the follower
+       pulls up. The specification's supply row is the current without signal and still holds; the
+       datasheet gives the current under the largest input beside it, above 5 mA at fast, 125 C.
+     - ``cw_input_full``, ``doc/cw_current.csv`` from ``scripts/cw_current.tcl``, ``doc/cw_input.rst``;
+       ``tests/cw_current.test``, ``tests/cw_windows.test``
+   * - R27
+     - The bias loop's phase margin was measured by breaking MA's gate, which leaves a second,
+       positive path closed through the core rail, RR and MB, and the script did not run on the R/C
+       netlist. Injection at the pair's output, which opens both paths, reads 64.6 degrees at fast,
+       -40 C on the R/C netlist, against 77 to 83 degrees in the document.
+     - low
+     - ``design/mismatch/loop_gain.sh`` finds its cuts by their nets and runs on the schematic and
+       the R/C netlist, by Middlebrook's double injection at the pair's output (and at RB's end) as
+       well as by the old break. Over the 15 points the loop gain is 18.3 to 26.3 dB and the phase
+       margin 64.6 to 82.7 degrees by injection; the gate break reads up to 7 degrees and 11 dB
+       high. Both methods are side by side in Bias matching, section Loop gain and phase margin.
+     - ``design/mismatch/loop_gain.sh`` with ``tests/mismatch_tools.test``
+   * - R28
+     - The linearity bench steps its single tone every 2.05 ns, long before the shift of e2 and b1
+       under a large tone has settled (tens of ns at -30 dBm), so its ``p1db_dbm`` reads high. On the
+       R/C netlist of a32c1b3 the bench gives -31.58 dBm at typical, 27 C and levels held for 200 ns
+       give -31.90 dBm.
+     - low
+     - The bench keeps its stepped tone, which keeps its run inside CI's time. Each level is run
+       alone for 200 ns outside CI; the settled point is 0.25 to 0.33 dB below the bench's at the
+       five corners, and doc/linearity.rst and the datasheet give it beside the bench's figure. The
+       datasheet generator refuses the settled table once the bench's figure on the run it reads has
+       moved by more than 0.05 dB from the one beside it.
+     - ``design/linearity/settled.tcl`` and ``design/linearity/settled.csv``;
+       ``tests/linearity_settled.test``, ``datasheet-8.*`` in ``tests/datasheet.test``
+   * - R29
+     - The README blamed the kit's HICUM models for the NaN temperature at 125 C. The kit's npn13G2
+       is ngspice's built-in VBIC model (level 9 in the kit's HBT library).
+     - low
+     - The message comes from VBIC's self-heating limiter. A single npn13G2 at a fixed bias fails its
+       first Newton solve above about 62 C (60 C converges in 10 iterations, 65 C does not) and
+       prints the message; with self-heating off (selft=0) it still fails, without the message. The
+       README and the benches' comments say so.
+     - README, section Sign-off
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.

@@ -68,8 +68,72 @@ In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its t
 trtol and the trapezoidal rule. That case alone runs at reltol 1e-4, since the same setting for the
 whole deck failed the operating point at typical, 27 C.
 
+Settling against finer steps
+----------------------------
+
+The settling time is read on the time grid, and it depends on the steps more than any other figure
+of the bench. We ran the short form of a32c1b3 and of e6f6640 on one R/C extraction of the layout,
+which neither commit changed (``signoff run --only spec`` with ``extracted`` set to that netlist),
+and the short form of a32c1b3 once more with its largest steps cut to 2.5 ns in every case but the
+two slow ramps. The row ``settling_time`` then reads, in us:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Corner and temperature
+     - a32c1b3
+     - e6f6640
+     - 2.5 ns steps
+   * - typical, -40 C
+     - 0.5308
+     - 0.5186
+     - 0.5169
+   * - typical, 27 C
+     - 0.4223
+     - 0.4017
+     - 0.3995
+   * - slow, -40 C
+     - 0.6624
+     - 0.6467
+     - 0.6429
+   * - fast, -40 C
+     - 0.4164
+     - 0.4097
+     - 0.4082
+   * - fast, 27 C
+     - 0.3366
+     - 0.3303
+     - 0.3146
+   * - slow_devices_fast_passives, -40 C
+     - 0.4562
+     - 0.4507
+     - 0.4485
+   * - slow_devices_fast_passives, 27 C
+     - 0.3754
+     - 0.3546
+     - 0.3561
+   * - fast_devices_slow_passives, -40 C
+     - 0.6013
+     - 0.5900
+     - 0.5881
+   * - fast_devices_slow_passives, 27 C
+     - 0.4797
+     - 0.4487
+     - 0.4469
+
+These are the points where the two short forms differ by more than 5 ns; at the other six they
+differ by 4.1 ns or less. The older form read pdramp10u with steps of 10 ns and was up to 33 ns late
+against the fine run. The present form is within 4 ns of it except at fast, 27 C, where every case
+with 5 ns steps reads 15 to 20 ns late, as it did before. With 1.25 ns steps pdramp10u moves by a
+further 1.3 ns (typical, 27 C) and 1.5 ns (fast_devices_slow_passives, 27 C), so 2.5 ns is close to
+converged. A late reading only makes the row harder to meet.
+
 Last run of the full form
 -------------------------
+
+The table below predates the present short form, whose cases share one transient and end 1.5 us
+after their events; it compares the full form with the short form of 10e7c7b.
 
 The full form was run on 2026-12-25 with ``signoff sim signoff/lna_feedback.toml startup_full
 --corner typical,fast,slow,fast_devices_slow_passives,slow_devices_fast_passives --at
