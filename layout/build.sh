@@ -23,6 +23,14 @@ mkdir -p build/layout
 work=$(mktemp -d build/layout/work.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder and deletes it after loading, under a fixed name, so two KLayout runs
+# sharing /tmp delete each other's files ("No such file or directory:
+# '/tmp/via_stack_code_pre.py'"). Each build gets its own.
+TMPDIR=$root/$work/tmp
+mkdir -p "$TMPDIR"
+export TMPDIR
+
 # npn13G2 cells
 KLAYOUT_PATH=$kit/klayout klayout -zz -rd nx="1 2 3 4 5 6 7 8 9 10" -rd out="$work" \
     -r layout/devices.py > "$work/devices.log" 2>&1 || {

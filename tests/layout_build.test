@@ -22,10 +22,14 @@ proc run_script {script arguments {library 1}} {
     } else {
         unset -nocomplain ::env(KLAYOUT_PATH)
     }
+    # the kit's PCell library writes fixed file names under TMPDIR (layout/build.sh)
+    set savedTmp [array get ::env TMPDIR]
+    set ::env(TMPDIR) [scratch tmp]
     set command [list klayout -zz {*}$arguments -r [file join $::root layout $script]]
     set status [catch {exec {*}$command 2>@1} output options]
-    unset -nocomplain ::env(KLAYOUT_PATH)
+    unset -nocomplain ::env(KLAYOUT_PATH) ::env(TMPDIR)
     array set ::env $saved
+    array set ::env $savedTmp
     set code 0
     if {$status} {
         set errorCode [dict get $options -errorcode]
