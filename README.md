@@ -75,7 +75,12 @@ PD drives the block through two sg13_hv inverters, so the block switches near VC
 levels. A large input is the block's weak point: with more than about -21 dBm at RFIN at -40 C
 (about -15 dBm at typical, 27 C), Q1 cuts off on the input's negative peaks, its collector rises towards the core
 rail, and Q1's VCE passes 1.4 V. At -10 dBm, the largest input a Bluetooth Low Energy receiver must
-survive, it reaches 1.48 V (`doc/cw_input.rst`); the row is open.
+survive, it reaches 1.48 V (`doc/cw_input.rst`); the row is open. The same input raises the
+supply current, because Q1's base-emitter junction rectifies it and the follower's sink draws more:
+at fast, 125 C from 4.657 to 5.044 mA at 1.5 V and to 5.173 mA at 1.575 V, above the 5 mA of the
+supply row, which judges the current without signal. The bench `cw_input_full` (200 ns from the
+operating point, every corner at -40, 27 and 125 C) measures it outside CI, and
+`scripts/cw_current.tcl` writes its table `doc/cw_current.csv`, which the datasheet reads.
 
 `design/lna_feedback.spice` is the circuit as drawn by hand. `xschem/generate.tcl` types out the
 schematic `xschem/lna_feedback.sch` from it, and `make netlist` writes the netlists that the layout
@@ -129,7 +134,10 @@ run.
 
 The linearity bench measures IIP3 from two tones of -45 dBm at 2.40 and 2.48 GHz and the input
 1 dB compression point from one tone at 2.44 GHz (`doc/linearity.rst`); the stretch row iip3 is out
-of reach under the 5 mA supply limit.
+of reach under the 5 mA supply limit. The bench steps its single tone every 2.05 ns, before the shift
+of Q1's bias under a large tone has settled, so its compression point reads 0.25 to 0.33 dB high.
+`design/linearity/settled.tcl` holds each level for 200 ns outside CI, and the datasheet gives the
+settled figure from `design/linearity/settled.csv` beside the bench's.
 
 Most of the time of a sign-off run goes into operating points and transients on the R/C netlist, so
 the benches are set up for them as follows.
