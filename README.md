@@ -32,10 +32,12 @@ bash scripts/setup.sh && make test       # the tcltest suites (after make netlis
 ```
 
 `.ci/run` does both on every landing, with an empty HOME, and prints `signoff/pending` at the end.
-On two cores it takes about 50 minutes (52 min 4 s for a clean clone of 2a2382d under
-`taskset -c 4,5`, while another `.ci/run` used two other cores for its first 26 minutes), most of it
-in the spec rows: the startup bench's 16 runs, the 30-seed mismatch rows at four corners and the
-pd_threshold bench's 45 runs.
+The tests run on one core beside signoff's first steps. On two cores it takes about 34 minutes:
+34 min 7 s for a clean clone of 39f7421 (`../shared` beside it, `CI=true HOME=<empty folder>
+taskset -c 0,1 bash .ci/run`), while a second clean clone ran the same command under
+`taskset -c 2,3` and took 34 min 23 s. Of that, the spec rows took 1778 s and the faults 226 s. The
+startup bench's 16 runs are the largest part (about 85 s each), then the pd_threshold bench's 45 runs
+and the operating points at 125 C, where every bench steps gmin (below).
 
 ## lna_feedback
 
@@ -60,10 +62,11 @@ spread by about 11 % (`doc/bias_mismatch.rst`).
 The follower drives RFOUT through RSER and COUT, and RSER (l = 0.75 um) makes up the output's 50 ohm.
 The specification has no S22 row, so our own row `s22_band` holds S22 at most -10 dB over the band;
 on the R/C netlist of 08fb9b7 it is -10.81 dB at worst (fast, -40 C, Zout 28.8 - j7.8 ohm), for about
-0.2 dB of S21 (Output match of lna_feedback, in `doc/`). Below the specified range, mu and mu' dip
-just under 1 between 35 and 50 MHz at four of the 15 corner and temperature points, mu' to 0.9962 at
-slow_devices_fast_passives, -40 C (R/C netlist of 2ed2f55). No row judges that range, and the
-datasheet gives it.
+0.2 dB of S21 (Output match of lna_feedback, in `doc/`). Below the specified range, from 1 to
+100 MHz, mu and mu' stay above 1 at every corner and temperature (least mu 1.00001 and mu' 1.00007,
+both at fast, -40 C, R/C netlist of 39f7421). On that of 2ed2f55, before RSER went from 0.59 to
+0.75 um, they dipped just under 1 between 35 and 50 MHz at four of the 15 points. No row judges that
+range, and the datasheet gives it.
 
 The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
 released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
