@@ -290,7 +290,9 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        points, which find the same largest NF. The startup bench runs every transient from VCC = 0,
        puts the PD pulses and dips into the power-up transient, ends each case 1.5 us after its
        event, and holds the steps under 5 ns only after the PD releases of pdramp10n and pdramp10u.
-       pd_threshold steps gmin at 125 C. The tests run beside signoff's first steps.
+       pd_threshold steps gmin at 125 C. The tests run beside signoff's first steps, and the one
+       startup run of ``vce_max_high_supply`` starts before our rows' short runs. A clean clone of
+       39f7421 took 34 min 7 s under ``taskset -c 0,1`` beside a second one on two other cores.
      - The timing in the README, section Getting started; every row on every run, whose figures
        on one extraction moved by at most 0.4 mV, 0.5 mV and 1e-5 relative, and settling by up to
        31 ns towards runs with steps of 2.5 ns and 1.25 ns (``doc/startup.rst``)
