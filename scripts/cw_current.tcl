@@ -19,24 +19,9 @@ namespace eval ::cwcurrent {
 
 lappend auto_path [file join $::cwcurrent::root lib]
 package require pauro::spiceout
-
-proc ::cwcurrent::fail {path line message} {
-    if {$line eq ""} {
-        error "$path: $message"
-    }
-    error "$path:$line: $message"
-}
-
-proc ::cwcurrent::read_lines {path} {
-    if {![file isfile $path]} {
-        fail $path "" "no such file"
-    }
-    set channel [open $path r]
-    try {
-        return [split [read $channel] \n]
-    } finally {
-        close $channel
-    }
+package require pauro::textfile
+namespace eval ::cwcurrent {
+    namespace import ::pauro::textfile::fail ::pauro::textfile::read_lines
 }
 
 # temperature and supply of a run, from the deck that signoff wrote

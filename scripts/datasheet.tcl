@@ -34,24 +34,9 @@ namespace eval ::datasheet {
 
 lappend auto_path [file join $::datasheet::root lib]
 package require pauro::spiceout
-
-proc ::datasheet::fail {path line message} {
-    if {$line eq ""} {
-        error "$path: $message"
-    }
-    error "$path:$line: $message"
-}
-
-proc ::datasheet::read_lines {path} {
-    if {![file isfile $path]} {
-        fail $path "" "no such file"
-    }
-    set channel [open $path r]
-    try {
-        return [split [read $channel] \n]
-    } finally {
-        close $channel
-    }
+package require pauro::textfile
+namespace eval ::datasheet {
+    namespace import ::pauro::textfile::fail ::pauro::textfile::read_lines
 }
 
 # Name, about, unit, min, max, samples and stretch of every [[spec]] row, in order.
