@@ -254,14 +254,15 @@ proc ::datasheet::corner_points {specDir bench corners names} {
     return $points
 }
 
-# The settled compression points that design/linearity/settled.tcl wrote: the
-# commit they were run on, a dict of fields by corner, one row a corner, and
-# the time each level was held.
-proc ::datasheet::settled_points {path corners} {
-    variable settledHeader
-    set commit ""
-    set header ""
-    set rows [dict create]
+# A table of comma-separated values below "#" comment lines, as
+# design/linearity/settled.tcl and scripts/cw_current.tcl write them: the
+# comment lines in order, whether the header line came, and the rows after it
+# as {line fields}. Blank lines are skipped, and the first other line must be
+# HEADER.
+proc ::datasheet::commented_table {path header} {
+    set comments {}
+    set seen 0
+    set rows {}
     set number 0
     foreach line [read_lines $path] {
         incr number
@@ -270,18 +271,36 @@ proc ::datasheet::settled_points {path corners} {
             continue
         }
         if {[string index $text 0] eq "#"} {
-            regexp {^#\s*commit:\s*([0-9a-f]{7,40})$} $text -> commit
-            regexp {^#\s*settled:\s*([0-9.]+) ns$} $text -> settle
+            lappend comments $text
             continue
         }
-        if {$header eq ""} {
-            if {$text ne $settledHeader} {
+        if {!$seen} {
+            if {$text ne $header} {
                 fail $path $number "unexpected header: $text"
             }
-            set header [split $text ,]
+            set seen 1
             continue
         }
-        set fields [split $text ,]
+        lappend rows [list $number [split $text ,]]
+    }
+    return [dict create comments $comments header $seen rows $rows]
+}
+
+# The settled compression points that design/linearity/settled.tcl wrote: the
+# commit they were run on, a dict of fields by corner, one row a corner, and
+# the time each level was held.
+proc ::datasheet::settled_points {path corners} {
+    variable settledHeader
+    set table [commented_table $path $settledHeader]
+    set commit ""
+    foreach text [dict get $table comments] {
+        regexp {^#\s*commit:\s*([0-9a-f]{7,40})$} $text -> commit
+        regexp {^#\s*settled:\s*([0-9.]+) ns$} $text -> settle
+    }
+    set header [split $settledHeader ,]
+    set rows [dict create]
+    foreach line [dict get $table rows] {
+        lassign $line number fields
         if {[llength $fields] != [llength $header]} {
             fail $path $number "expected [llength $header] fields, got [llength $fields]"
         }
@@ -431,30 +450,16 @@ proc ::datasheet::large_input_text {summary} {
 # {corner temp vdd quiet cw rise}
 proc ::datasheet::cw_table {path} {
     variable cwHeader
+    set table [commented_table $path $cwHeader]
     set runs {}
+    foreach text [dict get $table comments] {
+        if {[regexp {^#\s*run:\s*(\S.*)$} $text -> run]} {
+            lappend runs $run
+        }
+    }
     set points {}
-    set header 0
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
-        set text [string trim $line]
-        if {$text eq ""} {
-            continue
-        }
-        if {[string index $text 0] eq "#"} {
-            if {[regexp {^#\s*run:\s*(\S.*)$} $text -> run]} {
-                lappend runs $run
-            }
-            continue
-        }
-        if {!$header} {
-            if {$text ne $cwHeader} {
-                fail $path $number "unexpected header: $text"
-            }
-            set header 1
-            continue
-        }
-        set fields [split $text ,]
+    foreach line [dict get $table rows] {
+        lassign $line number fields
         if {[llength $fields] != 8} {
             fail $path $number "expected 8 fields, got [llength $fields]"
         }
@@ -469,7 +474,7 @@ proc ::datasheet::cw_table {path} {
         }
         lappend points [list $corner $temp $vdd $quiet $cw $rise]
     }
-    if {!$header} {
+    if {![dict get $table header]} {
         fail $path "" "no header"
     }
     if {![llength $runs]} {
