@@ -1,14 +1,15 @@
 * power-up ramps, PD pulses and VCC dips, short form for every corner
-* VCC ramps from vstart * vdd, then dips to 0 up to three times, and PD is
-* raised up to three times; a time of 1, 2 or 3 s puts a dip or pulse after
-* the end of the run.
+* VCC ramps from vstart * vdd, then dips up to three times, each to its level
+* ldip (V) through edges of edip, and PD is raised up to three times; a time
+* of 1, 2 or 3 s puts a dip or pulse after the end of the run.
 .param vstart=1 tramp=1n pdstart=0
 .param tdip1=1 wdip1=1n tdip2=2 wdip2=1n tdip3=3 wdip3=1n
+.param ldip1=0 ldip2=0 ldip3=0 edip1=1n edip2=1n edip3=1n
 .param tpd1=1 wpd1=1n tpd2=2 wpd2=1n tpd3=3 wpd3=1n
 VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd}
-+ {tdip1} {vdd} {tdip1 + 1n} 0 {tdip1 + 1n + wdip1} 0 {tdip1 + 2n + wdip1} {vdd}
-+ {tdip2} {vdd} {tdip2 + 1n} 0 {tdip2 + 1n + wdip2} 0 {tdip2 + 2n + wdip2} {vdd}
-+ {tdip3} {vdd} {tdip3 + 1n} 0 {tdip3 + 1n + wdip3} 0 {tdip3 + 2n + wdip3} {vdd})
++ {tdip1} {vdd} {tdip1 + edip1} {ldip1} {tdip1 + edip1 + wdip1} {ldip1} {tdip1 + 2 * edip1 + wdip1} {vdd}
++ {tdip2} {vdd} {tdip2 + edip2} {ldip2} {tdip2 + edip2 + wdip2} {ldip2} {tdip2 + 2 * edip2 + wdip2} {vdd}
++ {tdip3} {vdd} {tdip3 + edip3} {ldip3} {tdip3 + edip3 + wdip3} {ldip3} {tdip3 + 2 * edip3 + wdip3} {vdd})
 VPD PD 0 pwl(0 {pdstart * vdd}
 + {tpd1} {pdstart * vdd} {tpd1 + 1n} {vdd} {tpd1 + 1n + wpd1} {vdd} {tpd1 + 2n + wpd1} 0
 + {tpd2} 0 {tpd2 + 1n} {vdd} {tpd2 + 1n + wpd2} {vdd} {tpd2 + 2n + wpd2} 0
@@ -36,16 +37,23 @@ Rload RFOUT 0 50
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
 * ngspice takes one largest step for a whole transient. The power-down
-* phases of pdramp10n and pdramp10u need no small steps, but the settling
-* after their PD release does: with 10 ns steps pdramp10u's read 22 ns late
-* against 2.5 ns steps. A 25 MHz sine and cosine of 1 mV, each on a 1 pF
-* capacitor of its own, hold every step under 5 ns from pacestart for 25
-* periods, through the truncation-error control, and leave the block alone.
-.param pacestart=1
-Bpace1 pace1 0 V = 1m * (time > {pacestart}) * (time < {pacestart + 1u})
-+ * sin(2 * pi * 25e6 * (time - {pacestart}))
-Bpace2 pace2 0 V = 1m * (time > {pacestart}) * (time < {pacestart + 1u})
-+ * (1 - cos(2 * pi * 25e6 * (time - {pacestart})))
+* phases of pdramp10n and pdramp10u and the holds of the partial dips need
+* no small steps, but the settling after a PD release or a dip does: with
+* 10 ns steps pdramp10u's read 22 ns late against 2.5 ns steps. A 25 MHz sine
+* and cosine of 1 mV, each on a 1 pF capacitor of its own, hold every step
+* under 5 ns in up to four windows, from pacestartK for pacelenK (a whole number
+* of 40 ns periods), through the truncation-error control, and leave the
+* block alone.
+.param pacestart1=1 pacestart2=2 pacestart3=3 pacestart4=4
+.param pacelen1=1u pacelen2=1u pacelen3=1u pacelen4=1u
+Bpace1 pace1 0 V = 1m * ((time > {pacestart1}) * (time < {pacestart1 + pacelen1}) * sin(2 * pi * 25e6 * (time - {pacestart1}))
++ + (time > {pacestart2}) * (time < {pacestart2 + pacelen2}) * sin(2 * pi * 25e6 * (time - {pacestart2}))
++ + (time > {pacestart3}) * (time < {pacestart3 + pacelen3}) * sin(2 * pi * 25e6 * (time - {pacestart3}))
++ + (time > {pacestart4}) * (time < {pacestart4 + pacelen4}) * sin(2 * pi * 25e6 * (time - {pacestart4})))
+Bpace2 pace2 0 V = 1m * ((time > {pacestart1}) * (time < {pacestart1 + pacelen1}) * (1 - cos(2 * pi * 25e6 * (time - {pacestart1})))
++ + (time > {pacestart2}) * (time < {pacestart2 + pacelen2}) * (1 - cos(2 * pi * 25e6 * (time - {pacestart2})))
++ + (time > {pacestart3}) * (time < {pacestart3 + pacelen3}) * (1 - cos(2 * pi * 25e6 * (time - {pacestart3})))
++ + (time > {pacestart4}) * (time < {pacestart4 + pacelen4}) * (1 - cos(2 * pi * 25e6 * (time - {pacestart4}))))
 Cpace1 pace1 0 1p
 Cpace2 pace2 0 1p
 
@@ -75,13 +83,14 @@ Cpace2 pace2 0 1p
 * VCC = 1.32 V, most likely where the enable's positive feedback folds the DC
 * curve. startup_full keeps the 10 ms ramp.
 *
-* Every transient starts from VCC = 0. The PD pulses and VCC dips follow the
-* 10 ns power-up in one transient, each in a window of its own that starts
-* with the pulse or dip and ends 1.5 us after it. The block has
-* settled to within 1e-6 of its operating-point current at the end of each
-* window. Starting from VCC = 0 needs no enabled operating point, which at
-* 125 C KLU only finds at pivot threshold 1 on every extraction, and a
-* transient at that threshold takes twice as long.
+* Every transient starts from VCC = 0. The PD pulses and VCC dips to 0 follow
+* the 10 ns power-up in one transient, and the partial dips follow pdramp10n
+* in another, each in a window of its own that starts with the pulse or dip
+* and ends 1.5 us after it. The block has settled to within 1e-6 of its
+* operating-point current at the end of each window. Starting from VCC = 0
+* needs no enabled operating point, which at 125 C KLU only finds at pivot
+* threshold 1 on every extraction, and a transient at that threshold takes
+* twice as long.
 set runs   = ( power-up ramp10u ramp100u pdramp10n pdramp10u )
 set tramp  = ( 10n      10u     100u     10n       10u       )
 set pdstart = ( 0       0       0        1         1         )
@@ -91,25 +100,38 @@ set tpd2   = ( 3.012u   2       2        2         2         )
 set wpd2   = ( 100n     1n      1n       1n        1n        )
 set tpd3   = ( 4.614u   3       3        3         3         )
 set wpd3   = ( 1u       1n      1n       1n        1n        )
-set tdip1  = ( 7.116u   1       1        1         1         )
-set wdip1  = ( 10n      1n      1n       1n        1n        )
-set tdip2  = ( 8.628u   2       2        2         2         )
-set wdip2  = ( 100n     1n      1n       1n        1n        )
-set tdip3  = ( 10.23u   3       3        3         3         )
-set wdip3  = ( 1u       1n      1n       1n        1n        )
-set stop   = ( 12.732u  11.5u   101.5u   2.5u      12.5u     )
+set tdip1  = ( 7.116u   1       1        2.5u      1         )
+set wdip1  = ( 10n      1n      1n       1u        1n        )
+set ldip1  = ( 0        0       0        0.5       0         )
+set edip1  = ( 1n       1n      1n       5n        1n        )
+set tdip2  = ( 8.628u   2       2        5.01u     2         )
+set wdip2  = ( 100n     1n      1n       100n      1n        )
+set ldip2  = ( 0        0       0        0.5       0         )
+set edip2  = ( 1n       1n      1n       5n        1n        )
+set tdip3  = ( 10.23u   3       3        6.62u     3         )
+set wdip3  = ( 1u       1n      1n       1u        1n        )
+set ldip3  = ( 0        0       0        0.6       0         )
+set edip3  = ( 1n       1n      1n       5n        1n        )
+set stop   = ( 12.732u  11.5u   101.5u   9.13u     12.5u     )
 * With steps of 0.5 us the 100 us ramp left the PTAT core off at slow, 27 C
 * (the current ended at 0.6 % of its operating point), so its steps stay at
 * 0.2 us.
 set step   = ( 5n       50n     0.2u     50n       0.1u      )
-set pace   = ( 1        1       1        1.003u    11.003u   )
+set pace1  = ( 1        1       1        1.003u    11.003u   )
+set pacelen1 = ( 1u     1u      1u       1u        1u        )
+set pace2  = ( 2        2       2        3.47u     2         )
+set pacelen2 = ( 1u     1u      1u       1.04u     1u        )
+set pace3  = ( 3        3       3        5.01u     3         )
+set pacelen3 = ( 1u     1u      1u       1.16u     1u        )
+set pace4  = ( 4        4       4        7.59u     4         )
+set pacelen4 = ( 1u     1u      1u       1.04u     1u        )
 
 * windows, each with its transient and the time its settling starts from
-set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u )
-set run    = ( 1       1      1      1      1      1       1       2       3        4         5         )
-set from   = ( 0       1.5u   3.012u 4.614u 7.116u 8.628u  10.23u  0       0        0         0         )
-set until  = ( 1.5u    3.012u 4.614u 7.116u 8.628u 10.23u  12.732u 11.5u   101.5u   2.5u      12.5u     )
-set event  = ( 10n     1.512u 3.114u 5.616u 7.128u 8.73u   11.232u 10u     100u     1.003u    11.003u   )
+set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u dip500mv1u dip500mv100n dip600mv1u )
+set run    = ( 1       1      1      1      1      1       1       2       3        4         5         4          4            4          )
+set from   = ( 0       1.5u   3.012u 4.614u 7.116u 8.628u  10.23u  0       0        0         0         2.5u       5.01u        6.62u      )
+set until  = ( 1.5u    3.012u 4.614u 7.116u 8.628u 10.23u  12.732u 11.5u   101.5u   2.5u      12.5u     5.01u      6.62u        9.13u      )
+set event  = ( 10n     1.512u 3.114u 5.616u 7.128u 8.73u   11.232u 10u     100u     1.003u    11.003u   3.51u      5.12u        7.63u      )
 
 * starting values: enabled at 27 C, at -40 C, power-down, and all zero for
 * the cases that ramp VCC from 0
@@ -182,11 +204,24 @@ foreach i 1 2 3 4 5
     alterparam wpd3 = $wpd3[$i]
     alterparam tdip1 = $tdip1[$i]
     alterparam wdip1 = $wdip1[$i]
+    alterparam ldip1 = $ldip1[$i]
+    alterparam edip1 = $edip1[$i]
     alterparam tdip2 = $tdip2[$i]
     alterparam wdip2 = $wdip2[$i]
+    alterparam ldip2 = $ldip2[$i]
+    alterparam edip2 = $edip2[$i]
     alterparam tdip3 = $tdip3[$i]
     alterparam wdip3 = $wdip3[$i]
-    alterparam pacestart = $pace[$i]
+    alterparam ldip3 = $ldip3[$i]
+    alterparam edip3 = $edip3[$i]
+    alterparam pacestart1 = $pace1[$i]
+    alterparam pacelen1 = $pacelen1[$i]
+    alterparam pacestart2 = $pace2[$i]
+    alterparam pacelen2 = $pacelen2[$i]
+    alterparam pacestart3 = $pace3[$i]
+    alterparam pacelen3 = $pacelen3[$i]
+    alterparam pacestart4 = $pace4[$i]
+    alterparam pacelen4 = $pacelen4[$i]
     foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
         alterparam ns_$nsnames[$k] = $nszero[$k]
     end
@@ -196,7 +231,7 @@ foreach i 1 2 3 4 5
     let idd = -i(vcc)
     let excess = abs(idd - {$reference}.iop) - 0.01 * {$reference}.iop
 
-    foreach w 1 2 3 4 5 6 7 8 9 10 11
+    foreach w 1 2 3 4 5 6 7 8 9 10 11 12 13 14
         if $run[$w] = $i
             let inside = (time ge $from[$w]) * (time le $until[$w])
             let away = 10 * (1 - inside)

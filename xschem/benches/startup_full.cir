@@ -1,7 +1,7 @@
 * power-up ramps, PD pulses and VCC dips
-.param vstart=1 tramp=1n tdip=1 wdip=1n pdstart=0 tpd=1 wpd=1n
-VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd} {tdip} {vdd} {tdip + 1n} 0
-+ {tdip + 1n + wdip} 0 {tdip + 2n + wdip} {vdd})
+.param vstart=1 tramp=1n tdip=1 wdip=1n ldip=0 edip=1n pdstart=0 tpd=1 wpd=1n
+VCC VCC 0 pwl(0 {vstart * vdd} {tramp} {vdd} {tdip} {vdd} {tdip + edip} {ldip}
++ {tdip + edip + wdip} {ldip} {tdip + 2 * edip + wdip} {vdd})
 VPD PD 0 pwl(0 {pdstart * vdd} {tpd} {pdstart * vdd} {tpd + 1n} {vdd}
 + {tpd + 1n + wpd} {vdd} {tpd + 2n + wpd} 0)
 Rsource RFIN 0 50
@@ -44,29 +44,31 @@ Rload RFOUT 0 50
 + v(xdut.vcore)={ns_vcore} v(xdut.vr)={ns_vr}
 
 .control
-* Each case sets vstart tramp tdip wdip pdstart tpd wpd, runs to stop with the
-* largest step given, and settles from the event time: the end of the ramp,
-* the PD release or the end of the dip. The 10 ms ramp needs steps of 0.5 us
+* Each case sets vstart tramp tdip wdip ldip edip pdstart tpd wpd, runs to stop
+* with the largest step given, and settles from the event time: the end of the
+* ramp, the PD release or the end of the dip. The 10 ms ramp needs steps of 0.5 us
 * or less, or the timestep collapses where the bias core starts.
-set names  = ( ramp10n ramp10u ramp10m pdramp10n pdramp10u pd10n pd100n pd1u dip10n dip100n dip1u )
-set vstart = ( 0       0       0       0         0         1     1      1    1      1       1     )
-set tramp  = ( 10n     10u     10m     10n       10u       1n    1n     1n   1n     1n      1n    )
-set pdstart = ( 0      0       0       1         1         0     0      0    0      0       0     )
-set tpd    = ( 1       1       1       1n        1n        1u    1u     1u   1      1       1     )
-set wpd    = ( 1n      1n      1n      5u        15u       10n   100n   1u   1n     1n      1n    )
-set tdip   = ( 1       1       1       1         1         1     1      1    1u     1u      1u    )
-set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    )
-set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    )
-set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    )
-set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u )
+set names  = ( ramp10n ramp10u ramp10m pdramp10n pdramp10u pd10n pd100n pd1u dip10n dip100n dip1u dip500mv1u dip500mv100n dip600mv1u )
+set vstart = ( 0       0       0       0         0         1     1      1    1      1       1     1          1            1          )
+set tramp  = ( 10n     10u     10m     10n       10u       1n    1n     1n   1n     1n      1n    1n         1n           1n         )
+set pdstart = ( 0      0       0       1         1         0     0      0    0      0       0     0          0            0          )
+set tpd    = ( 1       1       1       1n        1n        1u    1u     1u   1      1       1     1          1            1          )
+set wpd    = ( 1n      1n      1n      5u        15u       10n   100n   1u   1n     1n      1n    1n         1n           1n         )
+set tdip   = ( 1       1       1       1         1         1     1      1    1u     1u      1u    1u         1u           1u         )
+set wdip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   10n    100n    1u    1u         100n         1u         )
+set ldip   = ( 0       0       0       0         0         0     0      0    0      0       0     0.5        0.5          0.6        )
+set edip   = ( 1n      1n      1n      1n        1n        1n    1n     1n   1n     1n      1n    5n         5n           5n         )
+set stop   = ( 5u      20u     10.005m 10u       20u       5u    5u     6u   5u     5u      6u    6u         5u           6u         )
+set step   = ( 2.5n    10n     0.5u    5n        10n       2.5n  2.5n   3n   2.5n   2.5n    3n    3n         2.5n         3n         )
+set event  = ( 10n     10u     10m     5.003u    15.003u   1.012u 1.102u 2.002u 1.012u 1.102u 2.002u 2.01u    1.11u        2.01u      )
 * In the 10 ms ramp at fast_devices_slow_passives, 125 C, the timestep
 * collapsed at VCC = 0.98 V, where the header turns on and the core rail rises
 * within 20 us, with either solver, trtol 1 or 7 and the trapezoidal rule.
 * reltol 1e-4 carries it through, but set for the whole deck it failed the
 * operating point at typical, 27 C, so only that case runs with it
 * (extraction of 06c91ba).
-set casetol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  )
-set casepiv = ( 0.1     0.1     0.1     0.1       0.1       1     1      1    1      1       1     )
+set casetol = ( 1e-3    1e-3    1e-4    1e-3      1e-3      1e-3  1e-3   1e-3 1e-3   1e-3    1e-3  1e-3       1e-3         1e-3       )
+set casepiv = ( 0.1     0.1     0.1     0.1       0.1       1     1      1    1      1       1     1          1            1          )
 
 * starting values: enabled at 27 C, at -40 C, power-down, and all zero for
 * the cases that ramp VCC from 0
@@ -124,7 +126,7 @@ let settle_acc = 0
 let ratio_acc = 1e9
 set accplot = $curplot
 
-foreach i 1 2 3 4 5 6 7 8 9 10 11
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     alterparam vstart = $vstart[$i]
     alterparam tramp = $tramp[$i]
     alterparam pdstart = $pdstart[$i]
@@ -132,6 +134,8 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11
     alterparam wpd = $wpd[$i]
     alterparam tdip = $tdip[$i]
     alterparam wdip = $wdip[$i]
+    alterparam ldip = $ldip[$i]
+    alterparam edip = $edip[$i]
     if $vstart[$i] = 1
         foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
             alterparam ns_$nsnames[$k] = $nsenabled[$k]
