@@ -172,4 +172,10 @@ XMEN enb en GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMCE vcore enb GND GND sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XRSS hg hs GND rhigh w=0.5u l=11.16u m=1 b=0
 
+* partial VCC dips: below the hv PMOS threshold XMEP cannot raise enb, so
+* XRENB does once en has fallen, and XMHN then lifts hg to within an nmos
+* threshold of VCC, so the header comes back off when VCC returns
+XRENB VCC enb GND rhigh w=0.5u l=111.62u m=1 b=0
+XMHN VCC enb hg GND sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+
 .ends lna_feedback

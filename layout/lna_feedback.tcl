@@ -1205,7 +1205,7 @@ proc main {} {
     set rows {
         61.5 72.0 {mpa mpb mpc}
         76.0 72.0 {mpf msd mso mki mks}
-        92.0 73.5 {mbd ms1 min mcd msu mkj mcl men mce minb}
+        92.0 73.5 {mbd ms1 min mcd msu mkj mcl men mce mhn minb}
         105.0 135.5 {mbh mhp mhu mip mep}
         116.0 136.5 {mhl}
     }
@@ -1299,7 +1299,7 @@ proc main {} {
     res_pin [lindex $rfr 0] top
     res_pin [lindex $rfr end] top
     set x [expr {$x + $::grid}]
-    foreach {key segments flip} {rp 1 1 rsn 1 0 rse 1 0 rks 3 0 ren 6 0 rss 1 0} {
+    foreach {key segments flip} {rp 1 1 rsn 1 0 rse 1 0 rks 3 0 ren 6 0 rss 1 0 renb 6 0} {
         set info [resistor $key $segments $x 156.0 $pitch $flip]
         res_pins $info
         dict set bias_resistors $key $info
