@@ -39,8 +39,17 @@ if $?temp
     option noopiter pivrel=1
   end
 end
+* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
+* slow_devices_fast_passives on the extraction of f698738), so a failed
+* search runs once more with ngspice's default steps of 10.
 * 0.5 MHz steps, so index 80 is 2.44 GHz
+set before = $curplot
 sp lin 168 2.4e9 2.4835e9
+strcmp same $curplot $before
+if $same = 0
+  option gminfactor=10
+  sp lin 168 2.4e9 2.4835e9
+end
 let s11_max_db = vecmax(db(s_1_1))
 let s21_db = db(s_2_1)[80]
 let s21_min_db = vecmin(db(s_2_1))
