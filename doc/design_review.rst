@@ -146,11 +146,12 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - high
      - PD drives a strong pull-up on the header's gate through an inverter, so the header is off within
        a few ns, and a wide nmos discharges the core rail. The header is released only by the enable,
-       which follows Q1's sensed base voltage (QS), so each PD release and VCC dip starts from a settled
-       base. The enable also holds a pull-up on the header's gate and a pull-down on the core rail, and
-       an nmos clamps the gate at about -0.5 V during a dip.
-     - ``lna_feedback:spec:vce_max`` from PD pulses of 10 ns, 100 ns and 1 us and VCC dips of the same
-       lengths in the startup bench
+       which follows Q1's sensed base voltage (QS), so each PD release and each VCC dip, to 0 V or to a
+       partial level, starts from a settled base. The enable also holds a pull-up on the header's gate
+       and a pull-down on the core rail, and an nmos clamps the gate at about -0.5 V during a dip. Where
+       a partial dip leaves no hv PMOS working, a resistor raises enb and an nmos lifts the gate (R30).
+     - ``lna_feedback:spec:vce_max`` from PD pulses of 10 ns, 100 ns and 1 us, VCC dips to 0 V of the
+       same lengths and partial dips to 0.5 V (1 us, 100 ns) and 0.6 V (1 us) in the startup bench
    * - R15
      - The block kept signoff's default extraction, which gives the wires no resistance. With R/C
        extraction S11 was -7.32 dB, S21 6.57 dB and NF 7.79 dB at typical, 27 C, because Q1's base
@@ -352,6 +353,12 @@ judges, and keys starting with ``pauro:`` are tests of our own.
        prints the message; with self-heating off (selft=0) it still fails, without the message. The
        README and the benches' comments say so.
      - README, section Sign-off
+   * - R30
+     - A 1 us VCC dip to 0.6 V returned with the header on and Q1 unbiased: VCE 1.486 V at slow,
+       -40 C.
+     - medium
+     - XRENB (300 kohm, VCC to enb) and XMHN (nmos, VCC to hg, gate enb)
+     - the startup bench's partial dips
 
 Later work that changes the architecture gets the same review, and each fault found adds a row with the
 next number.

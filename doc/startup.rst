@@ -3,7 +3,8 @@ Start-up benches
 
 The block must come up cleanly from every way a designer can power it: VCC ramps of 10 ns, 10 us and
 10 ms with PD low, the same ramps with PD held high and then released, PD pulses of 10 ns, 100 ns and
-1 us, and VCC dips to 0 V of the same lengths. Each case prints the largest collector-emitter voltage of
+1 us, VCC dips to 0 V of the same lengths, and partial dips from 1.5 V to 0.5 V for 1 us and 100 ns
+and to 0.6 V for 1 us, with edges of 5 ns. Each case prints the largest collector-emitter voltage of
 any npn13G2 (row ``vce_max``), the largest voltage across an sg13_lv device (row ``lv_voltage_startup``),
 the settling time of the supply current to within 1 % of its operating point (row ``settling_time``) and
 the supply current at the end of the run over the operating point (row ``settled_current``).
@@ -23,8 +24,9 @@ all.
      - Every case above. Each case ends 1.5 us after its event, more than twice the slowest
        settling time, and the 10 ms ramp is replaced by a 100 us ramp with steps of at most 0.2 us,
        still slow against every settling time of the block. PD is held for 1 us and 11 us before its
-       release. Every transient starts from VCC = 0, and the PD pulses and VCC dips follow the 10 ns
-       power-up in one transient, each in a window of its own.
+       release. Every transient starts from VCC = 0. The PD pulses and VCC dips to 0 V follow the
+       10 ns power-up in one transient, and the partial dips follow pdramp10n in another, each in a
+       window of its own.
      - ``signoff run``, so CI, at every corner and temperature, about 1.5 minutes a run
    * - ``startup_full``
      - Every case above with runs of 5 to 20 us, and the 10 ms ramp as a transient with 0.5 us steps.
@@ -50,7 +52,8 @@ The short form avoids the enabled operating point in its transients. The 10 ns p
 for 12.7 us, and the three PD pulses and three dips follow it at 1.5, 3.012, 4.614, 7.116, 8.628 and
 10.23 us, each at the start of a window that ends 1.5 us after the pulse or dip. The current is back
 within 1e-6 of its operating point at the end of every window, so each pulse or dip starts from the
-state that the enabled operating point gave when each case ran on its own. From VCC = 0 the operating point
+state that the enabled operating point gave when each case ran on its own. In the same way pdramp10n
+runs on for 9.13 us, and its partial dips start at 2.5, 5.01 and 6.62 us. From VCC = 0 the operating point
 is found at pivrel 0.01 on every extraction we tried, so all five transients run at 0.01. Only the
 reference operating points, enabled and in power-down, run at pivrel 1.
 
@@ -60,13 +63,74 @@ such steps, and ngspice takes one largest step for a whole transient, so the ben
 short only after the release. A 25 MHz sine and cosine of 1 mV, each across a 1 pF capacitor of
 its own, keep the truncation-error control at steps under 5 ns for the 1 us after the release, and
 the case otherwise runs with steps of up to 0.1 us. pdramp10n does the same with steps of up to
-50 ns. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
+50 ns, and holds the short steps again from 40 ns before the return of each 1 us partial dip for
+1.04 us, and over the whole 100 ns dip and the 1.05 us after it. The holds of the partial dips run
+with steps of up to 50 ns. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
 off at slow, 27 C, without any error from ngspice, and the settled-current row caught it.
 
 In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
 0.98 V, where the header turns on and the core rail rises within 20 us, with either solver, either
 trtol and the trapezoidal rule. That case alone runs at reltol 1e-4, since the same setting for the
 whole deck failed the operating point at typical, 27 C.
+
+Partial dips
+------------
+
+When VCC falls within a few ns, the soft-start capacitor XCSS and the header's own gate capacitance
+pull the header's gate hg below GND, and XMCL clamps it near -0.4 V. After a dip to 0 V the core
+rail has discharged and hg comes back about 1 V when VCC returns, so the header barely conducts
+until the enable's pull-up XMHU turns it off. A dip to 0.4 to 0.7 V is harder. No sg13_hv PMOS
+conducts at that supply, so XMHU cannot pull hg up, and the inverter that makes enb from en stays
+in its enabled state. Without help, hg comes back at 0.5 to 0.7 V, about 0.9 V below VCC, so the
+header is fully on, and the core rail and Q1's collector follow VCC within a few ns while Q1 has lost
+its bias.
+
+Two devices keep the header off through such a dip. XRENB (rhigh, about 300 kohm from VCC to enb)
+raises enb to the dip level once en has fallen, whatever state the inverter was left in, and XMHN
+(sg13_hv_nmos, 20/0.45 um, from VCC to hg with its gate on enb) then lifts hg to within an nmos
+threshold of VCC. When VCC returns, enb follows it and XMHN holds hg near VCC until XMHU and the
+normal soft start take over. In normal operation enb is at 0 V, XMHN is off and XRENB draws about
+5 uA.
+In power-down enb sits at VCC and XRENB draws nothing.
+
+In ``.ci/run`` of f698738 (R/C netlist) the three partial dips of the startup bench give, as the
+worst over the 15 corner and temperature points and the crossing at slow, 125 C, 1.575 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - vce_max (V)
+     - settle (us)
+   * - 0.5 V for 1 us
+     - 1.2940 (fast, 125 C)
+     - 0.418 (slow, -40 C)
+   * - 0.5 V for 100 ns
+     - 1.2852 (fast, 125 C)
+     - 0.334 (slow, -40 C)
+   * - 0.6 V for 1 us
+     - 1.2939 (fast, 125 C)
+     - 0.415 (slow, -40 C)
+
+Each is below the 1.3073 V of the 10 ns power-up at the same point, which is the enabled VCE at fast,
+125 C. A wider set of partial dips ran outside CI on the same extraction, in four transients built
+like pdramp10n's (``design/settling/partial_dips.cir``, steps under 5 ns from each fall to 1.04 us
+after its return): 0.3, 0.4 and 0.7 V for 1 us, 0.4, 0.6 and 0.7 V for 100 ns, 0.5 and 0.6 V for
+300 ns, 0.5 and 0.6 V for 1 us with 20 ns edges, and 0.4 and 0.5 V for 30 ns, at every corner and at
+-40, 27 and 125 C, with ``sh design/settling/dips.sh design/settling/partial_dips.cir NETLIST CORNER
+TEMP``. The largest VCE of any npn13G2 in the 180 dip windows is 1.2973 V (fast, 125 C, 0.3 V for
+1 us), below the 1.3074 V of the power-up in the same transients, and the supply current settles
+within 0.430 us (slow, -40 C, same dip).
+
+Dips shorter than about 25 ns with 1 ns edges are a different case. The header rightly stays on
+through them, but Q1's base sags (from 0.844 to 0.762 V at slow, -40 C, 1.575 V on the schematic)
+while the bias core has collapsed, and Q1's collector overshoots for about 2 ns when VCC returns. Five such dips (0.6 to
+0.9 V for 10 and 15 ns, ``design/settling/short_dips.cir``) on the R/C netlist of f698738 reach
+1.349 V at slow, -40 C and 1.343 V at fast, -40 C at 1.5 V. At 1.575 V, outside the
+specification's supply, they reach 1.427 V at both corners (0.7 V for 15 ns), and
+``signoff/pending`` lists that under the crossings study. We ran these dips on the R/C netlist only
+at slow and fast, -40 C, where the thresholds are highest.
 
 Settling against finer steps
 ----------------------------
@@ -129,11 +193,18 @@ with 5 ns steps reads 15 to 20 ns late, as it did before. With 1.25 ns steps pdr
 further 1.3 ns (typical, 27 C) and 1.5 ns (fast_devices_slow_passives, 27 C), so 2.5 ns is close to
 converged. A late reading only makes the row harder to meet.
 
+The partial dips hold their 0.5 and 0.6 V levels with steps of up to 50 ns. We ran pdramp10n's
+transient with its partial dips on the R/C netlist of f698738 once as in the bench and once with
+every step under 1 ns, at typical, 27 C, slow, -40 C and fast, 125 C. The bench's vce_max is within
+1.1 mV of the fine run in every case, and its settling time is within 2.5 ns at typical, 27 C and
+fast, 125 C and 26 ns late at slow, -40 C (0.418 against 0.392 us for 0.5 V and 1 us).
+
 Last run of the full form
 -------------------------
 
 The table below predates the present short form, whose cases share one transient and end 1.5 us
-after their events; it compares the full form with the short form of 10e7c7b.
+after their events; it compares the full form with the short form of 10e7c7b. The three partial dips
+came into the full form later and have not been run in it.
 
 The full form was run on 2026-12-25 with ``signoff sim signoff/lna_feedback.toml startup_full
 --corner typical,fast,slow,fast_devices_slow_passives,slow_devices_fast_passives --at

@@ -70,7 +70,9 @@ range, and the datasheet gives it.
 
 The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
 released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
-a resistor, which gives a soft start of a few hundred ns. PD turns the bias and the header off and
+a resistor, which gives a soft start of a few hundred ns. In a partial VCC dip, to about 0.5 V where
+no sg13_hv PMOS conducts, a 300 kohm resistor raises the enable's complement and an nmos lifts the
+header's gate towards VCC, so the header is off when VCC comes back. PD turns the bias and the header off and
 pulls the core rail to GND, so no npn13G2 sees more than 1.4 V across it in power-down or on the way
 in and out of it. Every switch that sees the full supply is an sg13_hv device.
 

@@ -32,7 +32,8 @@ the bias and enable resistors, and at the top the PTAT core, eight QB and two QA
 substrate tie. RR folds back in two rows of eight beside QS, the pair, its tail and loads sit
 between the bias rows and the decoupling capacitors, and RSF stands beside Q2, just right of the
 e2 column, so that the wire from c1 to it is short. The header control PMOS sit between the
-soft-start capacitor and the header.
+soft-start capacitor and the header. Its two devices for partial VCC dips sit with the others of
+their kind, MHN in the NMOS row and RENB at the end of the bias and enable resistors.
 
 Besides the ring, six contacted substrate ties on GND keep every N+ point within 20 um of a tie
 (13.9 um at worst), which is LU.b as `layout/kit_rules.py` measures it: a strip under the whole
