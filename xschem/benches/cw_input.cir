@@ -48,16 +48,7 @@ end
 * its hour. 10 ps is 41 points a cycle; with 20 ps steps the transient lost
 * its timestep at slow_devices_fast_passives, 27 C on the extraction of 2a2382d.
 save v(xdut.c1) v(xdut.vc2) v(xdut.e2) v(xdut.b3) v(xdut.na) v(xdut.nb) v(xdut.eb) v(xdut.cs) v(xdut.es)
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
-set before = $curplot
 tran 10p 5n 0 10p
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  tran 10p 5n 0 10p
-end
 
 * every npn13G2 collector to emitter
 let vce = vecmax(v(xdut.c1))

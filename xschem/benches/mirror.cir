@@ -38,16 +38,7 @@ if $?temp
     option noopiter pivrel=1
   end
 end
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
-set before = $curplot
 op
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  op
-end
 let ic1 = @q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic]
 let ib1 = @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib]
 * the reference into Q3's collector node also feeds both base resistors

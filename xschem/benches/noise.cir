@@ -40,16 +40,7 @@ end
 * points find its largest value as well as 168 did, at a third of the time.
 * The sweep has no point at 2.44 GHz, so nf_db is interpolated between the two
 * points around it.
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
-set before = $curplot
 noise v(RFOUT) V1 lin 18 2.4e9 2.4835e9
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  noise v(RFOUT) V1 lin 18 2.4e9 2.4835e9
-end
 setplot noise1
 let nf_band = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 let nf_max_db = vecmax(nf_band)

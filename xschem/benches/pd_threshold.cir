@@ -35,16 +35,7 @@ if $?temp
     option noopiter gminfactor=2
   end
 end
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
-set before = $curplot
 tran 4u 804u 0 4u
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  tran 4u 804u 0 4u
-end
 let idd = -i(vcc)
 let level = v(pd) / v(vcc)
 meas tran iop find idd at=404u

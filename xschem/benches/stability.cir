@@ -41,16 +41,7 @@ if $?temp
 end
 * A decade sweep misses its stop frequency, so a second sweep ends exactly on
 * 50 GHz and both are searched.
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
-set before = $curplot
 sp dec 50 0.1e9 50e9
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  sp dec 50 0.1e9 50e9
-end
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
 let mu_prime = (1 - mag(s_2_2)^2) / (mag(s_1_1 - delta * conj(s_2_2)) + mag(s_1_2 * s_2_1))

@@ -42,17 +42,8 @@ if $?temp
     option noopiter pivrel=1
   end
 end
-* gmin steps of 2 can still meet singular matrices at 125 C (sample 7 at
-* slow_devices_fast_passives on the extraction of f698738), so a failed
-* search runs once more with ngspice's default steps of 10.
 * enabled
-set before = $curplot
 op
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  op
-end
 let idd_ma = -i(vcc) * 1e3
 * the sg13_lv mirror has its source and bulk on GND
 let drain = abs(v(xdut.e2))
@@ -72,13 +63,7 @@ if $?temp
     option pivrel=1
   end
 end
-set before = $curplot
 op
-strcmp same $curplot $before
-if $same = 0
-  option gminfactor=10
-  op
-end
 let idd_pd_ua = -i(vcc) * 1e6
 let drain = abs(v(xdut.e2))
 let gate = abs(v(xdut.gf))
