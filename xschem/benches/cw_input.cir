@@ -20,14 +20,31 @@ Rload RFOUT 0 50
 * parameters, because ngspice refuses a substituted value on a net that a
 * layout leaves unnamed (cs1 in the emitter_count fault), where a number only
 * draws a warning.
+* At 125 C the control block leaves the starting values out. Since XRENB
+* and XMHN came in, the gmin steps from them met singular matrices at about
+* one operating point in 65 at 125 C on each of three extractions of one
+* layout (.ci/run of f698738, 9565d79 and 04f1f6c): mismatch samples of the
+* sparam bench at slow_devices_fast_passives and the startup bench's enabled
+* operating point at fast_devices_slow_passives. Without them all 306
+* operating points at 125 C of the benches on the last two converged, with
+* the same figures.
+.param nodesets=1
+.if (nodesets == 1)
 .nodeset v(xdut.b1)=0.840 v(xdut.b3)=0.841 v(xdut.b3x)=0.839 v(xdut.bs)=0.840 v(xdut.c1)=1.183
 + v(xdut.cs)=0.254 v(xdut.cs1)=1.183 v(xdut.db)=0.607 v(xdut.e2)=0.329 v(xdut.eb)=0.056
 + v(xdut.en)=1.336 v(xdut.enb)=0.001 v(xdut.es)=0.041 v(xdut.fb)=0.328 v(xdut.gf)=0.394
 + v(xdut.hg)=0.027 v(xdut.hs)=0.001 v(xdut.ks)=1.139 v(xdut.ksb)=0.000 v(xdut.na)=0.791
 + v(xdut.nb)=0.598 v(xdut.nr)=0.754 v(xdut.o2)=0.328 v(xdut.pdb)=1.498 v(xdut.pdi)=0.001
 + v(xdut.st)=0.412 v(xdut.vbias)=1.413 v(xdut.vc2)=1.378 v(xdut.vcore)=1.480 v(xdut.vr)=1.185
+.endif
 
 .control
+if $?temp
+  if $temp > 100
+    alterparam nodesets = 0
+    reset
+  end
+end
 * Above about 62 C the kit's npn13G2 (ngspice's VBIC model) fails the first
 * Newton solve from any start, even as a single device, so at 125 C that
 * attempt is skipped. Under KLU the gmin steps hit singular matrices at

@@ -32,6 +32,16 @@ Rload RFOUT 0 50
 + ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
 + ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
 + ns_pdb=1.498 ns_pdi=0.001 ns_st=0.375 ns_vbias=1.377 ns_vc2=1.360 ns_vcore=1.474 ns_vr=1.093
+* At 125 C the control block leaves the starting values out. Since XRENB
+* and XMHN came in, the gmin steps from them met singular matrices at about
+* one operating point in 65 at 125 C on each of three extractions of one
+* layout (.ci/run of f698738, 9565d79 and 04f1f6c): mismatch samples of the
+* sparam bench at slow_devices_fast_passives and the startup bench's enabled
+* operating point at fast_devices_slow_passives. Without them all 306
+* operating points at 125 C of the benches on the last two converged, with
+* the same figures.
+.param nodesets=1
+.if (nodesets == 1)
 .nodeset v(xdut.b1)={ns_b1} v(xdut.b3)={ns_b3} v(xdut.b3x)={ns_b3x} v(xdut.bs)={ns_bs}
 + v(xdut.c1)={ns_c1} v(xdut.cs)={ns_cs} v(xdut.cs1)={ns_cs1} v(xdut.db)={ns_db} v(xdut.e2)={ns_e2}
 + v(xdut.eb)={ns_eb} v(xdut.en)={ns_en} v(xdut.enb)={ns_enb} v(xdut.es)={ns_es} v(xdut.fb)={ns_fb}
@@ -39,8 +49,15 @@ Rload RFOUT 0 50
 + v(xdut.na)={ns_na} v(xdut.nb)={ns_nb} v(xdut.nr)={ns_nr} v(xdut.o2)={ns_o2} v(xdut.pdb)={ns_pdb}
 + v(xdut.pdi)={ns_pdi} v(xdut.st)={ns_st} v(xdut.vbias)={ns_vbias} v(xdut.vc2)={ns_vc2}
 + v(xdut.vcore)={ns_vcore} v(xdut.vr)={ns_vr}
+.endif
 
 .control
+if $?temp
+  if $temp > 100
+    alterparam nodesets = 0
+    reset
+  end
+end
 * starts at -40 C
 if $?temp
   if $temp < 0

@@ -66,6 +66,13 @@ Cpace2 pace2 0 1p
 + ns_db=0.624 ns_e2=0.298 ns_eb=0.073 ns_en=1.292 ns_enb=0.001 ns_es=0.052 ns_fb=0.297 ns_gf=0.372
 + ns_hg=0.021 ns_hs=0.002 ns_ks=1.224 ns_ksb=0.001 ns_na=0.717 ns_nb=0.598 ns_nr=0.733 ns_o2=0.297
 + ns_pdb=1.498 ns_pdi=0.001 ns_st=0.375 ns_vbias=1.377 ns_vc2=1.360 ns_vcore=1.474 ns_vr=1.093
+* At 125 C the enabled operating point runs without starting values. Since
+* XRENB and XMHN came in, the gmin steps from the 27 C values met singular
+* matrices at fast_devices_slow_passives, 125 C on the extraction of
+* 04f1f6c, and without them the 12 startup runs at 125 C on two extractions
+* converged, with the same figures.
+.param nodesets=1
+.if (nodesets == 1)
 .nodeset v(xdut.b1)={ns_b1} v(xdut.b3)={ns_b3} v(xdut.b3x)={ns_b3x} v(xdut.bs)={ns_bs}
 + v(xdut.c1)={ns_c1} v(xdut.cs)={ns_cs} v(xdut.cs1)={ns_cs1} v(xdut.db)={ns_db} v(xdut.e2)={ns_e2}
 + v(xdut.eb)={ns_eb} v(xdut.en)={ns_en} v(xdut.enb)={ns_enb} v(xdut.es)={ns_es} v(xdut.fb)={ns_fb}
@@ -73,6 +80,7 @@ Cpace2 pace2 0 1p
 + v(xdut.na)={ns_na} v(xdut.nb)={ns_nb} v(xdut.nr)={ns_nr} v(xdut.o2)={ns_o2} v(xdut.pdb)={ns_pdb}
 + v(xdut.pdi)={ns_pdi} v(xdut.st)={ns_st} v(xdut.vbias)={ns_vbias} v(xdut.vc2)={ns_vc2}
 + v(xdut.vcore)={ns_vcore} v(xdut.vr)={ns_vr}
+.endif
 
 .control
 * The cases of startup_full with each run cut to 1.5 us after its event,
@@ -152,6 +160,11 @@ set nszero = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
     alterparam ns_$nsnames[$k] = $nsenabled[$k]
 end
+if $?temp
+  if $temp > 100
+    alterparam nodesets = 0
+  end
+end
 reset
 
 * enabled operating point
@@ -165,6 +178,7 @@ set reference = $curplot
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
     alterparam ns_$nsnames[$k] = $nspowerdown[$k]
 end
+alterparam nodesets = 1
 alterparam pdstart = 1
 reset
 op
