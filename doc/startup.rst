@@ -55,7 +55,9 @@ within 1e-6 of its operating point at the end of every window, so each pulse or 
 state that the enabled operating point gave when each case ran on its own. In the same way pdramp10n
 runs on for 9.13 us, and its partial dips start at 2.5, 5.01 and 6.62 us. From VCC = 0 the operating point
 is found at pivrel 0.01 on every extraction we tried, so all five transients run at 0.01. Only the
-reference operating points, enabled and in power-down, run at pivrel 1.
+reference operating points, enabled and in power-down, run at pivrel 1. At 125 C the enabled one runs
+without starting values, because from the 27 C values its gmin steps met a singular matrix at
+fast_devices_slow_passives on one extraction.
 
 The settling after pdramp10u's release needs steps of 5 ns or less: with the 10 ns steps that the
 case used before, it read 22 ns late against a run at 2.5 ns. Its power-down ramp of 10 us needs no
@@ -63,9 +65,8 @@ such steps, and ngspice takes one largest step for a whole transient, so the ben
 short only after the release. A 25 MHz sine and cosine of 1 mV, each across a 1 pF capacitor of
 its own, keep the truncation-error control at steps under 5 ns for the 1 us after the release, and
 the case otherwise runs with steps of up to 0.1 us. pdramp10n does the same with steps of up to
-50 ns, and holds the short steps again from 40 ns before the return of each 1 us partial dip for
-1.04 us, and over the whole 100 ns dip and the 1.05 us after it. The holds of the partial dips run
-with steps of up to 50 ns. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
+50 ns, and its partial dips run with steps of up to 50 ns as well. Held short after each return,
+they cost a third of pdramp10n's transient. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
 off at slow, 27 C, without any error from ngspice, and the settled-current row caught it.
 
 In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
@@ -193,11 +194,11 @@ with 5 ns steps reads 15 to 20 ns late, as it did before. With 1.25 ns steps pdr
 further 1.3 ns (typical, 27 C) and 1.5 ns (fast_devices_slow_passives, 27 C), so 2.5 ns is close to
 converged. A late reading only makes the row harder to meet.
 
-The partial dips hold their 0.5 and 0.6 V levels with steps of up to 50 ns. We ran pdramp10n's
-transient with its partial dips on the R/C netlist of f698738 once as in the bench and once with
-every step under 1 ns, at typical, 27 C, slow, -40 C and fast, 125 C. The bench's vce_max is within
-1.1 mV of the fine run in every case, and its settling time is within 2.5 ns at typical, 27 C and
-fast, 125 C and 26 ns late at slow, -40 C (0.418 against 0.392 us for 0.5 V and 1 us).
+The partial dips run with steps of up to 50 ns. We ran pdramp10n's transient with its partial dips
+on the R/C netlist of f698738 once as in the bench and once with every step under 1 ns, at typical,
+27 C, slow, -40 C and fast, 125 C. The bench's vce_max is within 1.1 mV of the fine run in every case,
+and its settling time reads 2 to 30 ns late at typical, 27 C and fast, 125 C and up to 46 ns late at
+slow, -40 C (0.436 against 0.390 us for 0.6 V and 1 us).
 
 Last run of the full form
 -------------------------

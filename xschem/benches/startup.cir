@@ -37,13 +37,15 @@ Rload RFOUT 0 50
 * tighter truncation-error estimate (trtol 1 for 7) carried it through.
 .option method=gear trtol=1
 * ngspice takes one largest step for a whole transient. The power-down
-* phases of pdramp10n and pdramp10u and the holds of the partial dips need
-* no small steps, but the settling after a PD release or a dip does: with
-* 10 ns steps pdramp10u's read 22 ns late against 2.5 ns steps. A 25 MHz sine
-* and cosine of 1 mV, each on a 1 pF capacitor of its own, hold every step
-* under 5 ns in up to four windows, from pacestartK for pacelenK (a whole number
-* of 40 ns periods), through the truncation-error control, and leave the
-* block alone.
+* phases of pdramp10n and pdramp10u need no small steps, but the settling
+* after their PD release does: with 10 ns steps pdramp10u's read 22 ns late
+* against 2.5 ns steps. A 25 MHz sine and cosine of 1 mV, each on a 1 pF
+* capacitor of its own, hold every step under 5 ns in up to four windows,
+* from pacestartK for pacelenK (a whole number of 40 ns periods), through the
+* truncation-error control, and leave the block alone. The partial dips run
+* without them: held short after each return they cost a third of pdramp10n's
+* transient, and without them the settling reads at most 46 ns late against
+* steps under 1 ns (slow, -40 C), with vce_max within 1.1 mV.
 .param pacestart1=1 pacestart2=2 pacestart3=3 pacestart4=4
 .param pacelen1=1u pacelen2=1u pacelen3=1u pacelen4=1u
 Bpace1 pace1 0 V = 1m * ((time > {pacestart1}) * (time < {pacestart1 + pacelen1}) * sin(2 * pi * 25e6 * (time - {pacestart1}))
@@ -127,12 +129,12 @@ set stop   = ( 12.732u  11.5u   101.5u   9.13u     12.5u     )
 set step   = ( 5n       50n     0.2u     50n       0.1u      )
 set pace1  = ( 1        1       1        1.003u    11.003u   )
 set pacelen1 = ( 1u     1u      1u       1u        1u        )
-set pace2  = ( 2        2       2        3.47u     2         )
-set pacelen2 = ( 1u     1u      1u       1.04u     1u        )
-set pace3  = ( 3        3       3        5.01u     3         )
-set pacelen3 = ( 1u     1u      1u       1.16u     1u        )
-set pace4  = ( 4        4       4        7.59u     4         )
-set pacelen4 = ( 1u     1u      1u       1.04u     1u        )
+set pace2  = ( 2        2       2        2         2         )
+set pacelen2 = ( 1u     1u      1u       1u        1u        )
+set pace3  = ( 3        3       3        3         3         )
+set pacelen3 = ( 1u     1u      1u       1u        1u        )
+set pace4  = ( 4        4       4        4         4         )
+set pacelen4 = ( 1u     1u      1u       1u        1u        )
 
 * windows, each with its transient and the time its settling starts from
 set names  = ( ramp10n pd10n  pd100n pd1u   dip10n dip100n dip1u   ramp10u ramp100u pdramp10n pdramp10u dip500mv1u dip500mv100n dip600mv1u )

@@ -155,7 +155,11 @@ the benches are set up for them as follows.
 - Above about 62 C no start helps. The kit's npn13G2 is ngspice's built-in VBIC model (level 9 in
   the kit's HBT library), and even a single npn13G2 fails its first Newton solve there; the
   message "The temperature limiting function received NaN" comes from that model's self-heating
-  limiter. At 125 C the benches therefore skip that attempt and let gmin fall by 2 a step.
+  limiter. At 125 C the benches therefore skip that attempt and let gmin fall by 2 a step, and
+  they leave their starting values out (the startup bench only for its enabled operating point).
+  From the -40 or 27 C values the gmin steps met singular matrices at about one operating point
+  in 65 at 125 C on each of the three extractions we ran after XRENB and XMHN came in, and without
+  them all 306 operating points at 125 C on two of those extractions converged.
 - Every bench except noise solves with KLU, which takes a Newton iteration on the R/C netlist in
   about a fifth of the time of the default solver. ngspice's noise analysis refuses KLU.
 - Whether gmin stepping under KLU meets a singular matrix at a thermal node depends on the pivot
@@ -167,7 +171,8 @@ the benches are set up for them as follows.
   startup bench switches them between the enabled state, the power-down state and zero. ngspice
   refuses a parameter's value on a net that the layout leaves unnamed, so those two benches stop
   with an error on such a layout. The other benches give their starts as numbers, which only draw
-  a warning there.
+  a warning there. Every bench holds its `.nodeset` in an `.if` block on the parameter `nodesets`,
+  which the control block sets to 0 at 125 C before a reset.
 
 `bin/pauro netres NETLIST` reports the wire resistance from each net's main node to every device
 terminal of an R/C netlist, such as `build/extracted/lna_feedback.spice` from `signoff extract`
