@@ -94,7 +94,7 @@ normal soft start take over. In normal operation enb is at 0 V, XMHN is off and 
 5 uA.
 In power-down enb sits at VCC and XRENB draws nothing.
 
-In ``.ci/run`` of f698738 (R/C netlist) the three partial dips of the startup bench give, as the
+In ``.ci/run`` of b472b20 (R/C netlist) the three partial dips of the startup bench give, as the
 worst over the 15 corner and temperature points and the crossing at slow, 125 C, 1.575 V:
 
 .. list-table::
@@ -105,17 +105,17 @@ worst over the 15 corner and temperature points and the crossing at slow, 125 C,
      - vce_max (V)
      - settle (us)
    * - 0.5 V for 1 us
-     - 1.2940 (fast, 125 C)
-     - 0.418 (slow, -40 C)
+     - 1.2935 (fast, 125 C)
+     - 0.438 (slow, -40 C)
    * - 0.5 V for 100 ns
-     - 1.2852 (fast, 125 C)
-     - 0.334 (slow, -40 C)
+     - 1.2850 (fast, 125 C)
+     - 0.348 (slow, -40 C)
    * - 0.6 V for 1 us
      - 1.2939 (fast, 125 C)
-     - 0.415 (slow, -40 C)
+     - 0.436 (slow, -40 C)
 
 Each is below the 1.3073 V of the 10 ns power-up at the same point, which is the enabled VCE at fast,
-125 C. A wider set of partial dips ran outside CI on the same extraction, in four transients built
+125 C. A wider set of partial dips ran outside CI on the extraction of f698738, in four transients built
 like pdramp10n's (``design/settling/partial_dips.cir``, steps under 5 ns from each fall to 1.04 us
 after its return): 0.3, 0.4 and 0.7 V for 1 us, 0.4, 0.6 and 0.7 V for 100 ns, 0.5 and 0.6 V for
 300 ns, 0.5 and 0.6 V for 1 us with 20 ns edges, and 0.4 and 0.5 V for 30 ns, at every corner and at

@@ -32,12 +32,18 @@ bash scripts/setup.sh && make test       # the tcltest suites (after make netlis
 ```
 
 `.ci/run` does both on every landing, with an empty HOME, and prints `signoff/pending` at the end.
-The tests run on one core beside signoff's first steps. On two cores it takes about 34 minutes:
-34 min 7 s for a clean clone of 39f7421 (`../shared` beside it, `CI=true HOME=<empty folder>
-taskset -c 0,1 bash .ci/run`), while a second clean clone ran the same command under
-`taskset -c 2,3` and took 34 min 23 s. Of that, the spec rows took 1778 s and the faults 226 s. The
-startup bench's 16 runs are the largest part (about 85 s each), then the pd_threshold bench's 45 runs
-and the operating points at 125 C, where every bench steps gmin (below).
+The tests run on one core beside signoff's first steps. On two cores it took 34 min 7 s for a clean
+clone of 39f7421 (`../shared` beside it, `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run`),
+while a second clean clone ran the same command under `taskset -c 2,3` and took 34 min 23 s. The
+startup bench's 16 runs are the largest part, then the pd_threshold bench's 45 runs and the
+operating points at 125 C, where every bench steps gmin (below). The partial VCC dips and the
+restarts at 125 C without starting values, which came with XRENB and XMHN, add about a quarter to
+the simulation. On one core, beside the two runs below, a startup run at typical, 125 C took 199 s
+against 149 s before while the partial dips still ran at steps under 5 ns (b472b20 drops those
+steps, which saved 18 s of that transient at typical, 27 C), and a sparam run at typical, 125 C
+took 9.2 s against 6.5 s. Two clean clones of fa5072e, run side by side the same way, were both
+stopped at the 58-minute limit in the spec stage, so the two-core time of the present commit is not
+measured within the limit.
 
 ## lna_feedback
 
