@@ -65,9 +65,10 @@ such steps, and ngspice takes one largest step for a whole transient, so the ben
 short only after the release. A 25 MHz sine and cosine of 1 mV, each across a 1 pF capacitor of
 its own, keep the truncation-error control at steps under 5 ns for the 1 us after the release, and
 the case otherwise runs with steps of up to 0.1 us. pdramp10n does the same with steps of up to
-50 ns, and its partial dips run with steps of up to 50 ns as well. Held short after each return,
-they cost a third of pdramp10n's transient. The 100 us ramp must not take steps much longer than 0.2 us: at 0.5 us it left the PTAT core
-off at slow, 27 C, without any error from ngspice, and the settled-current row caught it.
+50 ns, and its partial dips run with steps of up to 50 ns as well, because holding them under 5 ns
+after each return made pdramp10n's transient half as long again. The 100 us ramp must not take
+steps much longer than 0.2 us: at 0.5 us it left the PTAT core off at slow, 27 C, without any error
+from ngspice, and the settled-current row caught it.
 
 In the full form, the 10 ms ramp at fast_devices_slow_passives, 125 C lost its timestep at VCC =
 0.98 V, where the header turns on and the core rail rises within 20 us, with either solver, either
