@@ -170,6 +170,14 @@ end
 reset
 
 * enabled operating point
+* At 125 C its first Newton attempt is skipped and gmin falls by 2 a step, as
+* in the op benches. With the default sequence it failed at
+* slow_devices_fast_passives, 125 C on the extraction of ded4b75.
+if $?temp
+  if $temp > 100
+    option noopiter gminfactor=2
+  end
+end
 * Running results stay vectors in the previous case's plot, named by accplot,
 * because a value passed through a variable keeps only six digits.
 op
