@@ -12,14 +12,8 @@ netlist=$(readlink -f "${4:-${NETLIST:-design/lna_feedback.spice}}")
 root=$(pwd)
 models=$PDK_ROOT/$PDK/libs.tech/ngspice/models
 
-case $corner in
-    typical) mos=mos_tt res=res_typ cap=cap_typ hbt=hbt_typ ;;
-    slow) mos=mos_ss res=res_wcs cap=cap_wcs hbt=hbt_wcs ;;
-    fast) mos=mos_ff res=res_bcs cap=cap_bcs hbt=hbt_bcs ;;
-    slow_devices_fast_passives) mos=mos_ss res=res_bcs cap=cap_bcs hbt=hbt_wcs ;;
-    fast_devices_slow_passives) mos=mos_ff res=res_wcs cap=cap_wcs hbt=hbt_bcs ;;
-    *) echo "sim.sh: unknown corner '$corner'" >&2; exit 2 ;;
-esac
+. "$(dirname "$0")/corner.sh"
+corner_models sim.sh "$corner"
 
 run=$root/build/sim/$bench-$corner-$temp
 rm -rf "$run"

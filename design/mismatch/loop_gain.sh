@@ -23,14 +23,8 @@ if ! printf '%s\n' "$temp" | grep -Eq '^-?[0-9]+([.][0-9]+)?$'; then
     echo "loop_gain.sh: TEMP must be a number, not '$temp'" >&2
     exit 2
 fi
-case $corner in
-    typical) mos=mos_tt res=res_typ cap=cap_typ hbt=hbt_typ ;;
-    slow) mos=mos_ss res=res_wcs cap=cap_wcs hbt=hbt_wcs ;;
-    fast) mos=mos_ff res=res_bcs cap=cap_bcs hbt=hbt_bcs ;;
-    slow_devices_fast_passives) mos=mos_ss res=res_bcs cap=cap_bcs hbt=hbt_wcs ;;
-    fast_devices_slow_passives) mos=mos_ff res=res_wcs cap=cap_wcs hbt=hbt_bcs ;;
-    *) echo "loop_gain.sh: unknown corner '$corner'" >&2; exit 2 ;;
-esac
+. "$(dirname "$0")/../corner.sh"
+corner_models loop_gain.sh "$corner"
 [ -n "$methods" ] || { echo "loop_gain.sh: -m needs at least one method" >&2; exit 2; }
 for method in $(echo "$methods" | tr , ' '); do
     case $method in

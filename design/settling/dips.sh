@@ -19,14 +19,8 @@ done
 deck=$(readlink -f "$1") netlist=$(readlink -f "$2") corner=$3 temp=$4 vdd=${5:-1.5}
 tag=$(basename "$deck" .cir)
 models=$PDK_ROOT/$PDK/libs.tech/ngspice/models
-case $corner in
-    typical) mos=mos_tt res=res_typ cap=cap_typ hbt=hbt_typ ;;
-    slow) mos=mos_ss res=res_wcs cap=cap_wcs hbt=hbt_wcs ;;
-    fast) mos=mos_ff res=res_bcs cap=cap_bcs hbt=hbt_bcs ;;
-    slow_devices_fast_passives) mos=mos_ss res=res_bcs cap=cap_bcs hbt=hbt_wcs ;;
-    fast_devices_slow_passives) mos=mos_ff res=res_wcs cap=cap_wcs hbt=hbt_bcs ;;
-    *) echo "dips.sh: unknown corner '$corner'" >&2; exit 2 ;;
-esac
+. "$(dirname "$0")/../corner.sh"
+corner_models dips.sh "$corner"
 run=$(readlink -f -m build/dips/$tag-$corner-$temp-$vdd)
 rm -rf "$run"; mkdir -p "$run"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"

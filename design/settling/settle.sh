@@ -22,14 +22,8 @@ reltol=${RELTOL:-1e-3}
 window=${WINDOW:-100u}
 run=$(readlink -f -m "${4:-build/settling/$corner-$temp-$method-$reltol}")
 
-case $corner in
-    typical) mos=mos_tt res=res_typ cap=cap_typ hbt=hbt_typ ;;
-    slow) mos=mos_ss res=res_wcs cap=cap_wcs hbt=hbt_wcs ;;
-    fast) mos=mos_ff res=res_bcs cap=cap_bcs hbt=hbt_bcs ;;
-    slow_devices_fast_passives) mos=mos_ss res=res_bcs cap=cap_bcs hbt=hbt_wcs ;;
-    fast_devices_slow_passives) mos=mos_ff res=res_wcs cap=cap_wcs hbt=hbt_bcs ;;
-    *) echo "settle.sh: unknown corner '$corner'" >&2; exit 2 ;;
-esac
+. "$(dirname "$0")/../corner.sh"
+corner_models settle.sh "$corner"
 case $method in
     gear|trap) ;;
     *) echo "settle.sh: METHOD is gear or trap, not '$method'" >&2; exit 2 ;;
