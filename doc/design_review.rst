@@ -271,8 +271,7 @@ judges, and keys starting with ``pauro:`` are tests of our own.
      - medium
      - RSER from 0.59 to 0.75 um and our row ``s22_band``: -10.81 dB at worst on the R/C netlist of
        08fb9b7, for 0.2 dB of S21 (``doc/output_match.rst``). The stability bench sweeps 1 to 100 MHz as
-       well and the datasheet gives the least mu there, which no longer falls below 1 with the
-       longer RSER.
+       well and the datasheet gives the least mu there.
      - ``s22_band``; ``zout-*`` and ``stability-3.*`` in ``tests/bench_measure.test``
 
    * - R24

@@ -142,8 +142,10 @@ Stability below 0.1 GHz
 -----------------------
 
 The coupling capacitors open both ports at low frequency, so mu and mu' tend to 1 from above as the
-frequency falls. Between about 30 and 60 MHz they dip, and at four points, mostly cold ones, they
-fall just below 1. The low sweep of the stability bench on the same R/C netlist of 2ed2f55 gives:
+frequency falls. Between about 30 and 60 MHz they dip. On the present layout they fall just below 1
+at 7 of the 15 corner and temperature points (least mu 0.99935 and mu' 0.99410, both at
+slow_devices_fast_passives, -40 C, ``.ci/run`` of b472b20), as the datasheet gives. The table below is
+of the same R/C netlist of 2ed2f55, where they fell below 1 at four points, mostly cold ones:
 
 .. list-table::
    :header-rows: 1

@@ -69,10 +69,9 @@ The follower drives RFOUT through RSER and COUT, and RSER (l = 0.75 um) makes up
 The specification has no S22 row, so our own row `s22_band` holds S22 at most -10 dB over the band;
 on the R/C netlist of 08fb9b7 it is -10.81 dB at worst (fast, -40 C, Zout 28.8 - j7.8 ohm), for about
 0.2 dB of S21 (Output match of lna_feedback, in `doc/`). Below the specified range, from 1 to
-100 MHz, mu and mu' stay above 1 at every corner and temperature (least mu 1.00001 and mu' 1.00007,
-both at fast, -40 C, R/C netlist of 39f7421). On that of 2ed2f55, before RSER went from 0.59 to
-0.75 um, they dipped just under 1 between 35 and 50 MHz at four of the 15 points. No row judges that
-range, and the datasheet gives it.
+100 MHz, mu and mu' dip just below 1 between about 30 and 60 MHz at 7 of the 15 corner and
+temperature points (least mu 0.99935 and mu' 0.99410, both at slow_devices_fast_passives, -40 C,
+`.ci/run` of b472b20). No row judges that range, and the datasheet gives it.
 
 The core rail (RL and the follower's collector) is fed through an sg13_hv_pmos header. The header is
 released only when a sense transistor (QS) sees Q1's base at its bias, and its gate then falls through
