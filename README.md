@@ -32,18 +32,15 @@ bash scripts/setup.sh && make test       # the tcltest suites (after make netlis
 ```
 
 `.ci/run` does both on every landing, with an empty HOME, and prints `signoff/pending` at the end.
-The tests run on one core beside signoff's first steps. On two cores it took 34 min 7 s for a clean
-clone of 39f7421 (`../shared` beside it, `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run`),
-while a second clean clone ran the same command under `taskset -c 2,3` and took 34 min 23 s. The
+The tests run on one core beside signoff's first steps. On two cores it took 21 min 39 s for a clean
+clone of 0cba973 (`../shared` beside it, `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run`),
+while a second clean clone ran the same command under `taskset -c 2,3` and took 21 min 25 s. The
 startup bench's 16 runs are the largest part, then the pd_threshold bench's 45 runs and the
-operating points at 125 C, where every bench steps gmin (below). The partial VCC dips and the
-restarts at 125 C without starting values, which came with XRENB and XMHN, add about a quarter to
-the simulation. On one core, beside the two runs below, a startup run at typical, 125 C took 199 s
-against 149 s before while the partial dips still ran at steps under 5 ns (b472b20 drops those
-steps, which saved 18 s of that transient at typical, 27 C), and a sparam run at typical, 125 C
-took 9.2 s against 6.5 s. Two clean clones of fa5072e, run side by side the same way, were both
-stopped at the 58-minute limit in the spec stage, so the two-core time of the present commit is not
-measured within the limit.
+operating points at 125 C, where every bench steps gmin (below). Both runs ended SIGNOFF FAIL, each
+because one operating point at 125 C did not converge (s21_mismatch_sdfp_hot, sample 22, and
+supply_current_mismatch_fast_hot, sample 27). Of four clean-clone runs of 0cba973 one passed. The
+extraction numbers its nodes differently from run to run, and whether the 125 C operating points
+converge depends on that numbering; this is an open fault of the benches.
 
 ## lna_feedback
 
